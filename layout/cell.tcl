@@ -1,0 +1,88 @@
+# Cell assembly around the slice primitives
+
+namespace eval cell {
+    variable out build
+}
+
+# Start an empty cell
+proc cell::begin {name} {
+    drc off
+    units microns
+    cellname rename (UNNAMED) $name
+    load $name
+}
+
+# One slice inverter with its stripes and ports
+proc cell::inverter {pairs input output} {
+    set width [slice::width $pairs]
+    set stripe $slice::stripe_width
+    set top [expr {$slice::pitch - 0.30}]
+    slice::at 0 0
+    slice::inverter $pairs
+    slice::stripe 0 $stripe 0.30 $top
+    slice::stripe [expr {$width - $stripe}] $width 0.30 $top
+    slice::label $input metal2 0 0.30 $stripe $top signal
+    slice::label $output metal2 [expr {$width - $stripe}] 0.30 $width $top signal
+    slice::label VSS metal1 0 -0.24 $width 0.24 ground
+    slice::label VDD metal1 0 [expr {$slice::pitch - 0.24}] $width [expr {$slice::pitch + 0.24}] power
+}
+
+# A column of receivers on one met2 spine
+proc cell::column {rows pairs spine_width} {
+    set pitch $slice::pitch
+    set width [slice::width $pairs]
+    set stripe $slice::stripe_width
+    set top [expr {$rows * $pitch}]
+
+    # receivers, every second one mirrored
+    for {set row 0} {$row < $rows} {incr row} {
+        slice::at 0 [expr {$row * $pitch}] [expr {$row % 2}]
+        slice::inverter $pairs
+    }
+
+    # spine and the receivers' own outputs
+    slice::stripe [expr {$stripe - $spine_width}] $stripe 0.30 [expr {$top - 0.30}]
+    slice::label A metal2 [expr {$stripe - $spine_width}] 0.30 $stripe [expr {$pitch - 0.30}] signal
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$row * $pitch}]
+        slice::stripe [expr {$width - $stripe}] $width [expr {$y + 0.30}] [expr {$y + $pitch - 0.30}]
+        slice::label row${row}_out metal2 [expr {$width - $stripe}] [expr {$y + 0.30}] $width [expr {$y + $pitch - 0.30}]
+    }
+
+    # rails, labelled piece by piece and strapped on met3
+    set ground {}
+    set power {}
+    for {set edge 0} {$edge <= $rows} {incr edge} {
+        set y [expr {$edge * $pitch}]
+        set net [expr {$edge % 2 ? "VDD" : "VSS"}]
+        slice::label $net metal1 0 [expr {$y - 0.24}] $width [expr {$y + 0.24}] [expr {$edge % 2 ? "power" : "ground"}]
+        lappend [expr {$edge % 2 ? "power" : "ground"}] $edge
+    }
+    set middle [expr {$width / 2.0}]
+    slice::strap [expr {$middle - 0.50}] $ground
+    slice::strap [expr {$middle + 0.50}] $power
+}
+
+# Write the views of the finished cell
+proc cell::finish {name} {
+    variable out
+    property LEFclass BLOCK
+    select top cell
+    file mkdir $out/mag $out/gds $out/lef
+    drc on
+    drc catchup
+    drc check
+    set errors 0
+    foreach {why boxes} [drc listall why] {
+        puts "  $why ([llength $boxes])"
+        incr errors [llength $boxes]
+    }
+    puts "drc $name: $errors"
+    gds write $out/gds/$name.gds
+    lef write $out/lef/$name.lef
+    set here [pwd]
+    cd $out/mag
+    save $name
+    cd $here
+    quit -noprompt
+}

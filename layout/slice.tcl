@@ -1,0 +1,235 @@
+# Spine slice primitives
+#
+# Every drawing proc paints in microns relative to the slice that
+# slice::at has chosen. A mirrored slice is flipped about its own
+# middle, so it shares its VDD rail with the slice below it.
+
+namespace eval slice {
+    variable pitch 2.72
+    variable pairs_max 8
+
+    # vertical stack of one slice, VSS edge at 0
+    variable rail_half 0.24
+    variable ndiff {0.235 0.785}
+    variable pdiff {1.335 2.435}
+    variable gate {0.105 2.565}
+    variable bar {0.895 1.225}
+    variable ptap {0.20 0.74}
+    variable ntap {1.335 2.435}
+    variable ptap_cut {0.32 0.62}
+    variable ntap_cut {1.475 2.315}
+    variable nwell_bottom 1.14
+    variable nwell_top 2.91
+    variable track {0.975 1.145}
+    variable strap {0.93 1.19}
+
+    # horizontal plan, input stripe at the left edge
+    variable stripe_width 0.60
+    variable tap_x 0.30
+    variable diff_x 1.035
+    variable finger_pitch 0.44
+    variable gate_length 0.15
+
+    # current slice
+    variable x0 0
+    variable y0 0
+    variable mirror 0
+}
+
+# Split F finger pairs over as few slices as hold them
+proc slice::split {pairs} {
+    variable pairs_max
+    if {![string is integer -strict $pairs] || $pairs < 1} {
+        error "finger pairs must be a whole number of at least 1, not '$pairs'"
+    }
+    set count [expr {($pairs + $pairs_max - 1) / $pairs_max}]
+    set base [expr {$pairs / $count}]
+    set extra [expr {$pairs % $count}]
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result [expr {$base + ($i < $extra ? 1 : 0)}]
+    }
+    return $result
+}
+
+# Width of a slice that holds F finger pairs
+proc slice::width {pairs} {
+    variable diff_x
+    variable finger_pitch
+    return [format %.3f [expr {2 * $diff_x + 0.29 + $finger_pitch * $pairs}]]
+}
+
+# Choose the slice that later calls draw in
+proc slice::at {x y {mirrored 0}} {
+    variable x0 $x
+    variable y0 $y
+    variable mirror $mirrored
+}
+
+# Place the box in microns, quietly
+proc slice::box {x1 y1 x2 y2} {
+    set values {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        lappend values [format %.3f $value]
+    }
+    ::magic::box values {*}$values
+}
+
+# Paint one rectangle in slice coordinates
+proc slice::paint {layer x1 y1 x2 y2} {
+    variable x0
+    variable y0
+    variable mirror
+    variable pitch
+    if {$mirror} {
+        lassign [list [expr {$pitch - $y2}] [expr {$pitch - $y1}]] y1 y2
+    }
+    slice::box [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]
+    ::magic::paint $layer
+}
+
+# Paint one rectangle in cell coordinates
+proc slice::rect {layer x1 y1 x2 y2} {
+    slice::box $x1 $y1 $x2 $y2
+    ::magic::paint $layer
+}
+
+# Label a rectangle in cell coordinates, as a port when use is given
+proc slice::label {text layer x1 y1 x2 y2 {use ""}} {
+    slice::box $x1 $y1 $x2 $y2
+    ::magic::label $text c $layer
+    if {$use ne ""} {
+        ::magic::port make
+        ::magic::port use $use
+        ::magic::port class [expr {$use in {power ground} ? "bidirectional" : ($text eq "A" ? "input" : "output")}]
+    }
+}
+
+# Rails, well and tap column of one slice
+proc slice::frame {width} {
+    variable rail_half
+    variable pitch
+    variable nwell_bottom
+    variable nwell_top
+    variable tap_x
+    variable ptap
+    variable ntap
+    variable ptap_cut
+    variable ntap_cut
+
+    # rails
+    slice::paint metal1 0 -$rail_half $width $rail_half
+    slice::paint metal1 0 [expr {$pitch - $rail_half}] $width [expr {$pitch + $rail_half}]
+
+    # well
+    slice::paint nwell 0 $nwell_bottom $width $nwell_top
+
+    # taps, strapped to their rails
+    set left [expr {$tap_x - 0.085}]
+    set right [expr {$tap_x + 0.085}]
+    slice::paint psubdiff $left [lindex $ptap 0] $right [lindex $ptap 1]
+    slice::paint psubdiffcont $left [lindex $ptap_cut 0] $right [lindex $ptap_cut 1]
+    slice::paint locali $left -0.085 $right [expr {[lindex $ptap_cut 1] + 0.08}]
+    slice::paint viali $left -0.085 $right 0.085
+    slice::paint nsubdiff $left [lindex $ntap 0] $right [lindex $ntap 1]
+    slice::paint nsubdiffcont $left [lindex $ntap_cut 0] $right [lindex $ntap_cut 1]
+    slice::paint locali $left [expr {[lindex $ntap_cut 0] - 0.08}] $right [expr {$pitch + 0.085}]
+    slice::paint viali $left [expr {$pitch - 0.085}] $right [expr {$pitch + 0.085}]
+}
+
+# Finger pairs of one inverter slice, gate fed from the input stripe
+proc slice::fingers {pairs} {
+    variable pitch
+    variable ndiff
+    variable pdiff
+    variable gate
+    variable bar
+    variable track
+    variable strap
+    variable tap_x
+    variable diff_x
+    variable finger_pitch
+    variable gate_length
+    variable stripe_width
+
+    set width [slice::width $pairs]
+    set diff_right [expr {$diff_x + 0.29 + $finger_pitch * $pairs}]
+
+    # diffusion
+    slice::paint ndiff $diff_x [lindex $ndiff 0] $diff_right [lindex $ndiff 1]
+    slice::paint pdiff $diff_x [lindex $pdiff 0] $diff_right [lindex $pdiff 1]
+
+    # gates and the bar that joins them to the input
+    for {set i 0} {$i < $pairs} {incr i} {
+        set left [expr {$diff_x + 0.29 + $finger_pitch * $i}]
+        slice::paint poly $left [lindex $gate 0] [expr {$left + $gate_length}] [lindex $gate 1]
+    }
+    slice::paint poly [expr {$tap_x - 0.165}] [lindex $bar 0] [expr {$diff_x + 0.29 + $finger_pitch * ($pairs - 1) + $gate_length}] [lindex $bar 1]
+
+    # input stack under the left stripe
+    set left [expr {$tap_x - 0.085}]
+    set right [expr {$tap_x + 0.085}]
+    slice::paint polycont $left [lindex $track 0] $right [lindex $track 1]
+    slice::paint locali $left [lindex $bar 0] $right [lindex $bar 1]
+    slice::paint viali $left [lindex $track 0] $right [lindex $track 1]
+    slice::paint metal1 [expr {$tap_x - 0.16}] 0.90 [expr {$tap_x + 0.16}] 1.22
+    slice::paint via1 [expr {$tap_x - 0.13}] 0.93 [expr {$tap_x + 0.13}] 1.19
+
+    # source and drain stripes, every one contacted along its width
+    set first_drain {}
+    for {set j 0} {$j <= $pairs} {incr j} {
+        set left [expr {$diff_x + 0.06 + $finger_pitch * $j}]
+        set right [expr {$left + 0.17}]
+        slice::paint ndiffc $left [expr {[lindex $ndiff 0] + 0.06}] $right [expr {[lindex $ndiff 1] - 0.06}]
+        slice::paint pdiffc $left [expr {[lindex $pdiff 0] + 0.06}] $right [expr {[lindex $pdiff 1] - 0.06}]
+        if {$j % 2} {
+            # drain joins both halves and the output strap
+            slice::paint locali $left [expr {[lindex $ndiff 0] - 0.02}] $right [expr {[lindex $pdiff 1] + 0.02}]
+            slice::paint viali $left [lindex $track 0] $right [lindex $track 1]
+            if {$first_drain eq ""} {
+                set first_drain $left
+            }
+        } else {
+            # source runs to its rail
+            slice::paint locali $left -0.085 $right [expr {[lindex $ndiff 1] + 0.02}]
+            slice::paint viali $left -0.085 $right 0.085
+            slice::paint locali $left [expr {[lindex $pdiff 0] - 0.02}] $right [expr {$pitch + 0.085}]
+            slice::paint viali $left [expr {$pitch - 0.085}] $right [expr {$pitch + 0.085}]
+        }
+    }
+
+    # output strap to the right stripe
+    set out_x [expr {$width - $stripe_width / 2.0}]
+    slice::paint metal1 [expr {$first_drain - 0.06}] [lindex $strap 0] [expr {$out_x + 0.16}] [lindex $strap 1]
+    slice::paint via1 [expr {$out_x - 0.13}] 0.93 [expr {$out_x + 0.13}] 1.19
+}
+
+# A whole inverter slice of F finger pairs
+proc slice::inverter {pairs} {
+    slice::frame [slice::width $pairs]
+    slice::fingers $pairs
+}
+
+# A filler slice: rails, well and taps only
+proc slice::filler {width} {
+    slice::frame $width
+}
+
+# Vertical met2 stripe in cell coordinates
+proc slice::stripe {x1 x2 y1 y2} {
+    slice::rect metal2 $x1 $y1 $x2 $y2
+}
+
+# Met3 strap joining the rails at the given edges
+proc slice::strap {x edges} {
+    variable pitch
+    set low [expr {[tcl::mathfunc::min {*}$edges] * $pitch}]
+    set high [expr {[tcl::mathfunc::max {*}$edges] * $pitch}]
+    slice::rect metal3 [expr {$x - 0.20}] [expr {$low - 0.20}] [expr {$x + 0.20}] [expr {$high + 0.20}]
+    foreach edge $edges {
+        set y [expr {$edge * $pitch}]
+        slice::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        slice::rect metal2 [expr {$x - 0.20}] [expr {$y - 0.20}] [expr {$x + 0.20}] [expr {$y + 0.20}]
+        slice::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    }
+}
