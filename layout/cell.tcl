@@ -69,15 +69,7 @@ proc cell::finish {name} {
     property LEFclass BLOCK
     select top cell
     file mkdir $out/mag $out/gds $out/lef
-    drc on
-    drc catchup
-    drc check
-    set errors 0
-    foreach {why boxes} [drc listall why] {
-        puts "  $why ([llength $boxes])"
-        incr errors [llength $boxes]
-    }
-    puts "drc $name: $errors"
+    puts "writing $name"
     gds write $out/gds/$name.gds
     lef write $out/lef/$name.lef
     set here [pwd]

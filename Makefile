@@ -1,0 +1,64 @@
+# Spine driver study
+
+CONFIG := signoff/spine.toml
+CELLS := spine_inv_unit spine_inv_slice spine_column64
+KIT := sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__buf_16
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SLICES := layout/slice.tcl layout/cell.tcl
+SESSIONS := build/sessions.tsv
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+.PHONY: layout extract study test check report clean
+.DELETE_ON_ERROR:
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+# Magic exits 0 even when a script fails, so the rule checks for its output
+build/gds/%.gds: layout/%.tcl $(SLICES)
+	@mkdir -p build/logs
+	@echo "layout: $*"
+	@rm -f $@
+	@$(MAGIC) $< > build/logs/layout.$*.txt 2>&1 < /dev/null
+	@grep -q "^writing $*" build/logs/layout.$*.txt && test -s $@ \
+		|| { tail -n 20 build/logs/layout.$*.txt; echo "layout: $* was not written"; exit 1; }
+
+extract: build/extracted/.done
+
+build/extracted/.done: $(CELLS:%=build/gds/%.gds) $(CELLS:%=schematic/%.spice) $(CONFIG)
+	@echo "extract: $(CELLS) $(KIT)"
+	@signoff extract $(CONFIG) $(CELLS) $(KIT)
+	@touch $@
+
+# Run the tcltest suite and give its count as one plain line
+test:
+	@mkdir -p build/logs
+	tclsh tests/all.tcl 2>&1 | tee build/logs/test.txt
+	@awk '$$2 == "Total" { print "tests: " $$5 " passed, " $$9 " failed" }' build/logs/test.txt
+
+# Run every check once, then the project's own comparisons and the session report
+check: test layout extract
+	@rm -f $(SESSIONS)
+	@mkdir -p build/logs
+	@echo "signoff: run $(CONFIG)"
+	@start=$$(date +%s); \
+	 signoff run $(CONFIG) 2>&1 | tee build/logs/signoff.txt; status=$${PIPESTATUS[0]}; \
+	 echo "signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+	@$(MAKE) --no-print-directory report
+
+report:
+	tclsh study/handcalc.tcl build/extracted/spine_column64.spice A \
+		$$(tclsh study/figure.tcl build/signoff/spine column.load_fF tt)
+	tclsh study/handcalc.tcl build/extracted/sky130_fd_sc_hd__clkbuf_16.spice A \
+		$$(tclsh study/figure.tcl build/signoff/spine column.cin_kit_fF tt)
+	tclsh study/sessions.tcl $(SESSIONS)
+
+study: layout extract
+	@rm -f $(SESSIONS)
+	signoff run $(CONFIG) --only spec
+	tclsh study/results.tcl build/signoff/spine/report.json doc/results.rst
+	tclsh study/sessions.tcl $(SESSIONS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,84 @@
+# Bench helpers for ngspice sessions
+
+namespace eval bench {
+    variable sessions build/sessions.tsv
+}
+
+# Read "name = value" lines that ngspice printed
+proc bench::values {text names} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s.*)?$} $line -> name value]} {
+            dict set found $name $value
+        }
+    }
+    set result {}
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "ngspice printed no value for $name"
+        }
+        set value [dict get $found $name]
+        if {![bench::number $value]} {
+            error "ngspice printed '$value' for $name, which is not a finite number"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Take the larger of two edges' figures
+proc bench::worse {rise fall} {
+    foreach value [list $rise $fall] {
+        if {![bench::number $value]} {
+            error "edge figure '$value' is not a finite number"
+        }
+    }
+    return [expr {max($rise, $fall)}]
+}
+
+# Run one ngspice session and log its CPU time and peak memory
+proc bench::ngspice {deck label} {
+    variable sessions
+    set folder [file dirname $deck]
+    set timing [file join $folder time.txt]
+    set log [file join $folder [file rootname [file tail $deck]].out]
+    set status [catch {
+        exec /usr/bin/time -f "%e %U %S %M" -o $timing ngspice -b $deck > $log 2>@1
+    } message]
+    set text [expr {[file exists $log] ? [bench::slurp $log] : ""}]
+    if {[file exists $timing]} {
+        set fields [lindex [split [string trim [bench::slurp $timing]] \n] end]
+        file mkdir [file dirname $sessions]
+        set channel [open $sessions a]
+        puts $channel [join [list $label {*}$fields] \t]
+        close $channel
+    }
+    if {$status} {
+        error "ngspice failed on $deck: $message"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|measure .* failed|unable to open} $line]} {
+            error "ngspice reported '[string trim $line]' on $deck"
+        }
+    }
+    return $text
+}
+
+# Accept plain finite numbers only, so nan and inf fail
+proc bench::number {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
+proc bench::slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc bench::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan of the spine driver study was reviewed before any layout was drawn, from the sides of normal operation, limits and errors, and budgets. The reviewers worked by reading, hand calculation and small schematic-level ngspice decks. Every fault they found was fixed in the plan, and the table below gives the test or run that covers each fix. A fix whose test belongs to a part that is not built yet stands in signoff/pending until that part exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a tap strip under each rail and every second slice mirrored, the stack needs 2.88 um (2.96 um with a gate contact between the device rows). That exceeds the 2.72 um pitch, so no slice can pass DRC.
+     - high
+     - Taps sit in a local tap column at the left end of each slice, under the met2 input stripe, and none runs along a rail. The stack is then about 2.47 um. When drawn with a gap of 0.27 um between the tap column and the first diffusion, the implants that Magic generates left nsdm and psdm slivers narrower than 0.38 um (KLayout rules nsdm.2 and psdm.2). The gap was widened to 0.65 um, so a slice of F pairs is 2.36 + 0.44 F um wide.
+     - signoff drc on spine_inv_unit, spine_inv_slice and spine_column64, where the column checks 64 abutted slices with every second one mirrored. Passes.
+   * - R2
+     - make layout drew the rivals from sizes.tcl before make sizes rewrote it, and the fits that set C_unit ran after the rivals. A CI run could judge a stale layout and leave a different sizes.tcl behind.
+     - high
+     - The build runs in a fixed order (templates and column, fits, sizes, rivals, views, benches). layout/sizes.tcl is committed and make check never rewrites it. It recomputes the sizes into build/ and fails when a committed stage differs.
+     - make check's sizes comparison, with a test in which a stage differs. Sizing part, not built yet, stands in signoff/pending.
+   * - R3
+     - Sizes can fall on a rounding edge. A 0.4 % change in C_in moves chain4's last stage between 74.49 and 74.55 pairs, and a 74-pair layout against a hand-written 75-pair schematic is 1.35 % off, beyond the 1 % that LVS allows.
+     - high
+     - Rival and tile schematics are generated from sizes.tcl and never from layout, and a test holds their finger counts equal to it. Stage 1 rounds down, so no rival's input capacitance exceeds clkbuf_16's. A recomputed size within 0.05 pairs of a rounding edge accepts either neighbour.
+     - The schematic-against-sizes test and signoff lvs on every rival. Sizing and rivals parts, not built yet, stand in signoff/pending.
+   * - R4
+     - The column had only its input A. Once the spine's resistance is extracted its far end is an unnamed node, so the far-end slew, the kit ratio and the sweep had no common point to measure (chain3 gave 188 ps at A but 220 ps at the far end).
+     - medium to high
+     - Every driver is measured at row0_out and row63_out through the same column netlist. The far-end slew is read at the gate of row 63's receiver, which the bench finds in the extracted netlist from row63_out. The bench fails when it cannot find that node.
+     - The outputs row0_out to row63_out are named in the column's schematic and labelled in its layout. The node finder with its test (a small extracted netlist, a missing node, a garbled file) and the spine bench at three corners belong to the spine bench part, not built yet, and stand in signoff/pending.
+   * - R5
+     - A binding bar of 0.80 against clkbuf_16 left almost no margin (chain3 at 0.78 to 0.80 at tt and 0.75 to 0.77 at ss and ff), and a goal of 0.60 was out of reach.
+     - medium
+     - The binding bar is 0.85 on the upstream-stage path and the stretch goal is 0.75, both in signoff/spine.limits.toml. They are set again once the first extracted rival is measured, and never loosened.
+     - The spine bench, and the extracted ratio that the rivals part reports. Spine bench and rivals parts, not built yet, stand in signoff/pending.
+   * - R6
+     - Loading the kit's models costs ngspice about 4 s a session, so about 1,850 separate runs need about 149 CPU-minutes, beyond the CPU budget and beyond an hour of CI on 2 cores. The benches also ran twice, in make study and in signoff.
+     - high
+     - One ngspice session loops over a whole grid with alterparam (36 points in 3.6 s against 133 s as separate runs). The benches run once, inside signoff run, and make study reads report.json. The sweep runs at tt only and outside CI. Budgets are counted in sessions.
+     - make check prints the number of ngspice sessions the project's own code ran, their CPU time and the largest peak memory. The column bench runs one session a corner. Covered.
+   * - R7
+     - A plain spine deck holding every driver and a column for each is about 9,500 transistors, about 7.6 GB a corner. Both large benches at three corners would need 52 GB.
+     - medium
+     - The spine and rivals benches are command benches that run one driver per ngspice session in the worker pool.
+     - The peak memory in make check's session report. The column bench is a command bench with one session a corner. Covered.
+   * - R8
+     - With every driver in one bench, spine_inv1 reaches 80 % about 2 ns after its input at ss. A window sized for $top makes that measure fail, which voids the run and fails $top's binding rows although they are met.
+     - medium
+     - The binding spine bench holds only $top and clkbuf_16. Every other driver is in the stretch rivals bench, whose measures are listed in may_fail. The transient window is 8 ns.
+     - The spine and rivals benches at ss. Spine bench and rivals parts, not built yet, stand in signoff/pending.
+   * - R9
+     - A tile carries its own 500 fF, so its delay ranges at tt, ss and ff (219, 307 and 172 ps for chain3) do not overlap, and a Verilog delay taken from the tt table lies outside the ss and ff tables.
+     - medium
+     - Tiles have no output port. From outside they are a load on A, and the spine bench judges them at every corner. A driver's Verilog is confirmed with ``signoff run --only liberty`` before it is committed.
+     - signoff liberty on the rivals. Characteriser part, not built yet, stands in signoff/pending.
+   * - R10
+     - The sweep had only the 64-row load. Building 256 rows from four parallel columns gives four 174 um spines (about 19 ps of wire delay) in place of one 696 um spine (about 311 ps).
+     - medium
+     - The sweep draws columns of 16, 32, 128 and 256 rows with the same script. cell::column in layout/cell.tcl already takes the row count.
+     - The sweep part, not built yet, stands in signoff/pending.
+
+Second review
+-------------
+
+A second reading of the plan found four more cases. They were found by reading alone, and none was simulated because the parts they concern are not built. Each stands in signoff/pending with the rule below until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 45 20
+
+   * - ID
+     - Failing case
+     - Rule
+     - Status
+   * - S1
+     - A figure given as one number does not say which edge it judges. A mean ratio of 0.84 can hide a falling edge at 0.91, and a duty cycle of -17 % passes a maximum of 10.
+     - In the spine bench, kit_ratio is the worse of the rising and falling ratios, each comparing $top and clkbuf_16 on the same edge of the spine. skew_ps and slew_far_ps are taken on the worse edge, and duty_pct is an absolute value. The column bench built now already prints both edges and takes the larger as load_fF.
+     - Spine bench not built yet.
+   * - S2
+     - An inverting driver such as spine_chain3 could pass as a replacement for clkbuf_16, which does not invert.
+     - $top must be non-inverting (spine_chain2 or spine_chain4), and signoff/spine.toml names spine_chain4. The spine bench fails when the polarity of $top differs from that of clkbuf_16. spine_chain3 stays a stretch rival and is reported as inverting.
+     - Spine bench and rivals not built yet.
+   * - S3
+     - The binding spine bench never simulated the tiles, so the drawn joint between $top and the column was not judged there.
+     - The tile of $top runs in the binding spine bench as a session of its own. slew_far_ps and skew_ps are the worse of the tile and the separately joined netlists, and a failed measure on the tile fails the bench.
+     - Spine bench and tiles not built yet.
+   * - S4
+     - A bare NAND2 clock gate cuts or adds a pulse when enable changes while the clock is high.
+     - A latch that is transparent while the clock is low drives the enable input of the NAND2. Its setup and hold are characterised, and a bench moves enable in both phases of the clock.
+     - Clock-gated driver not built yet.

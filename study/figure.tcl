@@ -1,0 +1,28 @@
+# Bench figures from a signoff run folder
+source [file join [file dirname [info script]] .. benches bench.tcl]
+
+namespace eval figure {}
+
+# One figure that a bench printed at one corner of a run
+proc figure::read {run figure corner} {
+    if {![regexp {^(\w+)\.(\w+)$} $figure -> bench_name name]} {
+        error "figure '$figure' is not BENCH.NAME"
+    }
+    set log [file join $run spec $bench_name $corner command.log]
+    if {![file exists $log]} {
+        error "the run in $run has no output of bench $bench_name at $corner"
+    }
+    return [dict get [bench::values [bench::slurp $log] [list $name]] $name]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh study/figure.tcl RUN_FOLDER BENCH.NAME CORNER"
+        exit 2
+    }
+    if {[catch {figure::read {*}$argv} value]} {
+        puts stderr "figure: $value"
+        exit 1
+    }
+    puts $value
+}
