@@ -48,10 +48,7 @@ check: test layout extract
 	@$(MAKE) --no-print-directory report
 
 report:
-	tclsh study/handcalc.tcl build/extracted/spine_column64.spice A \
-		$$(tclsh study/figure.tcl build/signoff/spine column.load_fF tt)
-	tclsh study/handcalc.tcl build/extracted/sky130_fd_sc_hd__clkbuf_16.spice A \
-		$$(tclsh study/figure.tcl build/signoff/spine column.cin_kit_fF tt)
+	tclsh study/crosscheck.tcl build/signoff/spine build/extracted
 	tclsh study/sessions.tcl $(SESSIONS)
 
 study: layout extract

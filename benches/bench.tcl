@@ -33,7 +33,7 @@ proc bench::worse {rise fall} {
             error "edge figure '$value' is not a finite number"
         }
     }
-    return [expr {max($rise, $fall)}]
+    return [expr {max([scan $rise %g], [scan $fall %g])}]
 }
 
 # Run one ngspice session and log its CPU time and peak memory
@@ -57,7 +57,7 @@ proc bench::ngspice {deck label} {
         error "ngspice failed on $deck: $message"
     }
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|measure .* failed|unable to open} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|\ymeas(ure)?\s+\w+\s+\S+.*failed!|unable to open} $line]} {
             error "ngspice reported '[string trim $line]' on $deck"
         }
     }

@@ -1,8 +1,4 @@
 # Spine slice primitives
-#
-# Every drawing proc paints in microns relative to the slice that
-# slice::at has chosen. A mirrored slice is flipped about its own
-# middle, so it shares its VDD rail with the slice below it.
 
 namespace eval slice {
     variable pitch 2.72
@@ -26,6 +22,9 @@ namespace eval slice {
     # horizontal plan, input stripe at the left edge
     variable stripe_width 0.60
     variable tap_x 0.30
+    # Keep the diffusion 0.65 um clear of the tap column. At the 0.27 um
+    # minimum, the implants that Magic generates leave nsdm and psdm slivers
+    # under 0.38 um that KLayout's deck rejects (nsdm.2, psdm.2).
     variable diff_x 1.035
     variable finger_pitch 0.44
     variable gate_length 0.15
@@ -39,7 +38,7 @@ namespace eval slice {
 # Split F finger pairs over as few slices as hold them
 proc slice::split {pairs} {
     variable pairs_max
-    if {![string is integer -strict $pairs] || $pairs < 1} {
+    if {![regexp {^[1-9][0-9]*$} $pairs]} {
         error "finger pairs must be a whole number of at least 1, not '$pairs'"
     }
     set count [expr {($pairs + $pairs_max - 1) / $pairs_max}]
@@ -60,6 +59,8 @@ proc slice::width {pairs} {
 }
 
 # Choose the slice that later calls draw in
+# A mirrored slice is flipped about its own middle, so it shares its
+# VDD rail and n-well with the slice below it.
 proc slice::at {x y {mirrored 0}} {
     variable x0 $x
     variable y0 $y

@@ -1,9 +1,7 @@
 # Study results page
 package require json
-set here [file dirname [info script]]
-source [file join $here figure.tcl]
-source [file join $here handcalc.tcl]
-source [file join $here sessions.tcl]
+source [file join [file dirname [info script]] crosscheck.tcl]
+source [file join [file dirname [info script]] sessions.tcl]
 
 namespace eval results {
     variable corners {tt ss ff}
@@ -50,23 +48,26 @@ proc results::write {run target} {
     }
 
     # Compare with the hand calculation at tt
+    lassign [crosscheck::rows $run build/extracted tt] hand rows
     lappend lines "" "Hand calculation" "----------------" ""
     lappend lines "study/handcalc.tcl sums, over the net A of each extracted netlist, the gate\
         capacitance of every device whose gate is on it (oxide plus overlaps, the drain overlap\
-        counted twice) and the wiring capacitance that leaves the net. The check fails outside\
-        a ratio of 0.7 to 1.3, so a factor of 2 cannot pass."
+        counted twice) and the wiring capacitance that leaves the net. make check fails when a\
+        measured figure lies outside 0.7 to 1.3 times the hand figure, so a factor of 2 cannot pass."
     lappend lines "" ".. list-table::" "   :header-rows: 1" ""
-    lappend lines "   * - netlist at tt" "     - gate (fF)" "     - wiring (fF)" "     - hand (fF)" \
-        "     - measured (fF)" "     - measured / hand"
-    foreach {cell figure} {spine_column64 column.load_fF sky130_fd_sc_hd__clkbuf_16 column.cin_kit_fF} {
-        set load [handcalc::net_load [handcalc::read_netlist build/extracted/$cell.spice] A]
-        set measured [figure::read $run $figure tt]
-        set ratio [handcalc::compare $measured [dict get $load total_fF]]
-        lappend lines "   * - $cell" \
-            [format "     - %.1f" [dict get $load gate_fF]] \
-            [format "     - %.1f" [dict get $load wiring_fF]] \
-            [format "     - %.1f" [dict get $load total_fF]] \
-            "     - $measured" [format "     - %.3f" $ratio]
+    lappend lines "   * - figure at tt" "     - gate (fF)" "     - wiring (fF)" "     - hand" \
+        "     - measured" "     - measured / hand"
+    foreach row $rows {
+        set figure [dict get $row figure]
+        if {[dict exists $hand $figure]} {
+            set gate [format %.1f [dict get $hand $figure gate_fF]]
+            set wiring [format %.1f [dict get $hand $figure wiring_fF]]
+        } else {
+            lassign {"" ""} gate wiring
+        }
+        lappend lines "   * - $figure" "     - $gate" "     - $wiring" \
+            [format "     - %.4g" [dict get $row hand]] "     - [dict get $row measured]" \
+            [format "     - %.3f" [dict get $row ratio]]
     }
 
     # Report the simulation cost

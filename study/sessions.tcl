@@ -21,11 +21,11 @@ proc sessions::summary {path} {
         }
         lassign $fields label elapsed user system memory
         foreach value [list $elapsed $user $system] {
-            if {![string is double -strict $value] || $value < 0} {
+            if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)$} $value]} {
                 error "session log line '$line' has a bad time '$value'"
             }
         }
-        if {![string is entier -strict $memory] || $memory <= 0} {
+        if {![regexp {^[1-9][0-9]*$} $memory]} {
             error "session log line '$line' has a bad peak memory '$memory'"
         }
         incr count

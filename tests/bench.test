@@ -1,0 +1,200 @@
+# Bench helper tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure -verbose {pass error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+source [file join [file dirname $here] benches bench.tcl]
+
+# Compare numbers to a relative 1e-9
+proc approx {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {![string is double -strict $got] || abs($got - $want) > 1e-9 * abs($want)} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch approx approx
+
+proc read_case {name} {
+    bench::slurp [file join $::cases $name]
+}
+
+puts "bench: reading cases in $cases"
+
+# Read printed values
+test values-meas {meas lines with targ/trig and from/to give their values} -body {
+    bench::values [read_case bench_rc.out] {tdelay trise vmean}
+} -result {tdelay 7.035507e-11 trise 2.229174e-10 vmean 1.557012e+00}
+
+test values-print {a print line gives its value} -body {
+    bench::values [read_case bench_rc.out] {vend}
+} -result {vend 1.799883e+00}
+
+test values-failed-meas {a measure that ngspice reported as failed is missing} -body {
+    bench::values [read_case bench_rc.out] {tdelay tfall}
+} -returnCodes error -result {ngspice printed no value for tfall}
+
+test values-missing {a name that was never printed fails} -body {
+    bench::values [read_case bench_rc.out] {tslew}
+} -returnCodes error -result {ngspice printed no value for tslew}
+
+test values-nan {nan fails} -body {
+    bench::values "tdelay              =  nan targ=  1.05e-10 trig=  3.50e-11\n" {tdelay}
+} -returnCodes error -match glob -result {*'nan'*not a finite number}
+
+test values-negative-nan {-nan fails} -body {
+    bench::values "vend = -nan\n" {vend}
+} -returnCodes error -match glob -result {*'-nan'*not a finite number}
+
+test values-inf {inf fails} -body {
+    bench::values "vmean = inf from=  0.000000e+00 to=  1.000000e-09\n" {vmean}
+} -returnCodes error -match glob -result {*'inf'*not a finite number}
+
+test values-garbled {1.2.3 fails} -body {
+    bench::values "vend = 1.2.3\n" {vend}
+} -returnCodes error -match glob -result {*'1.2.3'*not a finite number}
+
+test values-empty {empty output fails} -body {
+    bench::values "" {vend}
+} -returnCodes error -result {ngspice printed no value for vend}
+
+# Pick the worse edge
+test worse-fall {the falling figure wins when it is larger} -body {
+    bench::worse 1.5e-10 2.25e-10
+} -match approx -result 2.25e-10
+
+test worse-rise {the rising figure wins when it is larger} -body {
+    bench::worse 2.25e-10 1.5e-10
+} -match approx -result 2.25e-10
+
+test worse-leading-zero {a figure with a leading zero is read as decimal} -body {
+    bench::worse 010 9
+} -result 10.0
+
+test worse-equal {equal figures give that figure} -body {
+    bench::worse 3.0e-11 3.0e-11
+} -match approx -result 3.0e-11
+
+test worse-negative {the larger of two negative figures is the one nearer zero} -body {
+    list [bench::worse -4 -7] [bench::worse -7 -4]
+} -match approx -result {-4 -4}
+
+test worse-text-rise {a word as the rising figure fails} -body {
+    bench::worse fast 1.5e-10
+} -returnCodes error -result {edge figure 'fast' is not a finite number}
+
+test worse-nan-fall {nan as the falling figure fails} -body {
+    bench::worse 1.5e-10 nan
+} -returnCodes error -result {edge figure 'nan' is not a finite number}
+
+test worse-empty {an empty figure fails} -body {
+    bench::worse "" 1.5e-10
+} -returnCodes error -result {edge figure '' is not a finite number}
+
+# Read the environment
+test env-set {a set variable gives its value} -setup {
+    set ::env(SPINE_BENCH_PROBE) /tmp/probe
+} -body {
+    bench::env SPINE_BENCH_PROBE
+} -cleanup {
+    unset -nocomplain ::env(SPINE_BENCH_PROBE)
+} -result /tmp/probe
+
+test env-unset {an unset variable fails} -setup {
+    unset -nocomplain ::env(SPINE_BENCH_PROBE)
+} -body {
+    bench::env SPINE_BENCH_PROBE
+} -returnCodes error -match glob -result {SPINE_BENCH_PROBE is not set*}
+
+test env-empty {an empty variable fails} -setup {
+    set ::env(SPINE_BENCH_PROBE) ""
+} -body {
+    bench::env SPINE_BENCH_PROBE
+} -cleanup {
+    unset -nocomplain ::env(SPINE_BENCH_PROBE)
+} -returnCodes error -match glob -result {SPINE_BENCH_PROBE is not set*}
+
+# Run real ngspice sessions
+#
+# Every test works in a fresh folder under /tmp and changes into it,
+# because bench::ngspice writes build/sessions.tsv relative to the
+# current folder.
+set ::env(OMP_NUM_THREADS) 1
+set start [pwd]
+set scratch [file join /tmp spinedriver-bench-[pid]]
+
+proc enter_scratch {} {
+    file delete -force $::scratch
+    file mkdir $::scratch
+    cd $::scratch
+}
+
+proc leave_scratch {} {
+    cd $::start
+    file delete -force $::scratch
+}
+
+proc copy_case {name} {
+    file copy [file join $::cases $name] $::scratch
+    return [file join $::scratch $name]
+}
+
+proc session_lines {} {
+    split [string trim [bench::slurp [file join $::scratch build sessions.tsv]]] \n
+}
+
+test ngspice-divider {a divider deck prints its output and logs one session} -setup {
+    enter_scratch
+    file mkdir build
+    set channel [open build/sessions.tsv w]
+    puts $channel "earlier\t1.00\t0.90\t0.05\t120000"
+    close $channel
+} -body {
+    set text [bench::ngspice [copy_case bench_divider.spice] divider_op]
+    set vout [dict get [bench::values $text {vout}] vout]
+    set lines [session_lines]
+    set fields [split [lindex $lines end] \t]
+    list [expr {abs($vout - 0.9) < 1e-6}] [llength $lines] [lindex $lines 0] \
+        [llength $fields] [lindex $fields 0] \
+        [string is double -strict [lindex $fields 1]] \
+        [string is double -strict [lindex $fields 2]] \
+        [string is double -strict [lindex $fields 3]] \
+        [expr {[string is entier -strict [lindex $fields 4]] && [lindex $fields 4] > 0}]
+} -cleanup {
+    leave_scratch
+} -result [list 1 2 "earlier\t1.00\t0.90\t0.05\t120000" 5 divider_op 1 1 1 1]
+
+test ngspice-bad-measure {a measure that cannot trigger fails the session} -setup {
+    enter_scratch
+} -body {
+    bench::ngspice [copy_case bench_bad_measure.spice] bad_measure
+} -cleanup {
+    leave_scratch
+} -returnCodes error -match glob -result {ngspice reported '*tcross*' on *}
+
+test ngspice-syntax {a deck that calls an undefined subcircuit fails the session} -setup {
+    enter_scratch
+} -body {
+    bench::ngspice [copy_case bench_unknown_subckt.spice] unknown_subckt
+} -cleanup {
+    leave_scratch
+} -returnCodes error -match glob -result {ngspice failed on *bench_unknown_subckt.spice*}
+
+test ngspice-failed-logged {a failed session is still logged} -setup {
+    enter_scratch
+} -body {
+    catch {bench::ngspice [copy_case bench_unknown_subckt.spice] unknown_subckt}
+    set lines [session_lines]
+    list [llength $lines] [lindex [split [lindex $lines 0] \t] 0] [llength [split [lindex $lines 0] \t]]
+} -cleanup {
+    leave_scratch
+} -result {1 unknown_subckt 5}
+
+cleanupTests

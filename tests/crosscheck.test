@@ -1,0 +1,73 @@
+# Column bench against hand figures
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure -verbose {pass error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] study crosscheck.tcl]
+
+# Lay out a fake run folder and extracted netlists
+proc fake_run {load kit height} {
+    set top [makeDirectory crosscheck_run]
+    file delete -force $top
+    file mkdir [file join $top run spec column tt] [file join $top extracted]
+    foreach cell {spine_column64 sky130_fd_sc_hd__clkbuf_16} {
+        file copy -force [file join $::here cases inverter_split.spice] [file join $top extracted $cell.spice]
+    }
+    set channel [open [file join $top run spec column tt command.log] w]
+    puts $channel "load_fF = $load\ncin_kit_fF = $kit\nH = $height"
+    close $channel
+    return $top
+}
+
+# Hand figure of the case netlist, the same for both cells
+set hand [dict get [handcalc::net_load [handcalc::read_netlist [file join $here cases inverter_split.spice]] A] total_fF]
+puts "crosscheck tests: hand figure of the case is [format %.4f $hand] fF"
+
+test crosscheck-equal {figures equal to the hand ones pass} -body {
+    set top [fake_run $hand $hand 1.0]
+    set rows [lindex [crosscheck::rows [file join $top run] [file join $top extracted]] 1]
+    lmap row $rows {format %.3f [dict get $row ratio]}
+} -result {1.000 1.000 1.000}
+
+test crosscheck-load-high {a load just past 1.3 times the hand figure fails} -body {
+    set top [fake_run [expr {$hand * 1.301}] $hand 1.0]
+    crosscheck::rows [file join $top run] [file join $top extracted]
+} -returnCodes error -match glob -result {*outside 0.7 to 1.3*}
+
+test crosscheck-load-inside {a load just inside 1.3 passes} -body {
+    set top [fake_run [expr {$hand * 1.299}] $hand 1.0]
+    format %.3f [dict get [lindex [crosscheck::rows [file join $top run] [file join $top extracted]] 1 0] ratio]
+} -result 1.299
+
+test crosscheck-kit-low {a kit capacitance just under 0.7 times fails} -body {
+    set top [fake_run $hand [expr {$hand * 0.699}] 1.0]
+    crosscheck::rows [file join $top run] [file join $top extracted]
+} -returnCodes error -match glob -result {*outside 0.7 to 1.3*}
+
+test crosscheck-ratio-half {an H off by a factor of 2 fails} -body {
+    set top [fake_run $hand $hand 0.5]
+    crosscheck::rows [file join $top run] [file join $top extracted]
+} -returnCodes error -match glob -result {*outside 0.7 to 1.3*}
+
+test crosscheck-missing-figure {a run without H fails} -body {
+    set top [fake_run $hand $hand 1.0]
+    set channel [open [file join $top run spec column tt command.log] w]
+    puts $channel "load_fF = $hand\ncin_kit_fF = $hand"
+    close $channel
+    crosscheck::rows [file join $top run] [file join $top extracted]
+} -returnCodes error -match glob -result {*no value for H*}
+
+test crosscheck-missing-netlist {a missing extracted netlist fails} -body {
+    set top [fake_run $hand $hand 1.0]
+    file delete [file join $top extracted sky130_fd_sc_hd__clkbuf_16.spice]
+    crosscheck::rows [file join $top run] [file join $top extracted]
+} -returnCodes error -match glob -result {*clkbuf_16*}
+
+test crosscheck-missing-corner {a corner that was not run fails} -body {
+    set top [fake_run $hand $hand 1.0]
+    crosscheck::rows [file join $top run] [file join $top extracted] ss
+} -returnCodes error -match glob -result {*no output of bench column at ss*}
+
+cleanupTests

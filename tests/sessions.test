@@ -1,0 +1,93 @@
+# Session report tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure -verbose {pass error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+source [file join [file dirname $here] study sessions.tcl]
+
+# Compare a summary to the expected one, CPU seconds to a relative 1e-9
+proc same_summary {expected actual} {
+    if {[catch {dict size $actual}] || [lsort [dict keys $actual]] ne [lsort [dict keys $expected]]} {
+        return 0
+    }
+    dict for {key want} $expected {
+        set got [dict get $actual $key]
+        if {$key eq "cpu_s"} {
+            if {![string is double -strict $got] || abs($got - $want) > 1e-9 * abs($want)} {
+                return 0
+            }
+        } elseif {$got ne $want} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch summary same_summary
+
+proc summary_of {name} {
+    sessions::summary [file join $::cases $name]
+}
+
+# The three good logs hold the same lines, so they share one summary
+set expected {count 3 cpu_s 21.49 peak_kB 734512 largest column_ss}
+
+puts "sessions: reading cases in $cases"
+
+# Sum good logs
+test peak-middle {largest peak in the middle line} -body {
+    summary_of sessions_peak_middle.tsv
+} -match summary -result $expected
+
+test peak-first {largest peak in the first line} -body {
+    summary_of sessions_peak_first.tsv
+} -match summary -result $expected
+
+test peak-last {largest peak in the last line} -body {
+    summary_of sessions_peak_last.tsv
+} -match summary -result $expected
+
+# Refuse bad logs
+test missing-file {a log that does not exist fails} -body {
+    summary_of sessions_no_such_log.tsv
+} -returnCodes error -match glob -result {no session log at *sessions_no_such_log.tsv}
+
+test empty-file {an empty log fails} -body {
+    summary_of sessions_empty.tsv
+} -returnCodes error -match glob -result {the session log * is empty}
+
+test garbled-line {a line split by spaces fails} -body {
+    summary_of sessions_garbled.tsv
+} -returnCodes error -match glob -result {*column_ss 12.40*does not have five fields}
+
+test six-fields {a line with a sixth field fails} -body {
+    summary_of sessions_six_fields.tsv
+} -returnCodes error -match glob -result {*does not have five fields}
+
+test negative-time {a system time of -0.01 s fails} -body {
+    summary_of sessions_negative_time.tsv
+} -returnCodes error -match glob -result {*bad time '-0.01'}
+
+test clock-time {a time in minutes and seconds fails} -body {
+    summary_of sessions_clock_time.tsv
+} -returnCodes error -match glob -result {*bad time '0:11.92'}
+
+test nan-time {an elapsed time of nan fails} -body {
+    summary_of sessions_nan_time.tsv
+} -returnCodes error -match glob -result {*bad time 'nan'}
+
+test inf-time {a user time of inf fails} -body {
+    summary_of sessions_inf_time.tsv
+} -returnCodes error -match glob -result {*bad time 'inf'}
+
+test zero-memory {a peak memory of 0 kB fails} -body {
+    summary_of sessions_zero_memory.tsv
+} -returnCodes error -match glob -result {*bad peak memory '0'}
+
+test unit-memory {a peak memory with a unit fails} -body {
+    summary_of sessions_unit_memory.tsv
+} -returnCodes error -match glob -result {*bad peak memory '717M'}
+
+cleanupTests
