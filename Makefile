@@ -53,8 +53,8 @@ report:
 
 study: layout extract
 	@rm -f $(SESSIONS)
-	signoff run $(CONFIG) --only spec
-	tclsh study/results.tcl build/signoff/spine/report.json doc/results.rst
+	signoff run $(CONFIG)
+	tclsh study/results.tcl build/signoff/spine doc/results.rst
 	tclsh study/sessions.tcl $(SESSIONS)
 
 clean:
