@@ -11,7 +11,7 @@ source [file join [file dirname $here] study figure.tcl]
 set run [file join /tmp spinedriver-figure-[pid]]
 file delete -force $run
 file mkdir [file join $run spec column tt]
-file copy [file join $here cases figure_command.log] [file join $run spec column tt command.log]
+file copy [file join $here cases figure_command.out] [file join $run spec column tt command.log]
 
 puts "figure: reading a fake run in $run"
 
