@@ -69,6 +69,7 @@ proc bench::number {value} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
 }
 
+# Read a whole file
 proc bench::slurp {path} {
     set channel [open $path]
     set text [read $channel]
@@ -76,6 +77,7 @@ proc bench::slurp {path} {
     return $text
 }
 
+# Read a variable that signoff sets
 proc bench::env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "$name is not set; run this bench through signoff"

@@ -14,15 +14,3 @@ proc figure::read {run figure corner} {
     }
     return [dict get [bench::values [bench::slurp $log] [list $name]] $name]
 }
-
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh study/figure.tcl RUN_FOLDER BENCH.NAME CORNER"
-        exit 2
-    }
-    if {[catch {figure::read {*}$argv} value]} {
-        puts stderr "figure: $value"
-        exit 1
-    }
-    puts $value
-}

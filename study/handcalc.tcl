@@ -259,28 +259,3 @@ proc handcalc::compare {measured hand} {
     }
     return $ratio
 }
-
-proc handcalc::main {arguments} {
-    if {[llength $arguments] != 3} {
-        puts stderr "usage: tclsh handcalc.tcl NETLIST NET MEASURED_fF"
-        return 1
-    }
-    lassign $arguments path net measured
-
-    if {[catch {
-        set load [net_load [read_netlist $path] $net]
-        puts [format "gate_fF = %.2f" [dict get $load gate_fF]]
-        puts [format "wiring_fF = %.2f" [dict get $load wiring_fF]]
-        puts [format "hand_fF = %.2f" [dict get $load total_fF]]
-        set ratio [compare $measured [dict get $load total_fF]]
-        puts [format "ratio = %.3f" $ratio]
-    } message]} {
-        puts stderr "handcalc: $message"
-        return 1
-    }
-    return 0
-}
-
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    exit [handcalc::main $::argv]
-}

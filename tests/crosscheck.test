@@ -70,4 +70,21 @@ test crosscheck-missing-corner {a corner that was not run fails} -body {
     crosscheck::rows [file join $top run] [file join $top extracted] ss
 } -returnCodes error -match glob -result {*no output of bench column at ss*}
 
+# Run the command line that make check uses
+proc run_crosscheck {top} {
+    set script [file join [file dirname $::here] study crosscheck.tcl]
+    set code [catch {exec [info nameofexecutable] $script [file join $top run] [file join $top extracted] 2>@1} output]
+    return [list $code $output]
+}
+
+test crosscheck-script-pass {the command line prints three ratios and exits 0} -body {
+    lassign [run_crosscheck [fake_run $hand $hand 1.0]] code output
+    list $code [regexp -all -line {^crosscheck: \S+ measured .* ratio 1\.000 } $output]
+} -result {0 3}
+
+test crosscheck-script-fail {the command line exits 1 outside the band} -body {
+    lassign [run_crosscheck [fake_run [expr {$hand * 2}] $hand 1.0]] code output
+    list $code [string match {*outside 0.7 to 1.3*} $output]
+} -result {1 1}
+
 cleanupTests

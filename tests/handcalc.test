@@ -37,11 +37,6 @@ proc load_of {name net} {
     handcalc::net_load [handcalc::read_netlist [file join $::cases $name]] $net
 }
 
-proc run_script {args} {
-    set code [catch {exec [info nameofexecutable] $::script {*}$args 2>@1} output]
-    return [list $code $output]
-}
-
 puts "handcalc: reading cases in $cases"
 
 # Split inverter
@@ -145,23 +140,5 @@ test compare-8 {zero, negative and infinite input fails} -body {
     list [catch {handcalc::compare 0 100}] [catch {handcalc::compare 100 -5}] \
         [catch {handcalc::compare Inf 100}]
 } -result {1 1 1}
-
-# Command line
-test script-1 {the script prints every figure and passes} -body {
-    set total [expr {$split_gate + $split_wiring}]
-    lassign [run_script [file join $cases inverter_split.spice] A $total] code output
-    list $code [regexp -all -line {^(gate_fF|wiring_fF|hand_fF|ratio) = } $output] \
-        [regexp -line {^ratio = 1\.000$} $output]
-} -result {0 4 1}
-
-test script-2 {the script fails outside the band} -body {
-    lassign [run_script [file join $cases inverter_split.spice] A 1.0] code output
-    list $code [string match {*outside 0.7 to 1.3*} $output]
-} -result {1 1}
-
-test script-3 {the script fails on a missing argument or file} -body {
-    list [lindex [run_script [file join $cases inverter_split.spice] A] 0] \
-        [lindex [run_script [file join $cases missing.spice] A 5] 0]
-} -result {1 1}
 
 cleanupTests
