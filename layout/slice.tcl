@@ -7,8 +7,10 @@ namespace eval slice {
     # vertical stack of one slice, VSS edge at 0
     variable rail_half 0.24
     variable ndiff {0.235 0.785}
-    variable pdiff {1.335 2.435}
-    variable gate {0.105 2.565}
+    # The p-diffusion sits 0.045 um above the n-tap so that a poly contact
+    # fits between the diffusions (0.19 um to ndiff, 0.235 um to pdiff).
+    variable pdiff {1.38 2.48}
+    variable gate {0.105 2.61}
     variable bar {0.895 1.225}
     variable ptap {0.20 0.74}
     variable ntap {1.335 2.435}
@@ -18,6 +20,8 @@ namespace eval slice {
     variable nwell_top 2.91
     variable track {0.975 1.145}
     variable strap {0.93 1.19}
+    variable out_track {1.645 1.815}
+    variable out_strap {1.60 1.86}
 
     # horizontal plan, input stripe at the left edge
     variable stripe_width 0.60
@@ -138,7 +142,7 @@ proc slice::frame {width} {
     slice::paint viali $left [expr {$pitch - 0.085}] $right [expr {$pitch + 0.085}]
 }
 
-# Finger pairs of one inverter slice, gate fed from the input stripe
+# Finger pairs of one inverter slice, gate fed along its length
 proc slice::fingers {pairs} {
     variable pitch
     variable ndiff
@@ -147,6 +151,8 @@ proc slice::fingers {pairs} {
     variable bar
     variable track
     variable strap
+    variable out_track
+    variable out_strap
     variable tap_x
     variable diff_x
     variable finger_pitch
@@ -160,7 +166,7 @@ proc slice::fingers {pairs} {
     slice::paint ndiff $diff_x [lindex $ndiff 0] $diff_right [lindex $ndiff 1]
     slice::paint pdiff $diff_x [lindex $pdiff 0] $diff_right [lindex $pdiff 1]
 
-    # gates and the bar that joins them to the input
+    # gates and the poly bar between the diffusions
     for {set i 0} {$i < $pairs} {incr i} {
         set left [expr {$diff_x + 0.29 + $finger_pitch * $i}]
         slice::paint poly $left [lindex $gate 0] [expr {$left + $gate_length}] [lindex $gate 1]
@@ -178,6 +184,7 @@ proc slice::fingers {pairs} {
 
     # source and drain stripes, every one contacted along its width
     set first_drain {}
+    set last_feed $tap_x
     for {set j 0} {$j <= $pairs} {incr j} {
         set left [expr {$diff_x + 0.06 + $finger_pitch * $j}]
         set right [expr {$left + 0.17}]
@@ -186,7 +193,7 @@ proc slice::fingers {pairs} {
         if {$j % 2} {
             # drain joins both halves and the output strap
             slice::paint locali $left [expr {[lindex $ndiff 0] - 0.02}] $right [expr {[lindex $pdiff 1] + 0.02}]
-            slice::paint viali $left [lindex $track 0] $right [lindex $track 1]
+            slice::paint viali $left [lindex $out_track 0] $right [lindex $out_track 1]
             if {$first_drain eq ""} {
                 set first_drain $left
             }
@@ -196,13 +203,26 @@ proc slice::fingers {pairs} {
             slice::paint viali $left -0.085 $right 0.085
             slice::paint locali $left [expr {[lindex $pdiff 0] - 0.02}] $right [expr {$pitch + 0.085}]
             slice::paint viali $left [expr {$pitch - 0.085}] $right [expr {$pitch + 0.085}]
+
+            # Feed the bar from the gate strap in the gap that the source
+            # leaves between its halves. The li pad is as tall as the contact,
+            # so it keeps 0.17 um from the source li above and below.
+            if {$j < $pairs} {
+                slice::paint polycont $left [lindex $track 0] $right [lindex $track 1]
+                slice::paint locali [expr {$left - 0.085}] [lindex $track 0] [expr {$right + 0.085}] [lindex $track 1]
+                slice::paint viali $left [lindex $track 0] $right [lindex $track 1]
+                set last_feed [expr {$left + 0.085}]
+            }
         }
     }
 
-    # output strap to the right stripe
+    # gate strap from the input stack over the slice
+    slice::paint metal1 [expr {$tap_x - 0.16}] [lindex $strap 0] [expr {$last_feed + 0.145}] [lindex $strap 1]
+
+    # output strap over the p-diffusion to the right stripe
     set out_x [expr {$width - $stripe_width / 2.0}]
-    slice::paint metal1 [expr {$first_drain - 0.06}] [lindex $strap 0] [expr {$out_x + 0.16}] [lindex $strap 1]
-    slice::paint via1 [expr {$out_x - 0.13}] 0.93 [expr {$out_x + 0.13}] 1.19
+    slice::paint metal1 [expr {$first_drain - 0.06}] [lindex $out_strap 0] [expr {$out_x + 0.16}] [lindex $out_strap 1]
+    slice::paint via1 [expr {$out_x - 0.13}] [lindex $out_strap 0] [expr {$out_x + 0.13}] [lindex $out_strap 1]
 }
 
 # A whole inverter slice of F finger pairs
