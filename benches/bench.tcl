@@ -2,6 +2,13 @@
 
 namespace eval bench {
     variable sessions build/sessions.tsv
+
+    # Harmless warnings, as {text reason} pairs
+    #
+    # Any other line that begins with "Warning" fails the run, because
+    # ngspice warns when it drops a bad deck line and then simulates the rest.
+    # The text must be the whole trimmed line, exactly as ngspice prints it.
+    variable harmless {}
 }
 
 # Read "name = value" lines that ngspice printed
@@ -57,11 +64,29 @@ proc bench::ngspice {deck label} {
         error "ngspice failed on $deck: $message"
     }
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|\ymeas(ure)?\s+\w+\s+\S+.*failed!|unable to open} $line]} {
+        if {[bench::fails $line]} {
             error "ngspice reported '[string trim $line]' on $deck"
         }
     }
     return $text
+}
+
+# Tell whether one line of ngspice output fails the run
+proc bench::fails {line} {
+    variable harmless
+    if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|\ymeas(ure)?\s+\w+\s+\S+.*failed!|unable to open} $line]} {
+        return 1
+    }
+    if {![regexp -nocase {^\s*warning} $line]} {
+        return 0
+    }
+    set text [string trim $line]
+    foreach entry $harmless {
+        if {[lindex $entry 0] eq $text} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Accept plain finite numbers only, so nan and inf fail

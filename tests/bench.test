@@ -123,22 +123,20 @@ test env-empty {an empty variable fails} -setup {
 
 # Run real ngspice sessions
 #
-# Every test works in a fresh folder under /tmp and changes into it,
-# because bench::ngspice writes build/sessions.tsv relative to the
-# current folder.
+# Every test works in a fresh folder under the tcltest scratch folder and
+# changes into it, because bench::ngspice writes build/sessions.tsv relative
+# to the current folder.
 set ::env(OMP_NUM_THREADS) 1
 set start [pwd]
-set scratch [file join /tmp spinedriver-bench-[pid]]
 
 proc enter_scratch {} {
-    file delete -force $::scratch
-    file mkdir $::scratch
+    set ::scratch [makeDirectory bench_scratch]
     cd $::scratch
 }
 
 proc leave_scratch {} {
     cd $::start
-    file delete -force $::scratch
+    removeDirectory bench_scratch
 }
 
 proc copy_case {name} {
@@ -149,6 +147,8 @@ proc copy_case {name} {
 proc session_lines {} {
     split [string trim [bench::slurp [file join $::scratch build sessions.tsv]]] \n
 }
+
+puts "bench: running ngspice in [temporaryDirectory]"
 
 test ngspice-divider {a divider deck prints its output and logs one session} -setup {
     enter_scratch
@@ -196,5 +196,98 @@ test ngspice-failed-logged {a failed session is still logged} -setup {
 } -cleanup {
     leave_scratch
 } -result {1 unknown_subckt 5}
+
+# Fail on warnings
+set warning "Warning: 'r1 a b' is not a valid resistor instance line, ignored!"
+
+test ngspice-warning {a deck line that ngspice ignores with a warning fails the session} -setup {
+    enter_scratch
+} -body {
+    bench::ngspice [copy_case bench_warning.spice] warning
+} -cleanup {
+    leave_scratch
+} -returnCodes error -match glob -result "ngspice reported '$warning' on */bench_warning.spice"
+
+test ngspice-warning-logged {a session that warned is still logged} -setup {
+    enter_scratch
+} -body {
+    catch {bench::ngspice [copy_case bench_warning.spice] warning}
+    set lines [session_lines]
+    list [llength $lines] [lindex [split [lindex $lines 0] \t] 0] [llength [split [lindex $lines 0] \t]]
+} -cleanup {
+    leave_scratch
+} -result {1 warning 5}
+
+test ngspice-warning-harmless {a warning on the harmless list passes} -setup {
+    enter_scratch
+    set saved $bench::harmless
+    set bench::harmless [list [list $warning "the case deck ignores this line on purpose"]]
+} -body {
+    set text [bench::ngspice [copy_case bench_warning.spice] warning]
+    set vout [dict get [bench::values $text {vout}] vout]
+    expr {abs($vout - 0.9) < 1e-6}
+} -cleanup {
+    set bench::harmless $saved
+    leave_scratch
+} -result 1
+
+test ngspice-warning-one-word {a warning one word off the harmless list fails} -setup {
+    enter_scratch
+    set saved $bench::harmless
+    set near [string map {resistor capacitor} $warning]
+    set bench::harmless [list [list $near "the case deck ignores this line on purpose"]]
+} -body {
+    bench::ngspice [copy_case bench_warning.spice] warning
+} -cleanup {
+    set bench::harmless $saved
+    leave_scratch
+} -returnCodes error -match glob -result "ngspice reported '$warning' on */bench_warning.spice"
+
+test harmless-empty {the harmless list is empty again after the tests that change it} -body {
+    set bench::harmless
+} -result {}
+
+# Check single lines
+test fails-lower-case {a lower-case warning fails} -body {
+    bench::fails "warning: (vth0 = 1.2) range \[0.1 , 1\]."
+} -result 1
+
+test fails-indented {a warning after leading white space fails} -body {
+    bench::fails " \tWARNING, model type mismatch in line m1"
+} -result 1
+
+test fails-no-colon {a warning without a colon fails} -body {
+    bench::fails "Warning from checkvalid: vector tcross is not available or has zero length."
+} -result 1
+
+test fails-harmless-trimmed {a harmless warning passes with white space around it} -setup {
+    set saved $bench::harmless
+    set bench::harmless {{{Warning: probe line} {unit test entry}}}
+} -body {
+    bench::fails "  Warning: probe line \r"
+} -cleanup {
+    set bench::harmless $saved
+} -result 0
+
+test fails-harmless-case {a harmless warning in another letter case fails} -setup {
+    set saved $bench::harmless
+    set bench::harmless {{{Warning: probe line} {unit test entry}}}
+} -body {
+    bench::fails "warning: probe line"
+} -cleanup {
+    set bench::harmless $saved
+} -result 1
+
+test fails-warning-inside {a line that only mentions a warning passes} -body {
+    bench::fails "Note: no warning was printed"
+} -result 0
+
+test fails-error {an error line still fails} -body {
+    bench::fails "Error: unknown subckt: x1 in out nosub"
+} -result 1
+
+test fails-plain {a value line passes} -body {
+    bench::fails "vout = 9.000000e-01"
+} -result 0
 
 cleanupTests

@@ -8,59 +8,104 @@ set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] study figure.tcl]
 
 # Build a fake run folder with one bench at tt
-set run [file join /tmp spinedriver-figure-[pid]]
-file delete -force $run
-file mkdir [file join $run spec column tt]
-file copy [file join $here cases figure_command.out] [file join $run spec column tt command.log]
+proc fake_run {} {
+    set run [makeDirectory figure_run]
+    file mkdir [file join $run spec column tt]
+    file copy [file join $::here cases figure_command.out] [file join $run spec column tt command.log]
+    return $run
+}
 
-puts "figure: reading a fake run in $run"
+puts "figure: reading fake runs in [temporaryDirectory]"
 
 # Read figures
-test read-figure {a printed figure is read} -body {
+test read-figure {a printed figure is read} -setup {
+    set run [fake_run]
+} -body {
     figure::read $run column.H tt
+} -cleanup {
+    removeDirectory figure_run
 } -result 6.400021e+01
 
-test read-meas {a meas figure with from/to is read} -body {
+test read-meas {a meas figure with from/to is read} -setup {
+    set run [fake_run]
+} -body {
     figure::read $run column.c_load tt
+} -cleanup {
+    removeDirectory figure_run
 } -result 1.481293e-13
 
 # Refuse what is not there
-test missing-run {a run folder that does not exist fails} -body {
+test missing-run {a run folder that does not exist fails} -setup {
+    set run [fake_run]
+} -body {
     figure::read [file join $run nothing] column.H tt
+} -cleanup {
+    removeDirectory figure_run
 } -returnCodes error -match glob -result {the run in * has no output of bench column at tt}
 
-test missing-corner {a corner the bench did not run fails} -body {
+test missing-corner {a corner the bench did not run fails} -setup {
+    set run [fake_run]
+} -body {
     figure::read $run column.H ss
+} -cleanup {
+    removeDirectory figure_run
 } -returnCodes error -match glob -result {the run in * has no output of bench column at ss}
 
-test missing-bench {a bench that did not run fails} -body {
+test missing-bench {a bench that did not run fails} -setup {
+    set run [fake_run]
+} -body {
     figure::read $run fanout.H tt
+} -cleanup {
+    removeDirectory figure_run
 } -returnCodes error -match glob -result {the run in * has no output of bench fanout at tt}
 
-test missing-name {a figure the bench did not print fails} -body {
+test missing-name {a figure the bench did not print fails} -setup {
+    set run [fake_run]
+} -body {
     figure::read $run column.c_in tt
+} -cleanup {
+    removeDirectory figure_run
 } -returnCodes error -result {ngspice printed no value for c_in}
 
-test nan-figure {a figure printed as nan fails} -body {
+test nan-figure {a figure printed as nan fails} -setup {
+    set run [fake_run]
+} -body {
     figure::read $run column.duty tt
+} -cleanup {
+    removeDirectory figure_run
 } -returnCodes error -match glob -result {*'nan' for duty*}
 
 # Refuse bad figure names
-test name-no-bench {a name without a bench fails} -body {
+test name-no-bench {a name without a bench fails} -setup {
+    set run [fake_run]
+} -body {
     figure::read $run H tt
+} -cleanup {
+    removeDirectory figure_run
 } -returnCodes error -result {figure 'H' is not BENCH.NAME}
 
-test name-three-parts {a name with three parts fails} -body {
+test name-three-parts {a name with three parts fails} -setup {
+    set run [fake_run]
+} -body {
     figure::read $run column.H.tt tt
+} -cleanup {
+    removeDirectory figure_run
 } -returnCodes error -result {figure 'column.H.tt' is not BENCH.NAME}
 
-test name-empty-figure {a name that ends in a dot fails} -body {
+test name-empty-figure {a name that ends in a dot fails} -setup {
+    set run [fake_run]
+} -body {
     figure::read $run column. tt
+} -cleanup {
+    removeDirectory figure_run
 } -returnCodes error -result {figure 'column.' is not BENCH.NAME}
 
-test name-path {a name that climbs out of the run fails} -body {
+test name-path {a name that climbs out of the run fails} -setup {
+    set run [fake_run]
+} -body {
     figure::read $run ../column.H tt
+} -cleanup {
+    removeDirectory figure_run
 } -returnCodes error -result {figure '../column.H' is not BENCH.NAME}
 
-file delete -force $run
 cleanupTests
