@@ -6,11 +6,12 @@ KIT := sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__buf_16
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SLICES := layout/slice.tcl layout/cell.tcl
 SESSIONS := build/sessions.tsv
+GATEFEED_BASE := 80f23f3
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: layout extract study test check report clean
+.PHONY: layout extract study test check report clean gatefeed
 .DELETE_ON_ERROR:
 
 layout: $(CELLS:%=build/gds/%.gds)
@@ -54,8 +55,13 @@ report:
 study: layout extract
 	@rm -f $(SESSIONS)
 	signoff run $(CONFIG)
-	tclsh study/results.tcl build/signoff/spine doc/results.rst
+	tclsh study/gatefeed.tcl $(GATEFEED_BASE)
+	tclsh study/results.tcl build/signoff/spine build/signoff/gatefeed.sim.gatefeed $(GATEFEED_BASE) doc/results.rst
 	tclsh study/sessions.tcl $(SESSIONS)
+
+# Compare the gate feed of the slice at GATEFEED_BASE with the working tree's
+gatefeed:
+	tclsh study/gatefeed.tcl $(GATEFEED_BASE)
 
 clean:
 	rm -rf build

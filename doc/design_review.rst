@@ -95,3 +95,33 @@ A second reading of the plan found four more cases. They were found by reading a
      - A bare NAND2 clock gate cuts or adds a pulse when enable changes while the clock is high.
      - A latch that is transparent while the clock is low drives the enable input of the NAND2. Its setup and hold are characterised, and a bench moves enable in both phases of the clock.
      - Clock-gated driver not built yet.
+
+Stage floorplan review
+----------------------
+
+The stage floorplan changed after the first cells were drawn. Stacking every stage to as many slices as its pairs need left more than half of chain4's area as filler, so every driver is now three slices tall and every stage after the first spans all three. One reviewer who had no part in the change worked it through with Magic extractions of the slice primitives, the kit's KLayout deck and ngspice at tt and ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The gate of a slice was a poly bar fed by one poly contact at the input end. With resistance extracted, a 25-pair slice had 327 ohm to its first gate and 64 ohm more a pair, an Elmore delay of about 66 ps (11 ps at 8 pairs). That would move chain4's ratio to clkbuf_16 from about 0.81 to about 0.90, over the binding 0.85.
+     - high
+     - The middle met1 track between the diffusions is a gate strap from the input stack over the whole slice, with a poly contact on every source stripe that has a gate to its right, which is one every two fingers. The p-diffusion moved 0.045 um up so that the contact keeps 0.19 um from the n-diffusion and 0.235 um from the p-diffusion. The output strap runs on a met1 track over the p-diffusion (1.60 to 1.86 um). Every cell is extracted with ``parasitics = "rc"``.
+     - signoff drc, lvs and pex on spine_inv_unit, spine_inv_slice and spine_column64 with resistance extracted, which pass. The scratch 25-pair slice drawn both ways by ``make gatefeed``, whose delays are in the results. The fanout fits on the unit and 8-pair slices and chain4's ratio in the spine bench belong to parts not built yet and stand in signoff/pending.
+   * - T2
+     - Spreading stage 1 over three one-pair slices adds input wiring. It measured 9.22 fF against 7.67 fF for one 3-pair slice, which is 1.13 times clkbuf_16's 8.17 fF, so rounding stage 1 down no longer keeps a driver's input capacitance within the budget.
+     - high
+     - Stage 1 is one slice of s1 pairs with filler slices above it, and every driver is three slices tall. make check compares every driver's input capacitance with clkbuf_16's.
+     - The comparison of each driver's input capacitance from its tt Liberty file with cin_kit_fF in make check. The drivers are not drawn yet, so it stands in signoff/pending.
+   * - T3
+     - Stage k's output strap overlaps stage k+1's input pad under the stripe that they share, in every slice. Cutting the stripe only splits the inner net into pieces that are each still driven, and a cut below the lowest via changes nothing, so the planted cut could not fail LVS.
+     - low
+     - The planted cut removes the via that joins stage 1's output strap to the shared stripe, so stage 2's gates float.
+     - The cut_inner_node faults on chain2, chain3 and chain4. The drivers are not drawn yet, so they stand in signoff/pending.

@@ -2,7 +2,7 @@
 
 A spine driver takes one clock or reset net from the tree and drives a long wire (the spine) up a pitch-matched column of rows, every one of which taps it. This study is for chip teams that must choose such a driver. It draws rival drivers on SKY130, extracts them and measures them in ngspice against the kit's sky130_fd_sc_hd__clkbuf_16 driving the same column, so that you can choose the stage count from the load that your column really presents.
 
-Every cell is built from full-custom slices of 2.72 um pitch, one sky130_fd_sc_hd row each. The slice primitives are in layout/slice.tcl and each cell has its own Magic Tcl script in layout/. A finger pair is an nfet of 0.55 um and a pfet of 1.10 um at L = 0.15 um, and a slice of F pairs is 2.36 + 0.44 F um wide.
+Every cell is built from full-custom slices of 2.72 um pitch, one sky130_fd_sc_hd row each. The slice primitives are in layout/slice.tcl and each cell has its own Magic Tcl script in layout/. A finger pair is an nfet of 0.55 um and a pfet of 1.10 um at L = 0.15 um, and a slice of F pairs is 2.36 + 0.44 F um wide. The gate of a slice is fed along its length by a met1 strap on the middle track between the diffusions, with a poly contact every two fingers, so a wide slice carries no poly bar delay. The output strap runs on a met1 track over the p-diffusion to the output stripe. Every cell is extracted with wire resistance, and the benches simulate those netlists.
 
 ## Cells
 
@@ -31,7 +31,7 @@ Run the study on the default column of 64 rows:
 
     make study
 
-For now this builds, extracts and benches the cells in the table above. The figures, with the sign-off run that made them, are written to doc/results.rst.
+For now this builds, extracts and benches the cells in the table above. It also draws a scratch slice of 25 pairs with the gate feed of an earlier commit and with the current one, and compares their delays (`make gatefeed` runs that part alone). The figures, with the runs that made them, are written to doc/results.rst.
 
 Run the tests and sign-off:
 
