@@ -89,6 +89,43 @@ proc bench::fails {line} {
     return 1
 }
 
+# Copy one subcircuit under a new name with one net's resistors shorted
+# Magic names the pieces of a net NET__*, and each resistor that joins two
+# such pieces is set to 1 mohm.
+proc bench::short_net {text cell copy net} {
+    foreach name [list $cell $copy $net] {
+        if {![regexp {^\w+$} $name]} {
+            error "'$name' is not a plain cell or net name"
+        }
+    }
+    set piece "${net}(?:__\\S+)?"
+    set lines {}
+    set inside 0
+    set shorted 0
+    foreach line [split $text \n] {
+        if {!$inside} {
+            if {[regexp "^\\.subckt\\s+$cell\\s" $line]} {
+                set inside 1
+                lappend lines [regsub "^(\\.subckt\\s+)$cell" $line "\\1$copy"]
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            if {!$shorted} {
+                error "subcircuit $cell has no resistor on its net $net"
+            }
+            lappend lines ".ends $copy"
+            return [join $lines \n]
+        }
+        if {[regexp "^(\[Rr\]\\S*)\\s+($piece)\\s+($piece)\\s+\\S+\\s*\$" $line -> name first second]} {
+            set line "$name $first $second 1m"
+            incr shorted
+        }
+        lappend lines $line
+    }
+    error "found no whole subcircuit $cell"
+}
+
 # Accept plain finite numbers only, so nan and inf fail
 proc bench::number {value} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]

@@ -10,31 +10,7 @@ set variants {old new ideal}
 # Copy the old drawing with its gate net's resistors shorted
 # This is the old slice with an ideal gate feed, so old less ideal is what
 # the poly bar costs and new less ideal is what the strap leaves of it.
-set ideal {}
-set inside 0
-foreach line [split [bench::slurp $netlist] \n] {
-    if {[regexp {^\.subckt\s+spine_gatefeed_old\s} $line]} {
-        set inside 1
-        regsub {spine_gatefeed_old} $line spine_gatefeed_ideal line
-    } elseif {$inside && [regexp {^\.ends} $line]} {
-        set inside 0
-        lappend ideal ".ends spine_gatefeed_ideal"
-        continue
-    }
-    if {!$inside} {
-        continue
-    }
-    if {[regexp {^(R\S*)\s+(A(__\S+)?)\s+(A(__\S+)?)\s+\S+\s*$} $line -> name first - second]} {
-        set line "$name $first $second 1m"
-    }
-    lappend ideal $line
-}
-if {[llength $ideal] < 3 || [lindex $ideal end] ne ".ends spine_gatefeed_ideal"} {
-    error "found no whole subcircuit spine_gatefeed_old in $netlist"
-}
-if {![regexp -line {^R\S* A\S* A\S* 1m$} [join $ideal \n]]} {
-    error "found no resistor on the gate net of spine_gatefeed_old in $netlist"
-}
+set ideal [bench::short_net [bench::slurp $netlist] spine_gatefeed_old spine_gatefeed_ideal A]
 
 # Write one deck for all three
 # Each cell has its own supply and input ramp, so neither can load the other.
@@ -46,7 +22,7 @@ puts $channel "* spine_gatefeed_old and spine_gatefeed_new, A to Y into 200 fF a
 .include \"$header\"
 .include \"$netlist\"
 .param ramp = 100p
-[join $ideal \n]"
+$ideal"
 foreach variant $variants {
     puts $channel "V${variant}_vdd ${variant}_vdd 0 {vdd}
 V${variant}_a ${variant}_a 0 pwl(0 0 0.5n 0 {0.5n + ramp} {vdd} 3n {vdd} {3n + ramp} 0)

@@ -242,11 +242,13 @@ proc gatefeed::main {revision} {
     gatefeed::say [format "%.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh study/gatefeed.tcl REVISION"
-    exit 2
-}
-if {[catch {gatefeed::main [lindex $argv 0]} message]} {
-    puts stderr "gatefeed: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh study/gatefeed.tcl REVISION"
+        exit 2
+    }
+    if {[catch {gatefeed::main [lindex $argv 0]} message]} {
+        puts stderr "gatefeed: $message"
+        exit 1
+    }
 }
