@@ -55,7 +55,7 @@ report:
 study: layout extract
 	@rm -f $(SESSIONS)
 	signoff run $(CONFIG)
-	tclsh study/gatefeed.tcl $(GATEFEED_BASE)
+	@$(MAKE) --no-print-directory gatefeed
 	tclsh study/results.tcl build/signoff/spine build/signoff/gatefeed.sim.gatefeed $(GATEFEED_BASE) doc/results.rst
 	tclsh study/sessions.tcl $(SESSIONS)
 
