@@ -4,16 +4,9 @@ package require tcltest 2.5
 
 set here [file dirname [file normalize [info script]]]
 
-# Pick the scratch folder
-#
-# A -tmpdir on the command line comes later in the configure call, so it wins.
-if {[info exists env(TMPDIR)] && $env(TMPDIR) ne ""} {
-    set scratch $env(TMPDIR)
-} else {
-    set scratch [file join [file dirname $here] build tests]
-}
-file mkdir $scratch
+source [file join $here scratch.tcl]
 
-tcltest::configure -testdir $here -tmpdir $scratch {*}$argv
+# A -tmpdir on the command line comes later in the configure call, so it wins.
+tcltest::configure -testdir $here -tmpdir [scratch_folder] {*}$argv
 puts "tests: scratch folders go in [tcltest::temporaryDirectory]"
 exit [tcltest::runAllTests]

@@ -2,7 +2,8 @@
 
 package require tcltest 2.5
 namespace import ::tcltest::*
-configure -verbose {pass error} {*}$argv
+source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+configure -tmpdir [scratch_folder] -verbose {pass error} {*}$argv
 
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] study crosscheck.tcl]
