@@ -1,5 +1,5 @@
 # Gate feed, old slice against new
-source [file join [file dirname [info script]] .. benches bench.tcl]
+source [file join [file dirname [info script]] figure.tcl]
 
 namespace eval gatefeed {
     variable root build/gatefeed
@@ -146,18 +146,14 @@ proc gatefeed::signoff {label args} {
     return $text
 }
 
-# Read the delays that signoff sim printed
-proc gatefeed::delays {text} {
+# Read the delays from the run folder of signoff sim
+proc gatefeed::delays {run} {
     variable measured
     variable figures
     set result {}
     foreach variant $measured {
         foreach figure $figures {
-            set name ${variant}_$figure
-            if {![regexp -line "\\y$name\\s*=\\s*(\[^\\s,\]+)" $text -> value] || ![bench::number $value]} {
-                error "signoff sim printed no number for $name"
-            }
-            dict set result $name $value
+            dict set result ${variant}_$figure [figure::read $run gatefeed.${variant}_$figure tt]
         }
     }
     return $result
@@ -231,11 +227,10 @@ proc gatefeed::main {revision} {
 
     # Simulate both in one session
     gatefeed::say "sim: gatefeed at tt"
-    set text [gatefeed::signoff sim sim $config gatefeed --corner tt]
-    set delays [gatefeed::delays $text]
-    if {![regexp -line {runs in (\S+)} $text -> run]} {
-        error "signoff sim named no run folder"
-    }
+    set run [file join build signoff gatefeed.sim.gatefeed]
+    file delete -force $run
+    gatefeed::signoff sim sim $config gatefeed --corner tt
+    set delays [gatefeed::delays $run]
 
     gatefeed::table $delays
     gatefeed::say "figures in $run"

@@ -2,7 +2,8 @@
 
 package require tcltest 2.5
 namespace import ::tcltest::*
-configure -verbose {pass error} {*}$argv
+source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+configure -tmpdir [scratch_folder] -verbose {pass error} {*}$argv
 
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
@@ -54,21 +55,40 @@ test short-net-empty {an empty netlist fails} -body {
     bench::short_net "" cell_rc cell_ideal A
 } -returnCodes error -result {found no whole subcircuit cell_rc}
 
-# Read the printed delays
+# Read the delays from a run folder
+proc fake_run {text} {
+    set run [makeDirectory gatefeed_run]
+    file mkdir [file join $run spec gatefeed tt]
+    set channel [open [file join $run spec gatefeed tt command.log] w]
+    puts -nonewline $channel $text
+    close $channel
+    return $run
+}
+
 test delays-read {all six delays are read} -body {
-    gatefeed::delays [read_case gatefeed_sim.out]
+    gatefeed::delays [fake_run [read_case gatefeed_command.log]]
+} -cleanup {
+    removeDirectory gatefeed_run
 } -result {old_out_rise_ps 130.61 old_out_fall_ps 117.78 new_out_rise_ps 80.65 new_out_fall_ps 69.18 ideal_out_rise_ps 78.92 ideal_out_fall_ps 67.24}
 
 test delays-missing {a delay that was not printed fails} -body {
-    gatefeed::delays [string map {", ideal_out_fall_ps=67.24" ""} [read_case gatefeed_sim.out]]
-} -returnCodes error -result {signoff sim printed no number for ideal_out_fall_ps}
+    gatefeed::delays [fake_run [string map {"ideal_out_fall_ps = 67.24" ""} [read_case gatefeed_command.log]]]
+} -cleanup {
+    removeDirectory gatefeed_run
+} -returnCodes error -result {ngspice printed no value for ideal_out_fall_ps}
 
 test delays-garbled {a delay that is not a number fails} -body {
-    gatefeed::delays [string map {new_out_rise_ps=80.65 new_out_rise_ps=nan} [read_case gatefeed_sim.out]]
-} -returnCodes error -result {signoff sim printed no number for new_out_rise_ps}
+    gatefeed::delays [fake_run [string map {"new_out_rise_ps = 80.65" "new_out_rise_ps = nan"} [read_case gatefeed_command.log]]]
+} -cleanup {
+    removeDirectory gatefeed_run
+} -returnCodes error -result {ngspice printed 'nan' for new_out_rise_ps, which is not a finite number}
 
-test delays-empty {empty output fails} -body {
-    gatefeed::delays ""
-} -returnCodes error -result {signoff sim printed no number for old_out_rise_ps}
+test delays-no-run {a run folder with no output at tt fails} -setup {
+    set run [makeDirectory gatefeed_run]
+} -body {
+    gatefeed::delays $run
+} -cleanup {
+    removeDirectory gatefeed_run
+} -returnCodes error -match glob -result {the run in * has no output of bench gatefeed at tt}
 
 cleanupTests
