@@ -66,19 +66,19 @@ proc fake_run {text} {
 }
 
 test delays-read {all six delays are read} -body {
-    gatefeed::delays [fake_run [read_case gatefeed_command.log]]
+    gatefeed::delays [fake_run [read_case gatefeed_command.out]]
 } -cleanup {
     removeDirectory gatefeed_run
 } -result {old_out_rise_ps 130.61 old_out_fall_ps 117.78 new_out_rise_ps 80.65 new_out_fall_ps 69.18 ideal_out_rise_ps 78.92 ideal_out_fall_ps 67.24}
 
 test delays-missing {a delay that was not printed fails} -body {
-    gatefeed::delays [fake_run [string map {"ideal_out_fall_ps = 67.24" ""} [read_case gatefeed_command.log]]]
+    gatefeed::delays [fake_run [string map {"ideal_out_fall_ps = 67.24" ""} [read_case gatefeed_command.out]]]
 } -cleanup {
     removeDirectory gatefeed_run
 } -returnCodes error -result {ngspice printed no value for ideal_out_fall_ps}
 
 test delays-garbled {a delay that is not a number fails} -body {
-    gatefeed::delays [fake_run [string map {"new_out_rise_ps = 80.65" "new_out_rise_ps = nan"} [read_case gatefeed_command.log]]]
+    gatefeed::delays [fake_run [string map {"new_out_rise_ps = 80.65" "new_out_rise_ps = nan"} [read_case gatefeed_command.out]]]
 } -cleanup {
     removeDirectory gatefeed_run
 } -returnCodes error -result {ngspice printed 'nan' for new_out_rise_ps, which is not a finite number}
