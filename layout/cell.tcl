@@ -27,6 +27,25 @@ proc cell::inverter {pairs input output} {
     slice::label VDD metal1 0 [expr {$slice::pitch - 0.24}] $width [expr {$slice::pitch + 0.24}] power
 }
 
+# One two-input gate with its stripes and ports
+proc cell::gate2 {kind} {
+    set width [slice::width 4]
+    set half [expr {$slice::stripe_width / 2.0}]
+    set top [expr {$slice::pitch - 0.30}]
+    slice::at 0 0
+    slice::frame $width
+    slice::gate2 $kind
+    foreach {name stripe} {A 1 B 4} {
+        set x [expr {$slice::diff_x + 0.145 + $slice::finger_pitch * $stripe}]
+        slice::stripe [expr {$x - $half}] [expr {$x + $half}] 0.30 $top
+        slice::label $name metal2 [expr {$x - $half}] 0.30 [expr {$x + $half}] $top signal
+    }
+    slice::stripe [expr {$width - 2 * $half}] $width 0.30 $top
+    slice::label Y metal2 [expr {$width - 2 * $half}] 0.30 $width $top signal
+    slice::label VSS metal1 0 -0.24 $width 0.24 ground
+    slice::label VDD metal1 0 [expr {$slice::pitch - 0.24}] $width [expr {$slice::pitch + 0.24}] power
+}
+
 # A column of receivers on one met2 spine
 proc cell::column {rows pairs spine_width} {
     set pitch $slice::pitch

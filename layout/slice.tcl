@@ -22,6 +22,8 @@ namespace eval slice {
     variable strap {0.93 1.19}
     variable out_track {1.645 1.815}
     variable out_strap {1.60 1.86}
+    variable inner_track {0.425 0.595}
+    variable inner_strap {0.38 0.64}
 
     # horizontal plan, input stripe at the left edge
     variable stripe_width 0.60
@@ -106,7 +108,7 @@ proc slice::label {text layer x1 y1 x2 y2 {use ""}} {
     if {$use ne ""} {
         ::magic::port make
         ::magic::port use $use
-        ::magic::port class [expr {$use in {power ground} ? "bidirectional" : ($text eq "A" ? "input" : "output")}]
+        ::magic::port class [expr {$use in {power ground} ? "bidirectional" : ($text in {A B} ? "input" : "output")}]
     }
 }
 
@@ -223,6 +225,148 @@ proc slice::fingers {pairs} {
     set out_x [expr {$width - $stripe_width / 2.0}]
     slice::paint metal1 [expr {$first_drain - 0.06}] [lindex $out_strap 0] [expr {$out_x + 0.16}] [lindex $out_strap 1]
     slice::paint via1 [expr {$out_x - 0.13}] [lindex $out_strap 0] [expr {$out_x + 0.13}] [lindex $out_strap 1]
+}
+
+# Two-input gate of unit drive on one slice
+# The series devices take four fingers (two a transistor) on one diffusion
+# and the parallel devices one finger each on the other. The series row's
+# inner stripes join on a met1 track over that row, and the output crosses
+# between the rows on an li jog from stripe 2 to stripe 3. Each input is fed
+# by one poly contact on the middle track, A at stripe 1 and B at stripe 4.
+proc slice::gate2 {kind} {
+    variable pitch
+    variable ndiff
+    variable pdiff
+    variable gate
+    variable bar
+    variable track
+    variable strap
+    variable out_track
+    variable out_strap
+    variable diff_x
+    variable finger_pitch
+    variable gate_length
+    variable stripe_width
+    variable inner_track
+    variable inner_strap
+
+    switch -- $kind {
+        nand {
+            set series n
+            set roles {n {inner VSS inner Y inner} p {- VDD Y VDD -}}
+        }
+        nor {
+            set series p
+            set roles {p {inner VDD inner Y inner} n {- VSS Y VSS -}}
+        }
+        default {
+            error "gate kind must be nand or nor, not '$kind'"
+        }
+    }
+    set width [slice::width 4]
+    set rows [dict create n $ndiff p $pdiff]
+
+    # diffusion, four fingers in the series row and two in the other
+    foreach row {n p} {
+        lassign [dict get $rows $row] bottom top
+        if {$row eq $series} {
+            set left $diff_x
+            set right [expr {$diff_x + 0.29 + 4 * $finger_pitch}]
+        } else {
+            set left [expr {$diff_x + $finger_pitch}]
+            set right [expr {$diff_x + 0.29 + 3 * $finger_pitch}]
+        }
+        slice::paint ${row}diff $left $bottom $right $top
+    }
+
+    # gates: the middle two cross both rows, the outer two only the series row
+    for {set i 0} {$i < 4} {incr i} {
+        set left [expr {$diff_x + 0.29 + $finger_pitch * $i}]
+        lassign $gate low high
+        if {$i == 0 || $i == 3} {
+            if {$series eq "n"} {
+                set high [lindex $bar 1]
+            } else {
+                set low [lindex $bar 0]
+            }
+        }
+        slice::paint poly $left $low [expr {$left + $gate_length}] $high
+    }
+
+    # poly bars, A over gates 0 and 1, B from gate 2 to its contact
+    set center [lmap j {0 1 2 3 4} {expr {$diff_x + 0.145 + $finger_pitch * $j}}]
+    lassign $bar low high
+    slice::paint poly [expr {$diff_x + 0.29}] $low [expr {$diff_x + 0.44 + $finger_pitch}] $high
+    slice::paint poly [expr {$diff_x + 0.29 + 2 * $finger_pitch}] $low [expr {[lindex $center 4] + 0.135}] $high
+
+    # input contacts, each up to its met2 stripe
+    foreach j {1 4} {
+        set x [lindex $center $j]
+        slice::paint polycont [expr {$x - 0.085}] [lindex $track 0] [expr {$x + 0.085}] [lindex $track 1]
+        slice::paint locali [expr {$x - 0.17}] [lindex $track 0] [expr {$x + 0.17}] [lindex $track 1]
+        slice::paint viali [expr {$x - 0.085}] [lindex $track 0] [expr {$x + 0.085}] [lindex $track 1]
+        slice::paint metal1 [expr {$x - 0.16}] 0.90 [expr {$x + 0.16}] 1.22
+        slice::paint via1 [expr {$x - 0.13}] [lindex $strap 0] [expr {$x + 0.13}] [lindex $strap 1]
+    }
+
+    # source, drain and inner stripes
+    foreach row {n p} {
+        lassign [dict get $rows $row] bottom top
+        set j 0
+        foreach role [dict get $roles $row] {
+            set x [lindex $center $j]
+            incr j
+            if {$role eq "-"} {
+                continue
+            }
+            set left [expr {$x - 0.085}]
+            set right [expr {$x + 0.085}]
+            slice::paint ${row}diffc $left [expr {$bottom + 0.06}] $right [expr {$top - 0.06}]
+            switch -- $role {
+                VSS {
+                    slice::paint locali $left -0.085 $right [expr {$top + 0.02}]
+                    slice::paint viali $left -0.085 $right 0.085
+                }
+                VDD {
+                    slice::paint locali $left [expr {$bottom - 0.02}] $right [expr {$pitch + 0.085}]
+                    slice::paint viali $left [expr {$pitch - 0.085}] $right [expr {$pitch + 0.085}]
+                }
+                Y {
+                    # reach the jog on the middle track
+                    if {$row eq "n"} {
+                        slice::paint locali $left [expr {$bottom - 0.02}] $right [lindex $track 1]
+                    } else {
+                        slice::paint locali $left [lindex $track 0] $right [expr {$top + 0.02}]
+                    }
+                }
+                inner {
+                    slice::paint locali $left [expr {$bottom - 0.02}] $right [expr {$top + 0.02}]
+                }
+            }
+        }
+    }
+
+    # output jog between the rows
+    slice::paint locali [expr {[lindex $center 2] - 0.085}] [lindex $track 0] [expr {[lindex $center 3] + 0.085}] [lindex $track 1]
+
+    # met1 tracks: inner nodes over the series row, output over the other
+    set out_x [expr {$width - $stripe_width / 2.0}]
+    set tracks [dict create n [list $inner_track $inner_strap] p [list $out_track $out_strap]]
+    foreach row {n p} {
+        lassign [dict get $tracks $row] contact metal
+        if {$row eq $series} {
+            foreach j {0 2 4} {
+                set x [lindex $center $j]
+                slice::paint viali [expr {$x - 0.085}] [lindex $contact 0] [expr {$x + 0.085}] [lindex $contact 1]
+            }
+            slice::paint metal1 [expr {[lindex $center 0] - 0.145}] [lindex $metal 0] [expr {[lindex $center 4] + 0.145}] [lindex $metal 1]
+        } else {
+            set x [lindex $center 2]
+            slice::paint viali [expr {$x - 0.085}] [lindex $contact 0] [expr {$x + 0.085}] [lindex $contact 1]
+            slice::paint metal1 [expr {$x - 0.145}] [lindex $metal 0] [expr {$out_x + 0.16}] [lindex $metal 1]
+            slice::paint via1 [expr {$out_x - 0.13}] [lindex $metal 0] [expr {$out_x + 0.13}] [lindex $metal 1]
+        }
+    }
 }
 
 # A whole inverter slice of F finger pairs

@@ -85,4 +85,12 @@ test width-8 {an eight-pair slice is 5.88 um wide} -body {
     slice::width 8
 } -match approx -result 5.88
 
+test width-gate2 {a two-input template is as wide as a four-pair slice, 4.12 um} -body {
+    slice::width 4
+} -match approx -result 4.12
+
+test gate2-kind {a gate kind other than nand or nor is refused before anything is painted} -body {
+    slice::gate2 nokit
+} -returnCodes error -result {gate kind must be nand or nor, not 'nokit'}
+
 cleanupTests
