@@ -1,14 +1,28 @@
 # Bench helpers for ngspice sessions
 
 namespace eval bench {
-    variable sessions build/sessions.tsv
+    variable sessions [file normalize build/sessions.tsv]
 
     # Harmless warnings, as {text reason} pairs
     #
     # Any other line that begins with "Warning" fails the run, because
     # ngspice warns when it drops a bad deck line and then simulates the rest.
     # The text must be the whole trimmed line, exactly as ngspice prints it.
-    variable harmless {}
+    #
+    # The four model warnings come from the kit's ff cards for the 0.15 um
+    # nfet_01v8 and pfet_01v8 (nshort_model.48 and pshort_model.32), which
+    # BSIM 4.5 checks at every setup. It clamps A2 and simulates on, and
+    # signoff's own runs load the same cards.
+    variable harmless {
+        {"Warning: A2 = 1.14362 is larger than 1. A2 is set to 1 and A1 is set to 0."
+            "ff card pshort_model.32 of the kit's pfet_01v8, clamped by BSIM 4.5"}
+        {"Warning: Pdibl1 = -0.0436199 is negative."
+            "ff card pshort_model.32 of the kit's pfet_01v8"}
+        {"Warning: Pdibl2 = -0.000580506 is negative."
+            "ff card pshort_model.32 of the kit's pfet_01v8"}
+        {"Warning: Eta0 = -0.0777628 is negative."
+            "ff card nshort_model.48 of the kit's nfet_01v8"}
+    }
 }
 
 # Read "name = value" lines that ngspice printed

@@ -23,6 +23,7 @@ Vkit_in kit_in 0 pwl(0 0 0.2n 0 {0.2n + ramp} {vdd} 1.5n {vdd} {1.5n + ramp} 0)
 Xkit kit_in 0 0 kit_vdd kit_vdd kit_out sky130_fd_sc_hd__clkbuf_16
 Ckit kit_out 0 50f
 .control
+set num_threads=1
 tran 10p 3n
 meas tran q_load_rise integ i(Vspine) from=0.1n to=1.45n
 meas tran q_load_fall integ i(Vspine) from=1.45n to=2.95n

@@ -30,6 +30,7 @@ X$variant ${variant}_a ${variant}_y ${variant}_vdd 0 spine_gatefeed_$variant
 C${variant}_load ${variant}_y 0 200f"
 }
 puts $channel ".control
+set num_threads=1
 tran 1p 5.5n
 let half = 0.5 * v(old_vdd)\[0\]"
 foreach variant $variants {

@@ -8,6 +8,7 @@ configure -tmpdir [scratch_folder] -verbose {pass error} {*}$argv
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 source [file join [file dirname $here] benches bench.tcl]
+set loaded_harmless $bench::harmless
 
 # Compare numbers to a relative 1e-9
 proc approx {expected actual} {
@@ -125,17 +126,20 @@ test env-empty {an empty variable fails} -setup {
 # Run real ngspice sessions
 #
 # Every test works in a fresh folder under the tcltest scratch folder and
-# changes into it, because bench::ngspice writes build/sessions.tsv relative
-# to the current folder.
+# changes into it. The session log, which bench.tcl fixes to the project's
+# build folder when it is loaded, is pointed into that folder too.
 set ::env(OMP_NUM_THREADS) 1
 set start [pwd]
+set project_sessions $bench::sessions
 
 proc enter_scratch {} {
     set ::scratch [makeDirectory bench_scratch]
     cd $::scratch
+    set bench::sessions [file join $::scratch build sessions.tsv]
 }
 
 proc leave_scratch {} {
+    set bench::sessions $::project_sessions
     cd $::start
     removeDirectory bench_scratch
 }
@@ -244,8 +248,19 @@ test ngspice-warning-one-word {a warning one word off the harmless list fails} -
     leave_scratch
 } -returnCodes error -match glob -result "ngspice reported '$warning' on */bench_warning.spice"
 
-test harmless-empty {the harmless list is empty again after the tests that change it} -body {
-    set bench::harmless
+test harmless-restored {the harmless list is as loaded again after the tests that change it} -body {
+    expr {$bench::harmless eq $loaded_harmless}
+} -result 1
+
+test harmless-reasons {every harmless warning is a whole warning line with a reason} -body {
+    set bad {}
+    foreach entry $bench::harmless {
+        lassign $entry text reason
+        if {[llength $entry] != 2 || ![regexp {^Warning: } $text] || $text ne [string trim $text] || [string trim $reason] eq ""} {
+            lappend bad $entry
+        }
+    }
+    set bad
 } -result {}
 
 # Check single lines
