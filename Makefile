@@ -1,7 +1,9 @@
 # Spine driver study
 
 CONFIG := signoff/spine.toml
-CELLS := spine_inv_unit spine_inv_slice spine_column64
+LIMITS := signoff/spine.limits.toml
+LOGIC := spine_inv_unit spine_inv_slice spine_nand2_unit spine_nor2_unit
+CELLS := $(LOGIC) spine_column64
 KIT := sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__buf_16
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SLICES := layout/slice.tcl layout/cell.tcl
@@ -11,7 +13,7 @@ GATEFEED_BASE := 80f23f3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: layout extract study test check report clean gatefeed
+.PHONY: layout extract lib views update study test check report clean gatefeed fresh
 .DELETE_ON_ERROR:
 
 layout: $(CELLS:%=build/gds/%.gds)
@@ -32,6 +34,31 @@ build/extracted/.done: $(CELLS:%=build/gds/%.gds) $(CELLS:%=schematic/%.spice) $
 	@signoff extract $(CONFIG) $(CELLS) $(KIT)
 	@touch $@
 
+# Characterise every cell with logic at every corner
+lib: build/lib/.done
+
+build/lib/.done: build/extracted/.done $(wildcard char/*.tcl) benches/bench.tcl $(LIMITS)
+	@echo "lib: $(LOGIC)"
+	@tclsh char/char.tcl $(LIMITS) build/extracted build/lef build/lib $(LOGIC)
+	@touch $@
+
+# Write the Verilog models from the Liberty files
+views: build/verilog/.done
+
+build/verilog/.done: build/lib/.done char/verilog.tcl char/reader.tcl
+	@tclsh char/verilog.tcl build/lib build/verilog
+	@touch $@
+
+# Copy the rebuilt views over the committed ones (never part of make check)
+update: lib views
+	cp build/lib/spine_*.lib lib/
+	cp build/verilog/*.v verilog/
+	cp $(CELLS:%=build/lef/%.lef) lef/
+
+# Start a fresh session log
+fresh:
+	@rm -f $(SESSIONS)
+
 # Run the tcltest suite and give its count as one plain line
 test:
 	@mkdir -p build/logs
@@ -39,21 +66,21 @@ test:
 	@awk '$$2 == "Total" { print "tests: " $$5 " passed, " $$9 " failed" }' build/logs/test.txt
 
 # Run every check once, then the project's own comparisons and the session report
-check: test layout extract
-	@rm -f $(SESSIONS)
+check: fresh test layout extract lib views
 	@mkdir -p build/logs
 	@echo "signoff: run $(CONFIG)"
 	@start=$$(date +%s); \
-	 signoff run $(CONFIG) 2>&1 | tee build/logs/signoff.txt; status=$${PIPESTATUS[0]}; \
+	 /usr/bin/time -f "%e %U %S %M" -o build/logs/signoff.time \
+		signoff run $(CONFIG) 2>&1 | tee build/logs/signoff.txt; status=$${PIPESTATUS[0]}; \
 	 echo "signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 	@$(MAKE) --no-print-directory report
 
 report:
 	tclsh study/crosscheck.tcl build/signoff/spine build/extracted
-	tclsh study/sessions.tcl $(SESSIONS)
+	tclsh study/charcheck.tcl build/lib/spine_tt.lib build/extracted
+	tclsh study/sessions.tcl $(SESSIONS) build/signoff/spine build/logs/signoff.time
 
-study: layout extract
-	@rm -f $(SESSIONS)
+study: fresh layout extract lib views
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory gatefeed
 	tclsh study/results.tcl build/signoff/spine build/signoff/gatefeed.sim.gatefeed $(GATEFEED_BASE) doc/results.rst

@@ -1,6 +1,10 @@
-// spine_inv_unit: inverting spine stage
+// spine_inv_unit: written by char/verilog.tcl from build/lib/spine_tt.lib, build/lib/spine_ss.lib and build/lib/spine_ff.lib
+`timescale 1ns / 1ps
 module spine_inv_unit (A, Y);
   input A;
   output Y;
   assign Y = ~A;
+  specify
+    (A => Y) = (0.1096, 0.09238);
+  endspecify
 endmodule

@@ -1,0 +1,54 @@
+# Cells and grids for characterisation
+
+namespace eval cells {
+    # input transitions, 20 % to 80 %, in ns
+    variable slews {0.01 0.03 0.06 0.12 0.25 0.5}
+
+    # Each arc names its related pin and the level of every other input.
+    # loads are in pF and must reach `reach` times the largest input
+    # capacitance; settle is the time in ns allowed after each input ramp
+    # for the output to reach its rail.
+    variable table {
+        spine_inv_unit {
+            function "!A" output Y sense negative_unate
+            arcs {A {}}
+            loads {0.001 0.003 0.006 0.012 0.018 0.026}
+            reach 8 settle 1.5
+        }
+        spine_inv_slice {
+            function "!A" output Y sense negative_unate
+            arcs {A {}}
+            loads {0.008 0.024 0.048 0.096 0.144 0.2}
+            reach 8 settle 1.5
+        }
+        spine_nand2_unit {
+            function "!(A&B)" output Y sense negative_unate
+            arcs {A {B 1} B {A 1}}
+            loads {0.0015 0.004 0.008 0.016 0.024 0.036}
+            reach 8 settle 1.5
+        }
+        spine_nor2_unit {
+            function "!(A|B)" output Y sense negative_unate
+            arcs {A {B 0} B {A 0}}
+            loads {0.002 0.005 0.01 0.02 0.03 0.044}
+            reach 8 settle 1.5
+        }
+    }
+}
+
+# Give one cell's entry, with its input pins in arc order
+proc cells::get {cell} {
+    variable table
+    if {![dict exists $table $cell]} {
+        error "no characterisation entry for cell '$cell'"
+    }
+    set entry [dict get $table $cell]
+    dict set entry inputs [dict keys [dict get $entry arcs]]
+    return $entry
+}
+
+# List the cells in table order
+proc cells::names {} {
+    variable table
+    return [dict keys $table]
+}

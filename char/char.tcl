@@ -1,0 +1,281 @@
+# Characteriser
+namespace eval char {
+    variable here [file dirname [file normalize [info script]]]
+}
+source [file join [file dirname $char::here] benches bench.tcl]
+foreach file {corners header cells deck pool measure liberty} {
+    source [file join $char::here $file.tcl]
+}
+
+namespace eval char {
+    # output must be this close to its rail, as a share of the supply,
+    # before the next edge and at the end of each point
+    variable settled 0.02
+}
+
+# Read a cell's area from its LEF size
+proc char::area {lef cell} {
+    if {![file exists $lef]} {
+        error "no LEF view at $lef"
+    }
+    set channel [open $lef]
+    set text [read $channel]
+    close $channel
+    if {![regexp "(?:^|\n)MACRO\\s+$cell\\s*\n(.*?)\nEND\\s+$cell\\s*(?:\n|\$)" $text -> block]} {
+        error "$lef has no MACRO $cell"
+    }
+    if {![regexp -line "^\\s*SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $block -> width height]
+            || ![string is double -strict $width] || ![string is double -strict $height]} {
+        error "$lef gives no SIZE for $cell"
+    }
+    return [expr {$width * $height}]
+}
+
+# Give the output edge that follows an input edge
+proc char::follows {sense edge} {
+    switch -- $sense {
+        positive_unate {return $edge}
+        negative_unate {return [expr {$edge eq "rise" ? "fall" : "rise"}]}
+        default {error "timing sense '$sense' is neither positive_unate nor negative_unate"}
+    }
+}
+
+# Give the supply power of a static state from the leakage results
+proc char::static {leakage state} {
+    foreach item $leakage {
+        lassign $item known watts
+        if {[lsort -stride 2 $known] eq [lsort -stride 2 $state]} {
+            return $watts
+        }
+    }
+    error "no leakage figure for the state $state"
+}
+
+# Measure every point of one arc
+# The input rises at start and falls at edge. Each edge's window runs from
+# its own ramp to the next, and the load's C V^2 is taken out of the window
+# in which the supply charges the load. Leakage is taken out later, by
+# char::energy, because the leakage session runs beside this one.
+proc char::arc {points related output sense side vdd} {
+    variable settled
+    set in v([deck::node $related])
+    set out v([deck::node $output])
+    set tables {}
+    set charges {rise {} fall {}}
+    foreach point $points {
+        dict with point {}
+        set data [measure::read $file [list $in $out i(vdd) i(vin)]]
+        set time [dict get $data time]
+        set input [dict get $data $in]
+        set output_wave [dict get $data $out]
+        set supply [dict get $data i(vdd)]
+        set source [dict get $data i(vin)]
+        set t0 [expr {$start * 1e-9}]
+        set t1 [expr {$edge * 1e-9}]
+        set t2 [expr {$stop * 1e-9}]
+        set tolerance [expr {$settled * $vdd}]
+
+        foreach {in_edge from to level} [list rise $t0 $t1 1 fall $t1 $t2 0] {
+            set out_edge [char::follows $sense $in_edge]
+            set delay [measure::delay $time $input $output_wave $vdd $in_edge $out_edge $from]
+            set slew [measure::slew $time $output_wave $vdd $out_edge $from]
+            measure::settled $time $output_wave [expr {$out_edge eq "rise" ? $vdd : 0.0}] $tolerance $to
+
+            # charge into the pin over the swing
+            set charge [measure::integral $time $source $from $to]
+            set capacitance [expr {($in_edge eq "rise" ? -$charge : $charge) / $vdd}]
+            dict lappend charges $in_edge $capacitance
+
+            # supply energy less the load's share
+            set energy [expr {-$vdd * [measure::integral $time $supply $from $to]}]
+            if {$out_edge eq "rise"} {
+                set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+            }
+            set state [dict merge $side [dict create $related $level]]
+
+            dict set tables cell_$out_edge $i $j [expr {$delay * 1e9}]
+            dict set tables ${out_edge}_transition $i $j [expr {$slew * 1e9}]
+            dict set tables ${out_edge}_power $i $j [list $energy [expr {$to - $from}] $state]
+        }
+    }
+
+    # rows of index_1 by columns of index_2
+    set result {}
+    dict for {kind cells} $tables {
+        set rows {}
+        foreach i [lsort -integer [dict keys $cells]] {
+            set row {}
+            foreach j [lsort -integer [dict keys [dict get $cells $i]]] {
+                lappend row [dict get $cells $i $j]
+            }
+            lappend rows $row
+        }
+        dict set result $kind $rows
+    }
+    set mean {}
+    foreach edge {rise fall} {
+        set values [dict get $charges $edge]
+        lappend mean [expr {[tcl::mathop::+ {*}$values] / [llength $values] * 1e12}]
+    }
+    return [dict create tables $result capacitance $mean]
+}
+
+# Take each window's leakage out of the supply energy, in pJ
+proc char::energy {tables leakage} {
+    foreach kind {rise_power fall_power} {
+        set rows {}
+        foreach row [dict get $tables $kind] {
+            lappend rows [lmap entry $row {
+                lassign $entry joules seconds state
+                expr {($joules - [char::static $leakage $state] * $seconds) * 1e12}
+            }]
+        }
+        dict set tables $kind $rows
+    }
+    return $tables
+}
+
+# Measure one arc session's points and keep the result beside them
+proc char::measure_session {folder} {
+    set channel [open [file join $folder plan.txt]]
+    set plan [read $channel]
+    close $channel
+    dict with plan {}
+    set result [char::arc $points $related $output $sense $side $vdd]
+    set channel [open [file join $folder measured.txt] w]
+    puts $channel $result
+    close $channel
+}
+
+# Read a measured arc back
+proc char::measured {folder} {
+    set path [file join $folder measured.txt]
+    if {![file exists $path]} {
+        error "no measured figures at $path"
+    }
+    set channel [open $path]
+    set result [read $channel]
+    close $channel
+    if {[catch {dict get $result tables}] || [catch {dict get $result capacitance}]} {
+        error "$path does not hold measured tables and capacitances"
+    }
+    return $result
+}
+
+# Refuse a load axis that stops short of its reach
+proc char::reach {cell corner loads factor capacitance} {
+    set needed [expr {$factor * $capacitance}]
+    if {[lindex $loads end] < $needed} {
+        error "$cell at $corner: the load axis ends at [lindex $loads end] pF, short of $factor times its input capacitance ([format %.5f $needed] pF)"
+    }
+}
+
+# Read the static states' supply power
+proc char::leakage {log states vdd} {
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set names [lmap n [lsearch -all $states *] {string cat leak_ $n}]
+    set values [bench::values $text $names]
+    set result {}
+    foreach state $states name $names {
+        set current [dict get $values $name]
+        if {$current <= 0} {
+            error "the supply delivers no current ($current A) in state $state"
+        }
+        lappend result [list $state [expr {$current * $vdd}]]
+    }
+    return $result
+}
+
+# Characterise cells at every corner and write one library a corner
+proc char::run {limits extracted lefs out cells} {
+    set root [header::pdk_root]
+    set corners [corners::read $limits]
+    set base [file normalize build/char]
+    set jobs {}
+    set plan {}
+
+    # decks
+    foreach corner $corners {
+        set name [dict get $corner name]
+        file mkdir [file join $base $name]
+        set header [file join $base $name header.spice]
+        set channel [open $header w]
+        puts -nonewline $channel [header::text $corner $root]
+        close $channel
+        foreach cell $cells {
+            set entry [cells::get $cell]
+            set netlist [file normalize [file join $extracted $cell.spice]]
+            set ports [deck::ports $netlist $cell]
+            set folder [file join $base $name $cell.leakage]
+            file delete -force $folder
+            file mkdir $folder
+            set states [deck::leakage $folder $cell $name [dict get $corner vdd] $ports [dict get $entry inputs] $header $netlist]
+            lappend jobs [dict create label char/$name/$cell.leakage deck [file join $folder deck.spice]]
+            dict set plan $name $cell leakage [list [file join $folder deck.out] $states]
+            dict for {related side} [dict get $entry arcs] {
+                set folder [file join $base $name $cell.$related]
+                file delete -force $folder
+                file mkdir $folder
+                set points [deck::arc $folder $cell $name $ports $related $side [dict get $entry output] \
+                    $cells::slews [dict get $entry loads] [dict get $entry settle] $header $netlist]
+                set channel [open [file join $folder plan.txt] w]
+                puts $channel [dict create points $points related $related output [dict get $entry output] \
+                    sense [dict get $entry sense] side $side vdd [dict get $corner vdd]]
+                close $channel
+                lappend jobs [dict create label char/$name/$cell.$related deck [file join $folder deck.spice]]
+                dict set plan $name $cell arcs $related $folder
+            }
+        }
+    }
+
+    # sessions
+    set workers [pool::workers]
+    puts "char: [llength $jobs] sessions on $workers workers"
+    pool::run $jobs $workers
+
+    # tables and libraries
+    file mkdir $out
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set vdd [dict get $corner vdd]
+        set library {}
+        foreach cell $cells {
+            set entry [cells::get $cell]
+            lassign [dict get $plan $name $cell leakage] log states
+            set leakage [char::leakage $log $states $vdd]
+            set result [dict create area [char::area [file join $lefs $cell.lef] $cell] \
+                function [dict get $entry function] output [dict get $entry output] \
+                sense [dict get $entry sense] inputs [dict get $entry inputs] \
+                slews $cells::slews loads [dict get $entry loads] leakage $leakage]
+            set largest 0.0
+            dict for {related side} [dict get $entry arcs] {
+                set measured [char::measured [dict get $plan $name $cell arcs $related]]
+                set capacitance [dict get $measured capacitance]
+                dict set result arcs $related [char::energy [dict get $measured tables] $leakage]
+                dict set result capacitance $related $capacitance
+                set largest [tcl::mathfunc::max $largest {*}$capacitance]
+            }
+            char::reach $cell $name [dict get $entry loads] [dict get $entry reach] $largest
+            dict set library $cell $result
+        }
+        set path [file join $out spine_$name.lib]
+        set channel [open $path w]
+        puts -nonewline $channel [liberty::text spine_$name $corner $library]
+        close $channel
+        puts "char: wrote $path"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 5} {
+        puts stderr "usage: tclsh char/char.tcl LIMITS EXTRACTED_DIR LEF_DIR OUT_DIR CELL ..."
+        exit 2
+    }
+    lassign $argv limits extracted lefs out
+    if {[catch {char::run $limits $extracted $lefs $out [lrange $argv 4 end]} message]} {
+        puts stderr "char: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,134 @@
+# Characterisation decks
+
+namespace eval deck {
+    # first input edge, ns
+    variable start 0.05
+    # share of the swing between the slew thresholds
+    variable slew_share 0.6
+}
+
+# Read the port order of a cell from its extracted netlist
+proc deck::ports {netlist cell} {
+    if {![file exists $netlist]} {
+        error "no extracted netlist at $netlist"
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    # Join continuation lines first, so a long port list is read whole
+    set text [regsub -all {\n\+} $text " "]
+    if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
+        error "$netlist holds no subcircuit $cell"
+    }
+    return [string toupper [join [regexp -all -inline {\S+} $ports]]]
+}
+
+# Name the deck node of a port
+proc deck::node {port} {
+    switch -- $port {
+        VDD {return vdd}
+        VSS {return 0}
+        default {return [string tolower $port]}
+    }
+}
+
+# Give the times of one grid point, in ns
+# The input rises at start and falls at edge, each as a straight ramp whose
+# whole swing takes the 20 % to 80 % transition over 0.6.
+proc deck::timing {slew settle} {
+    variable start
+    variable slew_share
+    set full [expr {$slew / $slew_share}]
+    set edge [expr {$start + $full + $settle}]
+    set stop [expr {$edge + $full + $settle}]
+    set step [expr {min(0.001, $full / 20.0)}]
+    return [dict create start $start full $full edge $edge stop $stop step $step]
+}
+
+# Close a deck's control block and write it into its run folder
+proc deck::write {folder lines} {
+    lappend lines ".endc" ".end"
+    set channel [open [file join $folder deck.spice] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Write the deck of one arc over the whole grid, and give its points
+proc deck::arc {folder cell corner ports related side output slews loads settle header netlist} {
+    set first [deck::timing [lindex $slews 0] $settle]
+    set in [deck::node $related]
+    set lines [list "* $cell from $related to $output at $corner" \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        ".param full = [dict get $first full]n" \
+        ".param edge = [dict get $first edge]n" \
+        ".param load = [lindex $loads 0]p" \
+        "Vdd vdd 0 {vdd}" \
+        "Vin $in 0 pwl(0 0 [dict get $first start]n 0 {[dict get $first start]n + full} {vdd} {edge} {vdd} {edge + full} 0)"]
+    foreach {pin level} $side {
+        lappend lines "Vside_[string tolower $pin] [deck::node $pin] 0 [expr {$level ? "{vdd}" : 0}]"
+    }
+    lappend lines "Xdut [join [lmap port $ports {deck::node $port}]] $cell" \
+        "Cload [deck::node $output] 0 {load}" \
+        ".control" \
+        "set num_threads=1" \
+        "set numdgt=12" \
+        "set wr_singlescale" \
+        "set wr_vecnames"
+
+    # one transient a grid point
+    set points {}
+    set i 0
+    foreach slew $slews {
+        set j 0
+        foreach load $loads {
+            set times [deck::timing $slew $settle]
+            set file [file join $folder point_${i}_$j.txt]
+            lappend lines "alterparam full = [dict get $times full]n" \
+                "alterparam edge = [dict get $times edge]n" \
+                "alterparam load = ${load}p" \
+                "reset" \
+                "tran 1p [dict get $times stop]n 0 [dict get $times step]n" \
+                "wrdata $file v($in) v([deck::node $output]) i(vdd) i(vin)"
+            lappend points [dict merge $times [dict create i $i j $j slew $slew load $load file $file]]
+            incr j
+        }
+        incr i
+    }
+    deck::write $folder $lines
+    return $points
+}
+
+# Write the deck of the static states, and give the states in order
+# Each state is a dict of input levels, and the deck prints leak_N, the
+# current that the supply delivers in state N.
+proc deck::leakage {folder cell corner vdd ports inputs header netlist} {
+    set lines [list "* $cell leakage at $corner" \
+        ".include \"$header\"" \
+        ".include \"$netlist\""]
+    foreach pin $inputs {
+        lappend lines ".param level_[string tolower $pin] = 0"
+    }
+    lappend lines "Vdd vdd 0 {vdd}"
+    foreach pin $inputs {
+        lappend lines "Vlevel_[string tolower $pin] [deck::node $pin] 0 {level_[string tolower $pin]}"
+    }
+    lappend lines "Xdut [join [lmap port $ports {deck::node $port}]] $cell" ".control" "set num_threads=1"
+
+    set states {}
+    set count [llength $inputs]
+    for {set n 0} {$n < (1 << $count)} {incr n} {
+        set state {}
+        set k 0
+        foreach pin $inputs {
+            set level [expr {($n >> ($count - 1 - $k)) & 1}]
+            dict set state $pin $level
+            lappend lines "alterparam level_[string tolower $pin] = [expr {$level ? $vdd : 0}]"
+            incr k
+        }
+        lappend lines "reset" "op" "let leak_$n = -i(vdd)" "print leak_$n"
+        lappend states $state
+    }
+    deck::write $folder $lines
+    return $states
+}

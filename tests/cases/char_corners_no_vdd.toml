@@ -1,0 +1,6 @@
+# Corner with no supply
+
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 25

@@ -1,0 +1,2 @@
+* Stand-in model header
+.param vdd=1.8
