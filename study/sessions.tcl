@@ -41,9 +41,57 @@ proc sessions::summary {path} {
     return [dict create count $count cpu_s $cpu peak_kB $peak largest $largest]
 }
 
+# Count the ngspice sessions that signoff ran, from its command files
+proc sessions::signoff_count {folder} {
+    if {![file isdirectory $folder]} {
+        error "no signoff run folder at $folder"
+    }
+    set count 0
+    set pending [list $folder]
+    while {[llength $pending]} {
+        set current [lindex $pending 0]
+        set pending [lrange $pending 1 end]
+        lappend pending {*}[glob -nocomplain -types d -directory $current *]
+        foreach path [glob -nocomplain -types f -directory $current *.cmd] {
+            set channel [open $path]
+            set text [read $channel]
+            close $channel
+            incr count [regexp -all {(^|[\s/])ngspice\s} $text]
+        }
+    }
+    if {$count == 0} {
+        error "found no ngspice command in $folder"
+    }
+    return $count
+}
+
+# Read the time that GNU time wrote for a whole command
+proc sessions::whole {path} {
+    if {![file exists $path]} {
+        error "no time record at $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set fields [lindex $lines end]
+    if {[llength $fields] != 4} {
+        error "time record '$fields' in $path does not have four fields"
+    }
+    lassign $fields elapsed user system memory
+    foreach value [list $elapsed $user $system] {
+        if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)$} $value]} {
+            error "time record '$fields' in $path has a bad time '$value'"
+        }
+    }
+    if {![regexp {^[1-9][0-9]*$} $memory]} {
+        error "time record '$fields' in $path has a bad peak memory '$memory'"
+    }
+    return [dict create cpu_s [expr {$user + $system}] peak_kB $memory]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh study/sessions.tcl SESSION_LOG"
+    if {[llength $argv] != 1 && [llength $argv] != 3} {
+        puts stderr "usage: tclsh study/sessions.tcl SESSION_LOG ?SIGNOFF_FOLDER SIGNOFF_TIME?"
         exit 2
     }
     if {[catch {sessions::summary [lindex $argv 0]} found]} {
@@ -53,4 +101,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     dict with found {}
     puts [format "ngspice sessions run by the project: %d, CPU time %.1f s (%.2f min), largest peak memory %.0f MB (%s)" \
         $count $cpu_s [expr {$cpu_s / 60.0}] [expr {$peak_kB / 1024.0}] $largest]
+    if {[llength $argv] == 3} {
+        if {[catch {
+            set own [sessions::signoff_count [lindex $argv 1]]
+            set whole [sessions::whole [lindex $argv 2]]
+        } message]} {
+            puts stderr "session report: $message"
+            exit 1
+        }
+        # signoff keeps no time for each session, so its whole run stands in
+        set total_cpu [expr {$cpu_s + [dict get $whole cpu_s]}]
+        puts [format "ngspice sessions run by signoff: %d; the whole signoff run, all its tools, took %.1f CPU-s with a largest peak of %.0f MB" \
+            $own [dict get $whole cpu_s] [expr {[dict get $whole peak_kB] / 1024.0}]]
+        puts [format "ngspice sessions in all: %d; CPU time at most %.1f s (%.2f min)" \
+            [expr {$count + $own}] $total_cpu [expr {$total_cpu / 60.0}]]
+    }
 }

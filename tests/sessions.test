@@ -2,7 +2,8 @@
 
 package require tcltest 2.5
 namespace import ::tcltest::*
-configure -verbose {pass error} {*}$argv
+source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+configure -tmpdir [scratch_folder] -verbose {pass error} {*}$argv
 
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
@@ -89,5 +90,72 @@ test zero-memory {a peak memory of 0 kB fails} -body {
 test unit-memory {a peak memory with a unit fails} -body {
     summary_of sessions_unit_memory.tsv
 } -returnCodes error -match glob -result {*bad peak memory '717M'}
+
+# Count signoff's own sessions
+proc signoff_folder {commands} {
+    set folder [makeDirectory signoff_run]
+    file mkdir [file join $folder models cell tt]
+    set n 0
+    foreach command $commands {
+        makeFile $command step[incr n].log.cmd [file join $folder models cell tt]
+    }
+    return $folder
+}
+
+test signoff-count {only ngspice commands are counted, at any depth} -setup {
+    set folder [signoff_folder [list \
+        "cd /x && stdbuf -oL ngspice -b /x/arcs1-0.sp" \
+        "cd /x && magic -dnull -noconsole /x/drc.tcl" \
+        "cd /x && /usr/local/bin/ngspice -b /x/logic.sp"]]
+} -body {
+    sessions::signoff_count $folder
+} -cleanup {
+    removeDirectory signoff_run
+} -result 2
+
+test signoff-count-none {a run with no ngspice command fails} -setup {
+    set folder [signoff_folder [list "cd /x && netgen -batch lvs a b"]]
+} -body {
+    sessions::signoff_count $folder
+} -cleanup {
+    removeDirectory signoff_run
+} -returnCodes error -match glob -result {found no ngspice command in *}
+
+test signoff-count-missing {a missing run folder fails} -body {
+    sessions::signoff_count [file join [temporaryDirectory] no_such_run]
+} -returnCodes error -match glob -result {no signoff run folder at *}
+
+# Read the whole run's time
+proc time_record {text} {
+    return [makeFile $text signoff.time]
+}
+
+test whole-good {the last line of a failed command's record is read} -setup {
+    set path [time_record "Command exited with non-zero status 1\n61.20 95.50 4.25 812340"]
+} -body {
+    sessions::whole $path
+} -cleanup {
+    removeFile signoff.time
+} -result {cpu_s 99.75 peak_kB 812340}
+
+test whole-three-fields {a record of three fields fails} -setup {
+    set path [time_record "61.20 95.50 4.25"]
+} -body {
+    sessions::whole $path
+} -cleanup {
+    removeFile signoff.time
+} -returnCodes error -match glob -result {*does not have four fields}
+
+test whole-nan {a user time of nan fails} -setup {
+    set path [time_record "61.20 nan 4.25 812340"]
+} -body {
+    sessions::whole $path
+} -cleanup {
+    removeFile signoff.time
+} -returnCodes error -match glob -result {*bad time 'nan'}
+
+test whole-missing {a missing record fails} -body {
+    sessions::whole [file join [temporaryDirectory] no_such.time]
+} -returnCodes error -match glob -result {no time record at *}
 
 cleanupTests
