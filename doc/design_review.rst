@@ -44,7 +44,7 @@ First review
      - Loading the kit's models costs ngspice about 4 s a session, so about 1,850 separate runs need about 149 CPU-minutes, beyond the CPU budget and beyond an hour of CI on 2 cores. The benches also ran twice, in make study and in signoff.
      - high
      - One ngspice session loops over a whole grid with alterparam (36 points in 3.6 s against 133 s as separate runs). The benches run once, inside signoff run, and make study reads report.json. The sweep runs at tt only and outside CI. Budgets are counted in sessions.
-     - make check prints the number of ngspice sessions the project's own code ran, their CPU time and the largest peak memory. The column bench runs one session a corner. Covered.
+     - make check prints the number of ngspice sessions the project's own code ran, their CPU time and the largest peak memory, and the number that signoff ran with the CPU time of its whole run. The column bench runs one session a corner, and the characteriser one session for each cell, corner and arc (36 grid points with alterparam) and one for each cell's leakage. Covered.
    * - R7
      - A plain spine deck holding every driver and a column for each is about 9,500 transistors, about 7.6 GB a corner. Both large benches at three corners would need 52 GB.
      - medium
@@ -59,7 +59,7 @@ First review
      - A tile carries its own 500 fF, so its delay ranges at tt, ss and ff (219, 307 and 172 ps for chain3) do not overlap, and a Verilog delay taken from the tt table lies outside the ss and ff tables.
      - medium
      - Tiles have no output port. From outside they are a load on A, and the spine bench judges them at every corner. A driver's Verilog is confirmed with ``signoff run --only liberty`` before it is committed.
-     - signoff liberty on the rivals. Characteriser part, not built yet, stands in signoff/pending.
+     - signoff liberty on the rivals. The Verilog writer refuses a ``specify`` delay outside any corner's table range, and signoff liberty passes for the four templates at tt, ss and ff. The rivals are not drawn yet and stand in signoff/pending.
    * - R10
      - The sweep had only the 64-row load. Building 256 rows from four parallel columns gives four 174 um spines (about 19 ps of wire delay) in place of one 696 um spine (about 311 ps).
      - medium

@@ -2,6 +2,7 @@
 package require json
 source [file join [file dirname [info script]] crosscheck.tcl]
 source [file join [file dirname [info script]] sessions.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] char reader.tcl]
 
 namespace eval results {
     variable corners {tt ss ff}
@@ -28,6 +29,47 @@ proc results::commit {} {
         append commit " with uncommitted changes"
     }
     return $commit
+}
+
+# Write the templates' Liberty figures at each corner
+# The delay is read from the tables at an input transition of 60 ps and a
+# load of four times the driven pin's capacitance, as the Verilog models are.
+proc results::templates {libraries} {
+    variable corners
+    set lines [list "" "Templates" "---------" ""]
+    lappend lines "These figures are read from the Liberty files in $libraries, which make lib wrote\
+        from the netlists that signoff extract gives. signoff's rebuilt check holds the committed\
+        files equal to those that its run built again, and its arcs check simulates one grid point\
+        of every table again. The delay is at an input transition of 60 ps into four times the\
+        pin's own capacitance (FO4), rising and falling output."
+    lappend lines "" ".. list-table::" "   :header-rows: 1" ""
+    lappend lines "   * - cell" "     - pin" "     - corner" "     - area (um2)" \
+        "     - capacitance (fF)" "     - FO4 delay, rise (ps)" "     - FO4 delay, fall (ps)" \
+        "     - mean leakage (pW)"
+    set trees {}
+    foreach corner $corners {
+        dict set trees $corner [reader::read [file join $libraries spine_$corner.lib]]
+    }
+    foreach cell [reader::cells [dict get $trees tt]] {
+        set output [lindex [reader::pins [dict get $trees tt] $cell] end]
+        foreach pin [reader::arcs [dict get $trees tt] $cell $output] {
+            foreach corner $corners {
+                set tree [dict get $trees $corner]
+                set capacitance [reader::attribute $tree $cell $pin capacitance]
+                set delays {}
+                foreach kind {cell_rise cell_fall} {
+                    set table [reader::table $tree $cell $output $pin $kind]
+                    lappend delays [format %.1f [expr {1e3 * [reader::lookup $table 0.06 [expr {4 * $capacitance}]]}]]
+                }
+                lappend lines "   * - $cell" "     - $pin" "     - $corner" \
+                    "     - [format %.3f [reader::cell_attribute $tree $cell area]]" \
+                    "     - [format %.3f [expr {$capacitance * 1e3}]]" \
+                    "     - [lindex $delays 0]" "     - [lindex $delays 1]" \
+                    "     - [format %.1f [expr {[reader::cell_attribute $tree $cell cell_leakage_power] * 1e3}]]"
+            }
+        }
+    }
+    return $lines
 }
 
 # Write the gate feed comparison
@@ -113,6 +155,7 @@ proc results::write {run gatefeed_run base target} {
             [format "     - %.3f" [dict get $row ratio]]
     }
 
+    lappend lines {*}[results::templates lib]
     lappend lines {*}[results::gatefeed $gatefeed_run $base]
 
     # Report the simulation cost

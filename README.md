@@ -10,9 +10,37 @@ Every cell is built from full-custom slices of 2.72 um pitch, one sky130_fd_sc_h
 |---|---|---|---|
 | spine_inv_unit | unit inverter, the template for the fanout fits | 1 | 2.80 um wide, one slice |
 | spine_inv_slice | a full stage slice of one inverter | 8 | 5.88 um wide, one slice |
+| spine_nand2_unit | NAND2 template with the unit inverter's drive, for g and p of a NAND2 | nfet 2 x 2 fingers in series, pfet 1 finger each | 4.12 um wide, one slice |
+| spine_nor2_unit | NOR2 template with the unit inverter's drive, for g and p of a NOR2 | nfet 1 finger each, pfet 2 x 2 fingers in series | 4.12 um wide, one slice |
 | spine_column64 | the load, 64 receivers on a 0.60 um met2 spine with outputs row0_out to row63_out | 3 a row | 3.68 um by 174.56 um |
 
+In the two-input templates the series devices take four fingers in one diffusion and the parallel devices one finger each in the other. A is fed by a poly contact at stripe 1 and B at stripe 4 of the slice, each under its own met2 stripe, and Y is the met2 stripe at the right edge.
+
 The rival drivers and their tiles are drawn once the fits have set their sizes.
+
+## Views
+
+Every cell with logic has a Liberty model at each corner of the specification, a Verilog model and a LEF abstract. They are committed, and `signoff run` checks that they equal the ones that make check builds again.
+
+| view | files | written by |
+|---|---|---|
+| Liberty | lib/spine_tt.lib, lib/spine_ss.lib, lib/spine_ff.lib | char/char.tcl |
+| Verilog | verilog/CELL.v | char/verilog.tcl, from the Liberty files |
+| LEF | lef/CELL.lef | Magic, from the layout |
+
+The characteriser simulates the netlist that `signoff extract` writes, with the kit's combined models, at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C). Each arc is one ngspice session that steps through a grid of 6 input transitions by 6 loads with alterparam, driven by a straight ramp, and the sessions run in a pool of workers (CHAR_WORKERS, else one for each core). The figures are taken from the waveforms as follows.
+
+| figure | method |
+|---|---|
+| delay | 50 % of the input to 50 % of the output |
+| transition | 20 % to 80 % of the output swing, with slew_derate_from_library 1.0 |
+| pin capacitance | charge into the pin over the swing, with the output loaded, averaged over the grid |
+| internal energy | supply energy from one input edge to the next, less leakage and, where the supply charges the load, the load's C V^2 |
+| leakage | supply power in each static input state |
+
+The input transitions run from 10 ps to 500 ps. The load axis of each template reaches at least 8 times its own input capacitance, and the characteriser fails when it does not, or when an output has not settled within 2 % of its rail before the next edge. The Verilog `specify` delays are the tt tables at an input transition of 60 ps and a load of four times the pin's capacitance, and the writer fails unless each lies within the table's range at every corner.
+
+Run `make lib views` to build the views into build/, and `make update` to copy them over the committed ones after a change to a cell.
 
 ## Requirements
 
@@ -23,6 +51,7 @@ The project needs the installed command `signoff`, which extracts the cells, run
 - ngspice 45
 - Netgen
 - KLayout
+- Icarus Verilog (iverilog)
 - tclsh with tcllib and tcltest
 
 ## Running
@@ -31,13 +60,13 @@ Run the study on the default column of 64 rows:
 
     make study
 
-For now this builds, extracts and benches the cells in the table above. It also draws a scratch slice of 25 pairs with the gate feed of an earlier commit and with the current one, and compares their delays (`make gatefeed` runs that part alone). The figures, with the runs that made them, are written to doc/results.rst.
+For now this builds, extracts, characterises and benches the cells in the table above. It also draws a scratch slice of 25 pairs with the gate feed of an earlier commit and with the current one, and compares their delays (`make gatefeed` runs that part alone). The figures, with the runs that made them, are written to doc/results.rst.
 
 Run the tests and sign-off:
 
     make check
 
-The tcltest suite must pass first. At the end, make check prints how many ngspice sessions the project's own code ran, their CPU time and the largest peak memory of one session.
+The tcltest suite must pass first. At the end, make check prints how many ngspice sessions the project's own code ran, their CPU time and the largest peak memory of one session. It also counts the sessions that signoff ran itself and gives the CPU time of the whole signoff run, all its tools included, because signoff keeps no time for each session.
 
 ## Sign-off
 
