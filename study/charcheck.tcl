@@ -199,7 +199,7 @@ proc charcheck::judge {what measured hand unit band} {
     if {$status && [dict get $options -errorcode] ne {CHARCHECK BAND}} {
         return -options $options $result
     }
-    say [format "%s %.3f %s measured, %.3f %s by hand, ratio %.3f" \
+    say [format "%s %.3f %s measured, %.3f %s from the hand formula, ratio %.3f" \
         $what $measured $unit $hand $unit [expr {double($measured) / $hand}]]
     if {$status} {
         puts stderr "charcheck: FAIL $what: $result"
@@ -223,7 +223,7 @@ proc charcheck::run {liberty extracted} {
     library $tree $corner
     set measured_fF [pin_fF $tree $cell A]
 
-    # Sum the input capacitance by hand
+    # Sum the input capacitance with the hand formula
     set path [file join $extracted $cell.spice]
     say "reading $path"
     set netlist [netlist $path $cell]

@@ -20,14 +20,7 @@ proc sessions::summary {path} {
             error "session log line '$line' does not have five fields"
         }
         lassign $fields label elapsed user system memory
-        foreach value [list $elapsed $user $system] {
-            if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)$} $value]} {
-                error "session log line '$line' has a bad time '$value'"
-            }
-        }
-        if {![regexp {^[1-9][0-9]*$} $memory]} {
-            error "session log line '$line' has a bad peak memory '$memory'"
-        }
+        sessions::check_times [lrange $fields 1 end] "session log line '$line'"
         incr count
         set cpu [expr {$cpu + $user + $system}]
         if {$memory > $peak} {
@@ -39,6 +32,19 @@ proc sessions::summary {path} {
         error "the session log $path is empty"
     }
     return [dict create count $count cpu_s $cpu peak_kB $peak largest $largest]
+}
+
+# Refuse GNU time's elapsed, user and system seconds and peak kB unless plain
+proc sessions::check_times {fields where} {
+    lassign $fields elapsed user system memory
+    foreach value [list $elapsed $user $system] {
+        if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)$} $value]} {
+            error "$where has a bad time '$value'"
+        }
+    }
+    if {![regexp {^[1-9][0-9]*$} $memory]} {
+        error "$where has a bad peak memory '$memory'"
+    }
 }
 
 # Count the ngspice sessions that signoff ran, from its command files
@@ -78,14 +84,7 @@ proc sessions::whole {path} {
         error "time record '$fields' in $path does not have four fields"
     }
     lassign $fields elapsed user system memory
-    foreach value [list $elapsed $user $system] {
-        if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)$} $value]} {
-            error "time record '$fields' in $path has a bad time '$value'"
-        }
-    }
-    if {![regexp {^[1-9][0-9]*$} $memory]} {
-        error "time record '$fields' in $path has a bad peak memory '$memory'"
-    }
+    sessions::check_times $fields "time record '$fields' in $path"
     return [dict create cpu_s [expr {$user + $system}] peak_kB $memory]
 }
 

@@ -27,7 +27,7 @@ proc case_netlist {name} {
     charcheck::netlist [file join $::cases $name] spine_inv_unit
 }
 
-# Work out the case netlist by hand
+# Work out the case netlist from the formula
 # Cox is 3.9 eps0 over toxe in fF/um2. The overlaps are cgso plus twice cgdo
 # in fF/um, since the drain swings the other way.
 set cox_n [expr {3.9 * 8.8541878128e-12 / 4.148e-9 * 1e3}]
