@@ -34,14 +34,28 @@ proc results::commit {} {
 # Write the templates' Liberty figures at each corner
 # The delay is read from the tables at an input transition of 60 ps and a
 # load of four times the driven pin's capacitance, as the Verilog models are.
-proc results::templates {libraries} {
+proc results::templates {libraries run} {
     variable corners
+
+    # Name the characterisation, which the run's rebuilt check repeated
+    set report [json::json2dict [bench::slurp [file join $run report.json]]]
+    if {![dict exists $report checks rebuilt status] || [dict get $report checks rebuilt status] ne "pass"} {
+        error "the run in $run did not pass its rebuilt check, so the Liberty files may be stale"
+    }
+    # git refuses a path outside the work tree, which no commit holds either
+    if {[catch {exec git log -1 --format=%h -- $libraries} commit]} {
+        set commit ""
+    }
+    if {[string trim $commit] eq ""} {
+        error "no commit holds the Liberty files in $libraries"
+    }
+
     set lines [list "" "Templates" "---------" ""]
-    lappend lines "These figures are read from the Liberty files in $libraries, which make lib wrote\
-        from the netlists that signoff extract gives. signoff's rebuilt check holds the committed\
-        files equal to those that its run built again, and its arcs check simulates one grid point\
-        of every table again. The delay is at an input transition of 60 ps into four times the\
-        pin's own capacitance (FO4), rising and falling output."
+    lappend lines "These figures are read from the Liberty files in $libraries, which `make lib`\
+        wrote from the netlists that signoff extract gives and commit $commit holds. In the run named\
+        above, signoff's rebuilt check found them equal to the files that make lib had built in\
+        build/lib, and its arcs check simulated one grid point of every table again. The delay is at an input transition of 60 ps into four times the pin's own\
+        capacitance (FO4), rising and falling output."
     lappend lines "" ".. list-table::" "   :header-rows: 1" ""
     lappend lines "   * - cell" "     - pin" "     - corner" "     - area (um2)" \
         "     - capacitance (fF)" "     - FO4 delay, rise (ps)" "     - FO4 delay, fall (ps)" \
@@ -155,7 +169,7 @@ proc results::write {run gatefeed_run base target} {
             [format "     - %.3f" [dict get $row ratio]]
     }
 
-    lappend lines {*}[results::templates lib]
+    lappend lines {*}[results::templates lib $run]
     lappend lines {*}[results::gatefeed $gatefeed_run $base]
 
     # Report the simulation cost
