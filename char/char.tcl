@@ -18,9 +18,7 @@ proc char::area {lef cell} {
     if {![file exists $lef]} {
         error "no LEF view at $lef"
     }
-    set channel [open $lef]
-    set text [read $channel]
-    close $channel
+    set text [bench::slurp $lef]
     if {![regexp "(?:^|\n)MACRO\\s+$cell\\s*\n(.*?)\nEND\\s+$cell\\s*(?:\n|\$)" $text -> block]} {
         error "$lef has no MACRO $cell"
     }
@@ -137,9 +135,7 @@ proc char::energy {tables leakage} {
 
 # Measure one arc session's points and keep the result beside them
 proc char::measure_session {folder} {
-    set channel [open [file join $folder plan.txt]]
-    set plan [read $channel]
-    close $channel
+    set plan [bench::slurp [file join $folder plan.txt]]
     dict with plan {}
     set result [char::arc $points $related $output $sense $side $vdd]
     set channel [open [file join $folder measured.txt] w]
@@ -153,9 +149,7 @@ proc char::measured {folder} {
     if {![file exists $path]} {
         error "no measured figures at $path"
     }
-    set channel [open $path]
-    set result [read $channel]
-    close $channel
+    set result [bench::slurp $path]
     if {[catch {dict get $result tables}] || [catch {dict get $result capacitance}]} {
         error "$path does not hold measured tables and capacitances"
     }
@@ -172,9 +166,7 @@ proc char::reach {cell corner loads factor capacitance} {
 
 # Read the static states' supply power
 proc char::leakage {log states vdd} {
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set text [bench::slurp $log]
     set names [lmap n [lsearch -all $states *] {string cat leak_ $n}]
     set values [bench::values $text $names]
     set result {}

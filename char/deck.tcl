@@ -12,9 +12,7 @@ proc deck::ports {netlist cell} {
     if {![file exists $netlist]} {
         error "no extracted netlist at $netlist"
     }
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
+    set text [bench::slurp $netlist]
     # Join continuation lines first, so a long port list is read whole
     set text [regsub -all {\n\+} $text " "]
     if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {

@@ -1,4 +1,5 @@
 # ngspice session report
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches bench.tcl]
 
 namespace eval sessions {}
 
@@ -7,9 +8,7 @@ proc sessions::summary {path} {
     if {![file exists $path]} {
         error "no session log at $path"
     }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [bench::slurp $path]] \n]
     set count 0
     set cpu 0.0
     set peak 0
@@ -59,10 +58,7 @@ proc sessions::signoff_count {folder} {
         set pending [lrange $pending 1 end]
         lappend pending {*}[glob -nocomplain -types d -directory $current *]
         foreach path [glob -nocomplain -types f -directory $current *.cmd] {
-            set channel [open $path]
-            set text [read $channel]
-            close $channel
-            incr count [regexp -all {(^|[\s/])ngspice\s} $text]
+            incr count [regexp -all {(^|[\s/])ngspice\s} [bench::slurp $path]]
         }
     }
     if {$count == 0} {
@@ -76,9 +72,7 @@ proc sessions::whole {path} {
     if {![file exists $path]} {
         error "no time record at $path"
     }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [bench::slurp $path]] \n]
     set fields [lindex $lines end]
     if {[llength $fields] != 4} {
         error "time record '$fields' in $path does not have four fields"
