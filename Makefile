@@ -13,7 +13,7 @@ GATEFEED_BASE := 80f23f3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: layout extract lib views update study test check report clean gatefeed fresh
+.PHONY: layout extract fits lib views update study test check report clean gatefeed fresh
 .DELETE_ON_ERROR:
 
 layout: $(CELLS:%=build/gds/%.gds)
@@ -33,6 +33,12 @@ build/extracted/.done: $(CELLS:%=build/gds/%.gds) $(CELLS:%=schematic/%.spice) $
 	@echo "extract: $(CELLS) $(KIT)"
 	@signoff extract $(CONFIG) $(CELLS) $(KIT)
 	@touch $@
+
+# Run the fanout and column benches alone and print their figures
+fits: extract
+	signoff sim $(CONFIG) fanout
+	signoff sim $(CONFIG) column
+	tclsh study/fits.tcl build/signoff/spine.sim.fanout build/signoff/spine.sim.column
 
 # Characterise every cell with logic at every corner
 lib: build/lib/.done
@@ -78,12 +84,15 @@ check: fresh test layout extract lib views
 report:
 	tclsh study/crosscheck.tcl build/signoff/spine build/extracted
 	tclsh study/charcheck.tcl build/lib/spine_tt.lib build/extracted
+	tclsh study/ringcheck.tcl build/signoff/spine build/extracted
+	tclsh study/fitcheck.tcl build/signoff/spine build/lib/spine_tt.lib
 	tclsh study/sessions.tcl $(SESSIONS) build/signoff/spine build/logs/signoff.time
 
 study: fresh layout extract lib views
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory gatefeed
 	tclsh study/results.tcl build/signoff/spine build/signoff/gatefeed.sim.gatefeed $(GATEFEED_BASE) doc/results.rst
+	tclsh study/fits.tcl build/signoff/spine build/signoff/spine build/study
 	tclsh study/sessions.tcl $(SESSIONS)
 
 # Compare the gate feed of the slice at GATEFEED_BASE with the working tree's

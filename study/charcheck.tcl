@@ -101,7 +101,7 @@ proc charcheck::hand_slope {vdd full half} {
 
 # Give the ratio of a measured figure to its hand figure, failing outside the band
 proc charcheck::compare {measured hand band} {
-    foreach {name value} [list "measured figure" $measured "hand figure" $hand] {
+    foreach {name value} [list "measured figure" $measured "reference figure" $hand] {
         if {![bench::number $value] || $value <= 0} {
             error "the $name must be a positive number, not '$value'"
         }

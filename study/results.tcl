@@ -2,6 +2,7 @@
 package require json
 source [file join [file dirname [info script]] crosscheck.tcl]
 source [file join [file dirname [info script]] sessions.tcl]
+source [file join [file dirname [info script]] solver.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] char reader.tcl]
 
 namespace eval results {
@@ -86,6 +87,126 @@ proc results::templates {libraries run} {
     return $lines
 }
 
+# Write the fanout fits, the stage-count table and the H = 64 example
+proc results::fits {run} {
+    variable corners
+    set lines [list "" "Fanout fits" "-----------" ""]
+    lappend lines "The fanout bench drives each template from two earlier stages of the same cell, each\
+        driving the next and as many further copies of its own pin as the driven stage has load copies,\
+        and loads it with 1, 2, 3, 4, 6 and 8 copies of spine_inv_unit (of spine_inv_slice for the\
+        8-pair slice). h is the measured load over the measured capacitance of the driven pin, both\
+        charge over swing, and the delay is the mean of the rising and falling 50 % delays. A\
+        least-squares line d = tau (g h + p) is fitted to the six points. For an inverter g is 1, so\
+        tau is the slope and p_inv the intercept over tau. The NAND2 and NOR2 slopes and intercepts\
+        are divided by the unit inverter's tau at the same corner, and g and p are the means over\
+        pins A and B. The residual is the largest distance of a point from its line, as a share of\
+        its delay, and the specification holds it at most 5 %. FO4 delays are read from separate\
+        lines through the rising and the falling delays at h = 4. rho is the best stage effort,\
+        from p_inv + rho (1 - ln rho) = 0. The figures come from the fanout bench of the run named\
+        above, and ``make study`` plots each fit in build/study/."
+    lappend lines "" ".. list-table:: Inverter templates" "   :header-rows: 1" ""
+    lappend lines "   * - template" "     - corner" "     - C_in (fF)" "     - tau (ps)" "     - p_inv" \
+        "     - rho" "     - FO4 rise (ps)" "     - FO4 fall (ps)" "     - residual (%)"
+    foreach {case name} {unit spine_inv_unit slice spine_inv_slice} {
+        foreach corner $corners {
+            set p_inv [figure::read $run fanout.${case}_p_inv $corner]
+            lappend lines "   * - $name" "     - $corner"
+            foreach figure [list ${case}_cin_fF ${case}_tau_ps] format {%.3f %.2f} {
+                lappend lines "     - [format $format [figure::read $run fanout.$figure $corner]]"
+            }
+            lappend lines "     - [format %.3f $p_inv]" "     - [format %.3f [solver::rho $p_inv]]"
+            foreach figure [list ${case}_fo4_rise_ps ${case}_fo4_fall_ps ${case}_fit_residual_pct] format {%.1f %.1f %.2f} {
+                lappend lines "     - [format $format [figure::read $run fanout.$figure $corner]]"
+            }
+        }
+    }
+
+    lappend lines "" ".. list-table:: NAND2 and NOR2 templates" "   :header-rows: 1" ""
+    lappend lines "   * - template" "     - pin" "     - corner" "     - C_in (fF)" "     - g" "     - p" \
+        "     - FO4 rise (ps)" "     - FO4 fall (ps)" "     - residual (%)"
+    foreach {gate name} {nand2 spine_nand2_unit nor2 spine_nor2_unit} {
+        foreach corner $corners {
+            foreach pin {A B} {
+                set case ${gate}_$pin
+                lappend lines "   * - $name" "     - $pin" "     - $corner" \
+                    "     - [format %.3f [figure::read $run fanout.${case}_cin_fF $corner]]" \
+                    "     - [format %.3f [figure::read $run fanout.g_$case $corner]]" \
+                    "     - [format %.3f [figure::read $run fanout.p_$case $corner]]" \
+                    "     - [format %.1f [figure::read $run fanout.${case}_fo4_rise_ps $corner]]" \
+                    "     - [format %.1f [figure::read $run fanout.${case}_fo4_fall_ps $corner]]" \
+                    "     - [format %.2f [figure::read $run fanout.${case}_fit_residual_pct $corner]]"
+            }
+            lappend lines "   * - $name" "     - mean" "     - $corner" "     -" \
+                "     - [format %.3f [figure::read $run fanout.g_$gate $corner]]" \
+                "     - [format %.3f [figure::read $run fanout.p_$gate $corner]]" "     -" "     -" \
+                "     - [format %.2f [figure::read $run fanout.${gate}_fit_residual_pct $corner]]"
+        }
+    }
+
+    # Tabulate the best stage count against path effort
+    set fitted {}
+    foreach corner $corners {
+        lappend fitted [figure::read $run fanout.slice_p_inv $corner]
+    }
+    set columns [concat $solver::columns $fitted]
+    lappend lines "" "Best number of stages" "---------------------" ""
+    lappend lines "Each entry is the path effort H at which N and N + 1 inverters give the same delay,\
+        N (H^(1/N) + p_inv) = (N + 1) (H^(1/(N + 1)) + p_inv), so N stages are best from the entry\
+        above up to this one. The first four columns are the p_inv of the table on the slide\
+        \"Pragmatic aspects\" of the lecture notes \"Logic Gate Sizing: the method of logical effort\",\
+        whose legible first row (4.0, 5.13, 5.48, 5.83) this one matches. The last three use the\
+        8-pair slice's fitted p_inv, because the rivals are built from it."
+    lappend lines "" ".. list-table:: Path effort at the boundary from N to N + 1 stages" "   :header-rows: 1" ""
+    lappend lines "   * - N"
+    foreach value $solver::columns {
+        lappend lines "     - p_inv $value"
+    }
+    foreach corner $corners value $fitted {
+        lappend lines "     - $corner, p_inv [format %.3f $value]"
+    }
+    foreach row [solver::table $columns] {
+        lappend lines "   * - [lindex $row 0]"
+        foreach value [lrange $row 1 end] {
+            lappend lines "     - [format [expr {$value < 100 ? "%.2f" : "%.0f"}] $value]"
+        }
+    }
+
+    # Recompute the H = 64 example
+    lappend lines "" "Driving H = 64" "--------------" ""
+    lappend lines "The chapter \"CMOS VLSI Design, chapter 16: Logical Effort & Gate Sizing\" (section\
+        \"Driving a Big Load: the Path Method\") and the lecture notes size a chain of inverters for an\
+        electrical effort of 64 and find N = 3, a stage effort of 4 and a delay of 15 tau with\
+        p_inv = 1. The table repeats that case beside the 8-pair slice's fitted p_inv and tau at\
+        each corner, so the delay in ps is a prediction for a chain of slices on an ideal load.\
+        The column's own H is [format %.1f [figure::read $run column.H tt]] at tt."
+    lappend lines "" ".. list-table:: Chains of N inverters for H = 64" "   :header-rows: 1" ""
+    lappend lines "   * - N" "     - stage effort" "     - delay, p_inv 1 (tau)"
+    set examples {}
+    foreach corner $corners {
+        set p_inv [figure::read $run fanout.slice_p_inv $corner]
+        set tau [figure::read $run fanout.slice_tau_ps $corner]
+        dict set examples $corner [solver::example 64 $p_inv $tau]
+        lappend lines "     - $corner, p_inv [format %.3f $p_inv] (tau)" "     - $corner, tau [format %.2f $tau] ps (ps)"
+    }
+    set notes [solver::example 64 1 1]
+    for {set index 0} {$index < 6} {incr index} {
+        set row [lindex $notes $index]
+        lappend lines "   * - [dict get $row n]" "     - [format %.3f [dict get $row effort]]" \
+            "     - [format %.2f [dict get $row delay_tau]]"
+        foreach corner $corners {
+            set fitted_row [lindex [dict get $examples $corner] $index]
+            lappend lines "     - [format %.2f [dict get $fitted_row delay_tau]]" \
+                "     - [format %.1f [dict get $fitted_row delay_ps]]"
+        }
+    }
+    lappend lines "   * - best N" "     -" "     - [solver::best $notes]"
+    foreach corner $corners {
+        set best [solver::best [dict get $examples $corner]]
+        lappend lines "     - $best" "     - $best"
+    }
+    return $lines
+}
+
 # Write the gate feed comparison
 proc results::gatefeed {run base} {
     set log [file join $run spec gatefeed tt command.log]
@@ -129,7 +250,7 @@ proc results::write {run gatefeed_run base target} {
     set lines {}
     lappend lines ".. Generated by study/results.tcl from the run folders $run and $gatefeed_run. Do not edit."
     lappend lines "" "Results" "=======" ""
-    lappend lines "The column figures below were made by [results::run_line $run]."
+    lappend lines "The column and fanout figures below were made by [results::run_line $run]."
     lappend lines "The column bench drives the spine of spine_column64 and the input A of\
         sky130_fd_sc_hd__clkbuf_16 with ideal 100 ps ramps and integrates each source's current\
         between settled states, so the load is charge over swing with the receivers switching."
@@ -170,6 +291,7 @@ proc results::write {run gatefeed_run base target} {
     }
 
     lappend lines {*}[results::templates lib $run]
+    lappend lines {*}[results::fits $run]
     lappend lines {*}[results::gatefeed $gatefeed_run $base]
 
     # Report the simulation cost

@@ -104,7 +104,7 @@ test compare-not-number {a figure that is not a number fails apart from the band
 
 test compare-zero-hand {a hand figure of zero fails} -body {
     charcheck::compare 1.0 0 $charcheck::capacitance_band
-} -returnCodes error -result {the hand figure must be a positive number, not '0'}
+} -returnCodes error -result {the reference figure must be a positive number, not '0'}
 
 # Judge slope ratios
 test slope-high-inside {a ratio just under 1.33 passes} -body {
