@@ -114,7 +114,7 @@ The stage floorplan changed after the first cells were drawn. Stacking every sta
      - The gate of a slice was a poly bar fed by one poly contact at the input end. With resistance extracted, a 25-pair slice had 327 ohm to its first gate and 64 ohm more a pair, an Elmore delay of about 66 ps (11 ps at 8 pairs). That would move chain4's ratio to clkbuf_16 from about 0.81 to about 0.90, over the binding 0.85.
      - high
      - The middle met1 track between the diffusions is a gate strap from the input stack over the whole slice, with a poly contact on every source stripe that has a gate to its right, which is one every two fingers. The p-diffusion moved 0.045 um up so that the contact keeps 0.19 um from the n-diffusion and 0.235 um from the p-diffusion. The output strap runs on a met1 track over the p-diffusion (1.60 to 1.86 um). Every cell is extracted with ``parasitics = "rc"``.
-     - signoff drc, lvs and pex on spine_inv_unit, spine_inv_slice and spine_column64 with resistance extracted, which pass. The scratch 25-pair slice drawn both ways by ``make gatefeed``, whose delays are in the results. The fanout fits on the unit and 8-pair slices and chain4's ratio in the spine bench belong to parts not built yet and stand in signoff/pending.
+     - signoff drc, lvs and pex on spine_inv_unit, spine_inv_slice and spine_column64 with resistance extracted, which pass. The scratch 25-pair slice drawn both ways by ``make gatefeed``, whose delays are in the results. The fanout bench, which fits the unit and 8-pair slices with the strap at every corner (the results page, section "Fanout fits"). chain4's ratio in the spine bench belongs to a part not built yet and stands in signoff/pending.
    * - T2
      - Spreading stage 1 over three one-pair slices adds input wiring. It measured 9.22 fF against 7.67 fF for one 3-pair slice, which is 1.13 times clkbuf_16's 8.17 fF, so rounding stage 1 down no longer keeps a driver's input capacitance within the budget.
      - high

@@ -18,6 +18,28 @@ In the two-input templates the series devices take four fingers in one diffusion
 
 The rival drivers and their tiles are drawn once the fits have set their sizes.
 
+## Fanout fits
+
+The rivals are sized by logical effort, whose parameters come from the fanout bench (benches/fanout.tcl). It runs inside `signoff run` at every corner, on the netlists that `signoff extract` writes. Each template is driven through two earlier stages of the same cell, each driving the next and as many further copies of its own input as the template under test has load copies, so that the input edge is that of a real chain. The template drives 1, 2, 3, 4, 6 or 8 copies of spine_inv_unit (of spine_inv_slice for the 8-pair slice). A NAND2 or NOR2 is driven on A and on B in turn, with the other input at its non-controlling level. The electrical effort h is the load's charge over swing divided by that of the driven pin, both measured through 0 V sources, and the delay is the mean of the rising and falling 50 % delays. A least-squares line d = tau (g h + p) is fitted to the six points of each case.
+
+| figure | meaning |
+|---|---|
+| unit_tau_ps, slice_tau_ps | slope of the inverter's line (g = 1) |
+| unit_p_inv, slice_p_inv | intercept over slope |
+| g_nand2, g_nor2, p_nand2, p_nor2 | slope and intercept over the unit inverter's tau, the mean of pins A and B (each pin is printed too) |
+| CASE_fit_residual_pct, fit_residual_pct | largest distance of a point from its line as a share of its delay, for each case and for all |
+| CASE_fo4_rise_ps, CASE_fo4_fall_ps | lines through the rising and the falling delays, read at h = 4 |
+| CASE_cin_fF, c_unit_fF | the driven pin's capacitance, and the 8-pair slice's over 8 |
+
+The specification holds fit_residual_pct at most 5 % at every corner. The bench also writes its points to points.tsv in its run folder. The 8-pair slice runs in four ngspice sessions and every other case in one, so a corner takes nine sessions.
+
+make check compares the fits once at tt with other simulations and with the lecture notes' formulas:
+
+- study/ringcheck.tcl runs a ring of 11 spine_inv_unit, each driving only the next, and requires its stage delay to lie within 10 % of tau (1 + p_inv).
+- study/fitcheck.tcl compares each case's pin capacitance with the Liberty file, its rising and falling delays at four load copies with the Liberty tables at the same input transition and load, and g and p of NAND2 and NOR2 with 4/3, 5/3 and 2 p_inv.
+
+study/solver.tcl gives the best stage effort rho from p_inv + rho (1 - ln rho) = 0, the path effort at which N and N + 1 inverters are equally fast, and chains of 1 to 6 inverters for a given H. `make fits` runs the fanout and column benches alone through `signoff sim` and prints their figures.
+
 ## Views
 
 Every cell with logic has a Liberty model at each corner of the specification, a Verilog model and a LEF abstract. They are committed, and `signoff run` checks that they equal the ones that make check builds again.
@@ -52,6 +74,7 @@ The project needs the installed command `signoff`, which extracts the cells, run
 - Netgen
 - KLayout
 - Icarus Verilog (iverilog)
+- gnuplot, for the plots of `make study`
 - tclsh with tcllib and tcltest
 
 ## Running
@@ -60,7 +83,7 @@ Run the study on the default column of 64 rows:
 
     make study
 
-For now this builds, extracts, characterises and benches the cells in the table above. It also draws a scratch slice of 25 pairs with the gate feed of an earlier commit and with the current one, and compares their delays (`make gatefeed` runs that part alone). The figures, with the runs that made them, are written to doc/results.rst.
+For now this builds, extracts, characterises and benches the cells in the table above. It prints the fanout fits, the table of the best stage count against path effort and the H = 64 example, and plots each fit (delay against h, the points and the line) into build/study/. It also draws a scratch slice of 25 pairs with the gate feed of an earlier commit and with the current one, and compares their delays (`make gatefeed` runs that part alone). The figures, with the runs that made them, are written to doc/results.rst.
 
 Run the tests and sign-off:
 
