@@ -7,6 +7,10 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] c
 
 namespace eval results {
     variable corners {tt ss ff}
+
+    # tau in ps and p_inv of the schematic-level probe in "Spine driver study:
+    # architecture", section "Fitting p_inv, g and tau"
+    variable probe {tt {16.1 0.67} ss {23.2 0.72} ff {12.2 0.62}}
 }
 
 # Say which run made the figures
@@ -120,6 +124,26 @@ proc results::fits {run} {
             }
         }
     }
+
+    # Set the slice beside the schematic-level probe
+    variable probe
+    lappend lines "" "The design document \"Spine driver study: architecture\" (section \"Fitting p_inv, g\
+        and tau\") expected extraction to raise p_inv above its schematic-level probe. The table sets\
+        that probe beside the extracted 8-pair slice. tau p_inv is the parasitic delay in ps, the\
+        intercept of the line."
+    lappend lines "" ".. list-table:: 8-pair slice against the schematic-level probe" "   :header-rows: 1" ""
+    lappend lines "   * - corner" "     - probe tau (ps)" "     - probe p_inv" "     - probe tau p_inv (ps)" \
+        "     - slice tau (ps)" "     - slice p_inv" "     - slice tau p_inv (ps)"
+    foreach corner $corners {
+        lassign [dict get $probe $corner] probe_tau probe_p
+        set tau [figure::read $run fanout.slice_tau_ps $corner]
+        set p_inv [figure::read $run fanout.slice_p_inv $corner]
+        lappend lines "   * - $corner" "     - $probe_tau" "     - $probe_p" \
+            "     - [format %.1f [expr {$probe_tau * $probe_p}]]" "     - [format %.2f $tau]" \
+            "     - [format %.3f $p_inv]" "     - [format %.1f [expr {$tau * $p_inv}]]"
+    }
+    lappend lines "" "Note that h counts the wiring of the driven pin into its capacitance, so wiring on the\
+        input raises tau, and p_inv is the parasitic delay over that larger tau."
 
     lappend lines "" ".. list-table:: NAND2 and NOR2 templates" "   :header-rows: 1" ""
     lappend lines "   * - template" "     - pin" "     - corner" "     - C_in (fF)" "     - g" "     - p" \
