@@ -75,9 +75,9 @@ proc pool::collect {channel label total text} {
     incr finished
     if {$status} {
         lappend failures "$label: [string trim "$text $message"]"
-        puts "char: $label failed ($finished of $total)"
+        puts "session: $label failed ($finished of $total)"
     } else {
-        puts "char: $label done ($finished of $total)"
+        puts "session: $label done ($finished of $total)"
     }
     set event $finished
 }
