@@ -25,14 +25,20 @@ namespace eval bench {
     }
 }
 
-# Read "name = value" lines that ngspice printed
-proc bench::values {text names} {
+# Collect every "name = value" line, the last value of a name winning
+proc bench::pairs {text} {
     set found {}
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s.*)?$} $line -> name value]} {
             dict set found $name $value
         }
     }
+    return $found
+}
+
+# Read "name = value" lines that ngspice printed
+proc bench::values {text names} {
+    set found [bench::pairs $text]
     set result {}
     foreach name $names {
         if {![dict exists $found $name]} {

@@ -12,5 +12,13 @@ proc figure::read {run figure corner} {
     if {![file exists $log]} {
         error "the run in $run has no output of bench $bench_name at $corner"
     }
-    return [dict get [bench::values [bench::slurp $log] [list $name]] $name]
+    set found [bench::pairs [bench::slurp $log]]
+    if {![dict exists $found $name]} {
+        error "$log has no figure $name"
+    }
+    set value [dict get $found $name]
+    if {![bench::number $value]} {
+        error "$name in $log is '$value', which is not a finite number"
+    }
+    return $value
 }

@@ -31,6 +31,7 @@ source [file join $fitcheck::root char reader.tcl]
 source [file join $fitcheck::root benches bench.tcl]
 source [file join $fitcheck::root study charcheck.tcl]
 source [file join $fitcheck::root benches fanout.tcl]
+source [file join $fitcheck::root study figure.tcl]
 
 proc fitcheck::say {text} {
     puts "fitcheck: $text"
@@ -59,28 +60,18 @@ proc fitcheck::sense {rise fall table_rise table_fall} {
     return [dict create straight $straight swapped $swapped apart $apart]
 }
 
-# Read the figures that the fanout bench printed at one corner
+# Name the run and corner whose fanout figures are compared
 proc fitcheck::figures {run corner} {
     set path [file join $run spec fanout $corner command.log]
     if {![file isfile $path]} {
         error "the run in $run has no output of the fanout bench at $corner ($path)"
     }
-    set values {}
-    foreach line [split [bench::slurp $path] \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s.*)?$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    return [dict create file $path values $values]
+    return [dict create run $run corner $corner]
 }
 
 # Take one figure as a number
 proc fitcheck::figure {figures name} {
-    set path [dict get $figures file]
-    if {![dict exists $figures values $name]} {
-        error "$path has no figure $name"
-    }
-    return [measure::number [dict get $figures values $name] "$name in $path"]
+    return [figure::read [dict get $figures run] fanout.$name [dict get $figures corner]]
 }
 
 # Find the point of one case and fanout in the bench's table

@@ -69,7 +69,7 @@ test crosscheck-missing-figure {a run without H fails} -body {
     crosscheck::rows [file join $top run] [file join $top extracted]
 } -cleanup {
     removeDirectory crosscheck_run
-} -returnCodes error -match glob -result {*no value for H*}
+} -returnCodes error -match glob -result {*command.log has no figure H}
 
 test crosscheck-missing-netlist {a missing extracted netlist fails} -body {
     set top [fake_run $hand $hand 1.0]

@@ -66,7 +66,7 @@ test missing-name {a figure the bench did not print fails} -setup {
     figure::read $run column.c_in tt
 } -cleanup {
     removeDirectory figure_run
-} -returnCodes error -result {ngspice printed no value for c_in}
+} -returnCodes error -match glob -result {*command.log has no figure c_in}
 
 test nan-figure {a figure printed as nan fails} -setup {
     set run [fake_run]
@@ -74,7 +74,7 @@ test nan-figure {a figure printed as nan fails} -setup {
     figure::read $run column.duty tt
 } -cleanup {
     removeDirectory figure_run
-} -returnCodes error -match glob -result {*'nan' for duty*}
+} -returnCodes error -match glob -result {duty in *command.log is 'nan', which is not a finite number}
 
 # Refuse bad figure names
 test name-no-bench {a name without a bench fails} -setup {

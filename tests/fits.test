@@ -122,7 +122,7 @@ test fits-missing-figure {a missing figure stops the command line} -setup {
     list $code [lindex [split $output \n] end]
 } -cleanup {
     removeDirectory fits_copy
-} -result {1 {fits: ngspice printed no value for slice_p_inv}}
+} -match glob -result {1 {fits: *command.log has no figure slice_p_inv}}
 
 test fits-usage {the command line wants two or three arguments} -body {
     run_fits $run

@@ -75,13 +75,13 @@ test delays-missing {a delay that was not printed fails} -body {
     gatefeed::delays [fake_run [string map {"ideal_out_fall_ps = 67.24" ""} [read_case gatefeed_command.out]]]
 } -cleanup {
     removeDirectory gatefeed_run
-} -returnCodes error -result {ngspice printed no value for ideal_out_fall_ps}
+} -returnCodes error -match glob -result {*command.log has no figure ideal_out_fall_ps}
 
 test delays-garbled {a delay that is not a number fails} -body {
     gatefeed::delays [fake_run [string map {"new_out_rise_ps = 80.65" "new_out_rise_ps = nan"} [read_case gatefeed_command.out]]]
 } -cleanup {
     removeDirectory gatefeed_run
-} -returnCodes error -result {ngspice printed 'nan' for new_out_rise_ps, which is not a finite number}
+} -returnCodes error -match glob -result {new_out_rise_ps in *command.log is 'nan', which is not a finite number}
 
 test delays-no-run {a run folder with no output at tt fails} -setup {
     set run [makeDirectory gatefeed_run]

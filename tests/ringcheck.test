@@ -146,21 +146,21 @@ test figures-garbled-tau {a tau that is not a number fails} -body {
     ringcheck::figures [file join $top run] tt
 } -cleanup {
     removeDirectory ringcheck_run
-} -returnCodes error -result {ngspice printed 'fast' for unit_tau_ps, which is not a finite number}
+} -returnCodes error -match glob -result {unit_tau_ps in *command.log is 'fast', which is not a finite number}
 
 test figures-nan-p-inv {a p_inv of nan fails} -body {
     set top [fake_run "unit_tau_ps = 16.25\nunit_p_inv = nan"]
     ringcheck::figures [file join $top run] tt
 } -cleanup {
     removeDirectory ringcheck_run
-} -returnCodes error -result {ngspice printed 'nan' for unit_p_inv, which is not a finite number}
+} -returnCodes error -match glob -result {unit_p_inv in *command.log is 'nan', which is not a finite number}
 
 test figures-missing-p-inv {a log without p_inv fails} -body {
     set top [fake_run "unit_tau_ps = 16.25"]
     ringcheck::figures [file join $top run] tt
 } -cleanup {
     removeDirectory ringcheck_run
-} -returnCodes error -result {ngspice printed no value for unit_p_inv}
+} -returnCodes error -match glob -result {*command.log has no figure unit_p_inv}
 
 test figures-negative-tau {a negative tau in the log fails} -body {
     set top [fake_run "unit_tau_ps = -16.25\nunit_p_inv = 1.3"]
@@ -302,7 +302,7 @@ test script-garbled {the command line fails on a garbled figure} -body {
     run_ringcheck [file join $top run] [file join $top extracted]
 } -cleanup {
     removeDirectory ringcheck_run
-} -match glob -result {1 {*ringcheck: FAIL ngspice printed 'fast' for unit_tau_ps*}}
+} -match glob -result {1 {*ringcheck: FAIL unit_tau_ps in *command.log is 'fast'*}}
 
 test script-missing-netlist {the command line fails on a missing netlist} -body {
     set top [fake_run "unit_tau_ps = 16.25\nunit_p_inv = 1.3"]
