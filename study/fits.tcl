@@ -29,43 +29,86 @@ proc fits::loads {fanout_run column_run} {
     }
 }
 
-# Print every case's fit at each corner
-proc fits::table {run} {
+# Gather the inverter templates' fits, one row a template and corner
+proc fits::inverter_rows {run} {
     variable corners
-    fits::say "inverter templates"
-    puts [format "%8s%8s%10s%10s%8s%8s%10s%10s%10s" template corner C_in_fF tau_ps p_inv rho \
-        fo4_rise fo4_fall resid_%]
+    set rows {}
     foreach case {unit slice} {
         foreach corner $corners {
-            set p_inv [figure::read $run fanout.${case}_p_inv $corner]
-            puts [format "%8s%8s%10.3f%10.2f%8.3f%8.3f%10.1f%10.1f%10.2f" $case $corner \
-                [figure::read $run fanout.${case}_cin_fF $corner] \
-                [figure::read $run fanout.${case}_tau_ps $corner] $p_inv [solver::rho $p_inv] \
-                [figure::read $run fanout.${case}_fo4_rise_ps $corner] \
-                [figure::read $run fanout.${case}_fo4_fall_ps $corner] \
-                [figure::read $run fanout.${case}_fit_residual_pct $corner]]
+            set row [list $case $corner]
+            foreach name {cin_fF tau_ps p_inv} {
+                lappend row [figure::read $run fanout.${case}_$name $corner]
+            }
+            lappend row [solver::rho [lindex $row end]]
+            foreach name {fo4_rise_ps fo4_fall_ps fit_residual_pct} {
+                lappend row [figure::read $run fanout.${case}_$name $corner]
+            }
+            lappend rows $row
         }
     }
+    return $rows
+}
 
-    fits::say "NAND2 and NOR2 templates, g and p over the unit inverter's tau"
-    puts [format "%8s%8s%10s%8s%8s%10s%10s%10s" case corner C_in_fF g p fo4_rise fo4_fall resid_%]
+# Gather the NAND2 and NOR2 fits, each pin and then the mean of the two
+# The mean rows have no pin capacitance or FO4 delays, so those are empty.
+proc fits::gate_rows {run} {
+    variable corners
+    set rows {}
     foreach gate {nand2 nor2} {
         foreach corner $corners {
             foreach pin {A B} {
                 set case ${gate}_$pin
-                puts [format "%8s%8s%10.3f%8.3f%8.3f%10.1f%10.1f%10.2f" $case $corner \
-                    [figure::read $run fanout.${case}_cin_fF $corner] \
-                    [figure::read $run fanout.g_$case $corner] \
-                    [figure::read $run fanout.p_$case $corner] \
-                    [figure::read $run fanout.${case}_fo4_rise_ps $corner] \
-                    [figure::read $run fanout.${case}_fo4_fall_ps $corner] \
-                    [figure::read $run fanout.${case}_fit_residual_pct $corner]]
+                set row [list $gate $pin $corner [figure::read $run fanout.${case}_cin_fF $corner] \
+                    [figure::read $run fanout.g_$case $corner] [figure::read $run fanout.p_$case $corner]]
+                foreach name {fo4_rise_ps fo4_fall_ps fit_residual_pct} {
+                    lappend row [figure::read $run fanout.${case}_$name $corner]
+                }
+                lappend rows $row
             }
-            puts [format "%8s%8s%10s%8.3f%8.3f%10s%10s%10.2f" $gate $corner "" \
-                [figure::read $run fanout.g_$gate $corner] \
+            lappend rows [list $gate mean $corner "" [figure::read $run fanout.g_$gate $corner] \
                 [figure::read $run fanout.p_$gate $corner] "" "" \
                 [figure::read $run fanout.${gate}_fit_residual_pct $corner]]
         }
+    }
+    return $rows
+}
+
+# Size chains for H = 64 with the slice's fit at each corner
+proc fits::examples {run} {
+    variable corners
+    set examples {}
+    foreach corner $corners {
+        set p_inv [figure::read $run fanout.slice_p_inv $corner]
+        set tau [figure::read $run fanout.slice_tau_ps $corner]
+        dict set examples $corner [dict create p_inv $p_inv tau_ps $tau rows [solver::example 64 $p_inv $tau]]
+    }
+    return $examples
+}
+
+# Format a value, leaving an empty one empty
+proc fits::cell {format value} {
+    if {$value eq ""} {
+        return ""
+    }
+    return [format $format $value]
+}
+
+# Print every case's fit at each corner
+proc fits::table {run} {
+    fits::say "inverter templates"
+    puts [format "%8s%8s%10s%10s%8s%8s%10s%10s%10s" template corner C_in_fF tau_ps p_inv rho \
+        fo4_rise fo4_fall resid_%]
+    foreach row [fits::inverter_rows $run] {
+        puts [format "%8s%8s%10.3f%10.2f%8.3f%8.3f%10.1f%10.1f%10.2f" {*}$row]
+    }
+
+    fits::say "NAND2 and NOR2 templates, g and p over the unit inverter's tau"
+    puts [format "%8s%8s%10s%8s%8s%10s%10s%10s" case corner C_in_fF g p fo4_rise fo4_fall resid_%]
+    foreach row [fits::gate_rows $run] {
+        lassign $row gate pin corner capacitance g p rise fall residual
+        set case [expr {$pin eq "mean" ? $gate : "${gate}_$pin"}]
+        puts [format "%8s%8s%10s%8.3f%8.3f%10s%10s%10.2f" $case $corner [fits::cell %.3f $capacitance] \
+            $g $p [fits::cell %.1f $rise] [fits::cell %.1f $fall] $residual]
     }
 }
 
@@ -76,19 +119,16 @@ proc fits::stages {run} {
     fits::say "8-pair slice p_inv at [join $corners {, }]: [join $fitted {, }]"
     solver::report $fitted
 
-    foreach corner $corners {
-        set p_inv [figure::read $run fanout.slice_p_inv $corner]
-        set tau [figure::read $run fanout.slice_tau_ps $corner]
-        set rows [solver::example 64 $p_inv $tau]
+    dict for {corner example} [fits::examples $run] {
         puts ""
-        fits::say "H = 64 at $corner, p_inv $p_inv, tau $tau ps"
+        fits::say "H = 64 at $corner, p_inv [dict get $example p_inv], tau [dict get $example tau_ps] ps"
         puts [format "%10s%14s%14s%14s" N effort "delay (tau)" "delay (ps)"]
-        foreach row $rows {
+        foreach row [dict get $example rows] {
             dict with row {
                 puts [format "%10d%14.3f%14.3f%14.1f" $n $effort $delay_tau $delay_ps]
             }
         }
-        fits::say "best N at $corner = [solver::best $rows]"
+        fits::say "best N at $corner = [solver::best [dict get $example rows]]"
     }
 }
 

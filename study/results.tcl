@@ -2,7 +2,7 @@
 package require json
 source [file join [file dirname [info script]] crosscheck.tcl]
 source [file join [file dirname [info script]] sessions.tcl]
-source [file join [file dirname [info script]] solver.tcl]
+source [file join [file dirname [info script]] fits.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] char reader.tcl]
 
 namespace eval results {
@@ -111,17 +111,12 @@ proc results::fits {run} {
     lappend lines "" ".. list-table:: Inverter templates" "   :header-rows: 1" ""
     lappend lines "   * - template" "     - corner" "     - C_in (fF)" "     - tau (ps)" "     - p_inv" \
         "     - rho" "     - FO4 rise (ps)" "     - FO4 fall (ps)" "     - residual (%)"
-    foreach {case name} {unit spine_inv_unit slice spine_inv_slice} {
-        foreach corner $corners {
-            set p_inv [figure::read $run fanout.${case}_p_inv $corner]
-            lappend lines "   * - $name" "     - $corner"
-            foreach figure [list ${case}_cin_fF ${case}_tau_ps] format {%.3f %.2f} {
-                lappend lines "     - [format $format [figure::read $run fanout.$figure $corner]]"
-            }
-            lappend lines "     - [format %.3f $p_inv]" "     - [format %.3f [solver::rho $p_inv]]"
-            foreach figure [list ${case}_fo4_rise_ps ${case}_fo4_fall_ps ${case}_fit_residual_pct] format {%.1f %.1f %.2f} {
-                lappend lines "     - [format $format [figure::read $run fanout.$figure $corner]]"
-            }
+    foreach row [fits::inverter_rows $run] {
+        lassign $row case corner capacitance tau p_inv rho rise fall residual
+        lappend lines "   * - spine_inv_$case" "     - $corner"
+        foreach value [list $capacitance $tau $p_inv $rho $rise $fall $residual] \
+                format {%.3f %.2f %.3f %.3f %.1f %.1f %.2f} {
+            lappend lines "     - [format $format $value]"
         }
     }
 
@@ -148,22 +143,11 @@ proc results::fits {run} {
     lappend lines "" ".. list-table:: NAND2 and NOR2 templates" "   :header-rows: 1" ""
     lappend lines "   * - template" "     - pin" "     - corner" "     - C_in (fF)" "     - g" "     - p" \
         "     - FO4 rise (ps)" "     - FO4 fall (ps)" "     - residual (%)"
-    foreach {gate name} {nand2 spine_nand2_unit nor2 spine_nor2_unit} {
-        foreach corner $corners {
-            foreach pin {A B} {
-                set case ${gate}_$pin
-                lappend lines "   * - $name" "     - $pin" "     - $corner" \
-                    "     - [format %.3f [figure::read $run fanout.${case}_cin_fF $corner]]" \
-                    "     - [format %.3f [figure::read $run fanout.g_$case $corner]]" \
-                    "     - [format %.3f [figure::read $run fanout.p_$case $corner]]" \
-                    "     - [format %.1f [figure::read $run fanout.${case}_fo4_rise_ps $corner]]" \
-                    "     - [format %.1f [figure::read $run fanout.${case}_fo4_fall_ps $corner]]" \
-                    "     - [format %.2f [figure::read $run fanout.${case}_fit_residual_pct $corner]]"
-            }
-            lappend lines "   * - $name" "     - mean" "     - $corner" "     -" \
-                "     - [format %.3f [figure::read $run fanout.g_$gate $corner]]" \
-                "     - [format %.3f [figure::read $run fanout.p_$gate $corner]]" "     -" "     -" \
-                "     - [format %.2f [figure::read $run fanout.${gate}_fit_residual_pct $corner]]"
+    foreach row [fits::gate_rows $run] {
+        lassign $row gate pin corner capacitance g p rise fall residual
+        lappend lines "   * - spine_${gate}_unit" "     - $pin" "     - $corner"
+        foreach value [list $capacitance $g $p $rise $fall $residual] format {%.3f %.3f %.3f %.1f %.1f %.2f} {
+            lappend lines [string trimright "     - [fits::cell $format $value]"]
         }
     }
 
@@ -205,12 +189,10 @@ proc results::fits {run} {
         The column's own H is [format %.1f [figure::read $run column.H tt]] at tt."
     lappend lines "" ".. list-table:: Chains of N inverters for H = 64" "   :header-rows: 1" ""
     lappend lines "   * - N" "     - stage effort" "     - delay, p_inv 1 (tau)"
-    set examples {}
-    foreach corner $corners {
-        set p_inv [figure::read $run fanout.slice_p_inv $corner]
-        set tau [figure::read $run fanout.slice_tau_ps $corner]
-        dict set examples $corner [solver::example 64 $p_inv $tau]
-        lappend lines "     - $corner, p_inv [format %.3f $p_inv] (tau)" "     - $corner, tau [format %.2f $tau] ps (ps)"
+    set examples [fits::examples $run]
+    dict for {corner example} $examples {
+        lappend lines "     - $corner, p_inv [format %.3f [dict get $example p_inv]] (tau)" \
+            "     - $corner, tau [format %.2f [dict get $example tau_ps]] ps (ps)"
     }
     set notes [solver::example 64 1 1]
     for {set index 0} {$index < 6} {incr index} {
@@ -218,14 +200,14 @@ proc results::fits {run} {
         lappend lines "   * - [dict get $row n]" "     - [format %.3f [dict get $row effort]]" \
             "     - [format %.2f [dict get $row delay_tau]]"
         foreach corner $corners {
-            set fitted_row [lindex [dict get $examples $corner] $index]
+            set fitted_row [lindex [dict get $examples $corner rows] $index]
             lappend lines "     - [format %.2f [dict get $fitted_row delay_tau]]" \
                 "     - [format %.1f [dict get $fitted_row delay_ps]]"
         }
     }
     lappend lines "   * - best N" "     -" "     - [solver::best $notes]"
     foreach corner $corners {
-        set best [solver::best [dict get $examples $corner]]
+        set best [solver::best [dict get $examples $corner rows]]
         lappend lines "     - $best" "     - $best"
     }
     return $lines
