@@ -80,3 +80,13 @@ proc corners::finish {corner where} {
     }
     return $result
 }
+
+# Find one corner of a limits file by name
+proc corners::find {path name} {
+    foreach entry [corners::read $path] {
+        if {[dict get $entry name] eq $name} {
+            return $entry
+        }
+    }
+    error "$path has no corner $name"
+}

@@ -236,15 +236,7 @@ proc charcheck::run {liberty extracted} {
     }
 
     # Find the corner
-    set chosen ""
-    foreach entry [corners::read [file join $root signoff spine.limits.toml]] {
-        if {[dict get $entry name] eq $corner} {
-            set chosen $entry
-        }
-    }
-    if {$chosen eq ""} {
-        error "signoff/spine.limits.toml has no corner $corner"
-    }
+    set chosen [corners::find [file join $root signoff spine.limits.toml] $corner]
     set vdd [dict get $chosen vdd]
 
     # Run the drain currents

@@ -81,16 +81,6 @@ proc ringcheck::figures {run corner} {
     return [dict create tau_ps $tau p_inv $parasitic]
 }
 
-# Find one corner in the limits file
-proc ringcheck::corner {limits name} {
-    foreach entry [corners::read $limits] {
-        if {[dict get $entry name] eq $name} {
-            return $entry
-        }
-    }
-    error "$limits has no corner $name"
-}
-
 # Read the port order of the cell
 proc ringcheck::ports {path cell} {
     if {![file isfile $path]} {
@@ -307,7 +297,7 @@ proc ringcheck::run {run extracted {folder ""}} {
     # Run the ring
     set netlist [file normalize [file join $extracted $cell.spice]]
     say "reading $netlist"
-    set chosen [corner [file join $root signoff spine.limits.toml] $corner]
+    set chosen [corners::find [file join $root signoff spine.limits.toml] $corner]
     set measured [ring [file normalize $folder] $netlist $chosen]
     set stage [dict get $measured stage_ps]
 

@@ -70,4 +70,13 @@ test missing-file {a file that does not exist fails} -body {
     read_case char_corners_no_such_file.toml
 } -returnCodes error -match glob -result {no corner file at *char_corners_no_such_file.toml}
 
+# Find one corner
+test find-corner {a corner is found by its name} -body {
+    dict get [corners::find [file join [file dirname $here] signoff spine.limits.toml] ss] vdd
+} -result 1.60
+
+test find-missing {a corner that the file lacks fails} -body {
+    corners::find [file join [file dirname $here] signoff spine.limits.toml] nokit
+} -returnCodes error -match glob -result {*spine.limits.toml has no corner nokit}
+
 cleanupTests

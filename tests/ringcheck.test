@@ -323,7 +323,7 @@ test ring-case {a ring of the case inverter oscillates rail to rail} -setup {
     set folder [file join [makeDirectory ringcheck_ring] tt]
     set bench::sessions [file join [temporaryDirectory] ringcheck_ring sessions.tsv]
 } -body {
-    set corner [ringcheck::corner [file join [file dirname $here] signoff spine.limits.toml] tt]
+    set corner [corners::find [file join [file dirname $here] signoff spine.limits.toml] tt]
     set found [ringcheck::ring $folder [file join $cases charcheck_inverter.spice] $corner]
     set stage [dict get $found stage_ps]
     list [expr {$stage > 0}] [near [expr {[dict get $found period_ps] / 22.0}] $stage 1e-12] \
