@@ -82,10 +82,10 @@ check: fresh test layout extract lib views
 	@$(MAKE) --no-print-directory report
 
 report:
-	tclsh study/crosscheck.tcl build/signoff/spine build/extracted
-	tclsh study/charcheck.tcl build/lib/spine_tt.lib build/extracted
-	tclsh study/ringcheck.tcl build/signoff/spine build/extracted
-	tclsh study/fitcheck.tcl build/signoff/spine build/lib/spine_tt.lib
+	tclsh checks/crosscheck.tcl build/signoff/spine build/extracted
+	tclsh checks/charcheck.tcl build/lib/spine_tt.lib build/extracted
+	tclsh checks/ringcheck.tcl build/signoff/spine build/extracted
+	tclsh checks/fitcheck.tcl build/signoff/spine build/lib/spine_tt.lib
 	tclsh study/sessions.tcl $(SESSIONS) build/signoff/spine build/logs/signoff.time
 
 study: fresh layout extract lib views

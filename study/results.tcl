@@ -1,6 +1,6 @@
 # Study results page
 package require json
-source [file join [file dirname [info script]] crosscheck.tcl]
+source [file join [file dirname [info script]] .. checks crosscheck.tcl]
 source [file join [file dirname [info script]] sessions.tcl]
 source [file join [file dirname [info script]] fits.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] char reader.tcl]
@@ -276,7 +276,7 @@ proc results::write {run gatefeed_run base target} {
     # Compare with the hand calculation at tt
     lassign [crosscheck::rows $run build/extracted tt] hand rows
     lappend lines "" "Hand calculation" "----------------" ""
-    lappend lines "study/handcalc.tcl sums, over the net A of each extracted netlist, the gate\
+    lappend lines "checks/handcalc.tcl sums, over the net A of each extracted netlist, the gate\
         capacitance of every device whose gate is on it (oxide plus overlaps, the drain overlap\
         counted twice) and the wiring capacitance that leaves the net. make check fails when a\
         measured figure lies outside 0.7 to 1.3 times the hand figure, so a factor of 2 cannot pass."

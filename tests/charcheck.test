@@ -7,7 +7,7 @@ configure -tmpdir [scratch_folder] -verbose {pass error} {*}$argv
 
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
-source [file join [file dirname $here] study charcheck.tcl]
+source [file join [file dirname $here] checks charcheck.tcl]
 
 # Compare numbers to a relative 1e-9
 proc approx {expected actual} {

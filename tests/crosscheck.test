@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] scratch.tcl]
 configure -tmpdir [scratch_folder] -verbose {pass error} {*}$argv
 
 set here [file dirname [file normalize [info script]]]
-source [file join [file dirname $here] study crosscheck.tcl]
+source [file join [file dirname $here] checks crosscheck.tcl]
 
 # Lay out a fake run folder and extracted netlists
 proc fake_run {load kit height} {
@@ -88,7 +88,7 @@ test crosscheck-missing-corner {a corner that was not run fails} -body {
 
 # Run the command line that make check uses
 proc run_crosscheck {top} {
-    set script [file join [file dirname $::here] study crosscheck.tcl]
+    set script [file join [file dirname $::here] checks crosscheck.tcl]
     set code [catch {exec [info nameofexecutable] $script [file join $top run] [file join $top extracted] 2>@1} output]
     return [list $code $output]
 }

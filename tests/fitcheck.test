@@ -7,7 +7,7 @@ configure -tmpdir [scratch_folder] -verbose {pass error} {*}$argv
 
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
-source [file join [file dirname $here] study fitcheck.tcl]
+source [file join [file dirname $here] checks fitcheck.tcl]
 
 set liberty [file join $cases fitcheck_spine.lib]
 set tree [reader::read $liberty]
@@ -109,7 +109,7 @@ proc run_fitcheck {top {liberty ""}} {
     if {$liberty eq ""} {
         set liberty $::liberty
     }
-    set script [file join [file dirname $::here] study fitcheck.tcl]
+    set script [file join [file dirname $::here] checks fitcheck.tcl]
     if {[catch {exec [info nameofexecutable] $script $top $liberty 2>@1} output options]} {
         set code [lindex [dict get $options -errorcode] 2]
         return [list $code [regsub {\nchild process exited abnormally$} $output ""]]
@@ -497,9 +497,9 @@ test script-other-corner {a Liberty file of another corner fails} -body {
 } -result {1 1}
 
 test script-usage {the command line wants exactly two arguments} -body {
-    set script [file join [file dirname $here] study fitcheck.tcl]
+    set script [file join [file dirname $here] checks fitcheck.tcl]
     catch {exec [info nameofexecutable] $script only_one 2>@1} output options
     list [lindex [dict get $options -errorcode] 2] [lindex [split $output \n] 0]
-} -result {2 {usage: tclsh study/fitcheck.tcl RUN_FOLDER LIBERTY_TT}}
+} -result {2 {usage: tclsh checks/fitcheck.tcl RUN_FOLDER LIBERTY_TT}}
 
 cleanupTests

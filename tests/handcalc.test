@@ -6,7 +6,7 @@ configure -verbose {pass error} {*}$argv
 
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
-set script [file join [file dirname $here] study handcalc.tcl]
+set script [file join [file dirname $here] checks handcalc.tcl]
 source $script
 
 # Compare numbers to a relative 1e-9

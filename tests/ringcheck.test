@@ -7,7 +7,7 @@ configure -tmpdir [scratch_folder] -verbose {pass error} {*}$argv
 
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
-set script [file join [file dirname $here] study ringcheck.tcl]
+set script [file join [file dirname $here] checks ringcheck.tcl]
 source $script
 
 puts "ringcheck tests: the band, the fit figures, the period and swing, and one ring in [temporaryDirectory]"

@@ -29,7 +29,7 @@ namespace eval fitcheck {
 
 source [file join $fitcheck::root char reader.tcl]
 source [file join $fitcheck::root benches bench.tcl]
-source [file join $fitcheck::root study charcheck.tcl]
+source [file join $fitcheck::root checks charcheck.tcl]
 source [file join $fitcheck::root benches fanout.tcl]
 source [file join $fitcheck::root study figure.tcl]
 
@@ -266,7 +266,7 @@ proc fitcheck::run {run liberty {corner ""}} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh study/fitcheck.tcl RUN_FOLDER LIBERTY_TT"
+        puts stderr "usage: tclsh checks/fitcheck.tcl RUN_FOLDER LIBERTY_TT"
         exit 2
     }
     if {[catch {fitcheck::run {*}$argv} failed]} {

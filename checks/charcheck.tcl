@@ -10,7 +10,7 @@ namespace eval charcheck {
     variable slope_band {0.75 1.33}
 }
 
-source [file join $charcheck::root study handcalc.tcl]
+source [file join $charcheck::root checks handcalc.tcl]
 source [file join $charcheck::root char reader.tcl]
 source [file join $charcheck::root char header.tcl]
 source [file join $charcheck::root char corners.tcl]
@@ -298,7 +298,7 @@ proc charcheck::run {liberty extracted} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh study/charcheck.tcl LIBERTY EXTRACTED_FOLDER"
+        puts stderr "usage: tclsh checks/charcheck.tcl LIBERTY EXTRACTED_FOLDER"
         exit 2
     }
     if {[catch {charcheck::run {*}$argv} failed]} {

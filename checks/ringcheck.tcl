@@ -25,7 +25,7 @@ namespace eval ringcheck {
 }
 
 source [file join $ringcheck::root study figure.tcl]
-source [file join $ringcheck::root study handcalc.tcl]
+source [file join $ringcheck::root checks handcalc.tcl]
 source [file join $ringcheck::root char header.tcl]
 source [file join $ringcheck::root char corners.tcl]
 source [file join $ringcheck::root char measure.tcl]
@@ -312,7 +312,7 @@ proc ringcheck::run {run extracted {folder ""}} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh study/ringcheck.tcl RUN_FOLDER EXTRACTED_FOLDER"
+        puts stderr "usage: tclsh checks/ringcheck.tcl RUN_FOLDER EXTRACTED_FOLDER"
         exit 2
     }
     if {[catch {ringcheck::run {*}$argv} message]} {

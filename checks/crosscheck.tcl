@@ -1,5 +1,5 @@
 # Column bench against the hand calculation
-source [file join [file dirname [info script]] figure.tcl]
+source [file join [file dirname [info script]] .. study figure.tcl]
 source [file join [file dirname [info script]] handcalc.tcl]
 
 namespace eval crosscheck {}
@@ -25,7 +25,7 @@ proc crosscheck::rows {run extracted {corner tt}} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh study/crosscheck.tcl RUN_FOLDER EXTRACTED_FOLDER"
+        puts stderr "usage: tclsh checks/crosscheck.tcl RUN_FOLDER EXTRACTED_FOLDER"
         exit 2
     }
     if {[catch {crosscheck::rows {*}$argv} found]} {
