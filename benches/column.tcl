@@ -1,17 +1,24 @@
 # Column load bench
-source [file join [file dirname [info script]] bench.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
-set folder [bench::env SIGNOFF_DIR]
-set header [bench::env SIGNOFF_HEADER]
-set netlist [bench::env SIGNOFF_NETLIST]
-set corner [bench::env SIGNOFF_CORNER]
+namespace eval column {
+    # Printed figures and their formats, in printing order
+    variable formats {
+        load_rise_fF %.3f
+        load_fall_fF %.3f
+        load_fF %.3f
+        cin_kit_rise_fF %.4f
+        cin_kit_fall_fF %.4f
+        cin_kit_fF %.4f
+        H %.3f
+    }
+}
 
 # Write one deck for the column and clkbuf_16
 # The spine and the kit's input are driven by ideal ramps, so the charge
 # that each source delivers between settled states is the pin's own.
-set deck [file join $folder column.spice]
-set channel [open $deck w]
-puts $channel "* spine_column64 load and clkbuf_16 input capacitance at $corner
+proc column::deck {corner header netlist} {
+    return "* spine_column64 load and clkbuf_16 input capacitance at $corner
 .include \"$header\"
 .include \"$netlist\"
 .param ramp = 100p
@@ -33,27 +40,76 @@ let swing = v(vdd)\[0\]
 print swing
 .endc
 .end"
-close $channel
-
-# Run it and turn charge into capacitance
-set text [bench::ngspice $deck column/$corner]
-set found [bench::values $text {q_load_rise q_load_fall q_kit_rise q_kit_fall swing}]
-dict with found {}
-set load_rise [expr {-$q_load_rise / $swing * 1e15}]
-set load_fall [expr {$q_load_fall / $swing * 1e15}]
-set kit_rise [expr {-$q_kit_rise / $swing * 1e15}]
-set kit_fall [expr {$q_kit_fall / $swing * 1e15}]
-set load [bench::worse $load_rise $load_fall]
-set kit [bench::worse $kit_rise $kit_fall]
-if {$load <= 0 || $kit <= 0} {
-    error "charge over swing gave no capacitance (load $load fF, clkbuf_16 $kit fF)"
 }
 
-# Print the figures
-puts [format "load_rise_fF = %.3f" $load_rise]
-puts [format "load_fall_fF = %.3f" $load_fall]
-puts [format "load_fF = %.3f" $load]
-puts [format "cin_kit_rise_fF = %.4f" $kit_rise]
-puts [format "cin_kit_fall_fF = %.4f" $kit_fall]
-puts [format "cin_kit_fF = %.4f" $kit]
-puts [format "H = %.3f" [expr {$load / $kit}]]
+# Turn the charge that a source delivered on one edge into fF
+# ngspice counts current into the ideal source as positive, so a source
+# that charges its pin on the rising edge delivers negative charge.
+proc column::capacitance {charge swing edge} {
+    if {$edge ni {rise fall}} {
+        error "edge '$edge' is neither rise nor fall"
+    }
+    foreach {name value} [list charge $charge swing $swing] {
+        if {![bench::number $value]} {
+            error "$edge $name '$value' is not a finite number"
+        }
+    }
+    if {!($swing > 0)} {
+        error "swing $swing V is not above zero"
+    }
+
+    switch -- $edge {
+        rise {set farads [expr {-$charge / $swing * 1e15}]}
+        fall {set farads [expr {$charge / $swing * 1e15}]}
+    }
+    if {!($farads > 0 && $farads < Inf)} {
+        error "$edge charge $charge C over $swing V gave [format %.4g $farads] fF, not a positive capacitance"
+    }
+    return $farads
+}
+
+# Turn the four charges and the swing into the printed figures
+proc column::figures {charges swing} {
+    set figures [dict create]
+    foreach {name key} {load load_ kit cin_kit_} {
+        foreach edge {rise fall} {
+            set charge q_${name}_$edge
+            if {![dict exists $charges $charge]} {
+                error "no charge $charge"
+            }
+            dict set figures ${key}${edge}_fF [column::capacitance [dict get $charges $charge] $swing $edge]
+        }
+        dict set figures ${key}fF [bench::worse [dict get $figures ${key}rise_fF] [dict get $figures ${key}fall_fF]]
+    }
+    dict set figures H [expr {[dict get $figures load_fF] / [dict get $figures cin_kit_fF]}]
+    return $figures
+}
+
+# Run the deck at one corner and print the figures
+proc column::main {} {
+    variable formats
+    set folder [bench::env SIGNOFF_DIR]
+    set header [bench::env SIGNOFF_HEADER]
+    set netlist [bench::env SIGNOFF_NETLIST]
+    set corner [bench::env SIGNOFF_CORNER]
+
+    # Write the deck
+    set deck [file join $folder column.spice]
+    set channel [open $deck w]
+    puts $channel [column::deck $corner $header $netlist]
+    close $channel
+
+    # Run it and read the charges
+    set text [bench::ngspice $deck column/$corner]
+    set found [bench::values $text {q_load_rise q_load_fall q_kit_rise q_kit_fall swing}]
+    set figures [column::figures $found [dict get $found swing]]
+
+    # Print the figures
+    dict for {name format} $formats {
+        puts [format "%s = $format" $name [dict get $figures $name]]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    column::main
+}

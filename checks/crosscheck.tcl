@@ -4,7 +4,9 @@ source [file join [file dirname [info script]] handcalc.tcl]
 
 namespace eval crosscheck {}
 
-# Compare load_fF, cin_kit_fF and H at one corner with hand figures from the netlists
+# Compare the column's figures at one corner with hand figures from the netlists
+# Each edge is judged on its own as well as the larger of the two, because
+# load_fF and cin_kit_fF would hide a broken edge behind the other one.
 proc crosscheck::rows {run extracted {corner tt}} {
     set hand {}
     foreach {cell figure} {spine_column64 load_fF sky130_fd_sc_hd__clkbuf_16 cin_kit_fF} {
@@ -15,9 +17,14 @@ proc crosscheck::rows {run extracted {corner tt}} {
     set hand_kit [dict get $hand cin_kit_fF total_fF]
 
     set rows {}
-    foreach {figure hand_value} [list load_fF $hand_load cin_kit_fF $hand_kit H [expr {$hand_load / $hand_kit}]] {
+    foreach {figure hand_value} [list \
+            load_rise_fF $hand_load load_fall_fF $hand_load load_fF $hand_load \
+            cin_kit_rise_fF $hand_kit cin_kit_fall_fF $hand_kit cin_kit_fF $hand_kit \
+            H [expr {$hand_load / $hand_kit}]] {
         set measured [figure::read $run column.$figure $corner]
-        set ratio [handcalc::compare $measured $hand_value]
+        if {[catch {handcalc::compare $measured $hand_value} ratio]} {
+            error "$figure: $ratio"
+        }
         lappend rows [dict create figure $figure hand $hand_value measured $measured ratio $ratio]
     }
     return [list $hand $rows]
