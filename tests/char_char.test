@@ -270,4 +270,72 @@ test measured-no-tables {a dict of capacitances without tables fails} -setup {
     removeDirectory char_measured
 } -returnCodes error -match glob -result {*measured.txt does not hold measured tables and capacitances}
 
+# Run the characteriser as the Makefile does
+set project [file dirname $here]
+set script [file join $project char char.tcl]
+set limits [file join $project signoff spine.limits.toml]
+set usage {usage: tclsh char/char.tcl LIMITS EXTRACTED_DIR LEF_DIR OUT_DIR CELL ...}
+
+# Give the exit status and the output of one run, stderr included
+proc run_char {args} {
+    set status 0
+    if {[catch {exec [info nameofexecutable] $::script {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        set status [lindex $code 2]
+
+        # Drop the line that exec adds for a nonzero exit
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    return [list $status $output]
+}
+
+# A full run starts many ngspice sessions, so the extracted folder is left
+# empty and the run stops at the first cell's netlist. The run writes
+# build/char under the current folder first, so it is made to run in a
+# scratch folder.
+proc char_scratch {} {
+    set folder [makeDirectory char_run]
+    file mkdir [file join $folder extracted]
+    cd $folder
+    return $folder
+}
+
+proc missing_netlist {folder cell} {
+    return "char: no extracted netlist at [file normalize [file join $folder extracted $cell.spice]]"
+}
+
+test script-one-cell {one cell is accepted and stops at its missing netlist} -setup {
+    set start [pwd]
+    set folder [char_scratch]
+} -body {
+    lassign [run_char $limits extracted lef lib spine_inv_unit] status output
+    list $status $output [file isfile [file join $folder build char tt header.spice]]
+} -cleanup {
+    cd $start
+    removeDirectory char_run
+} -result [list 1 [missing_netlist [file join [temporaryDirectory] char_run] spine_inv_unit] 1]
+
+test script-four-cells {the Makefile's four cells are accepted} -setup {
+    set start [pwd]
+    set folder [char_scratch]
+} -body {
+    run_char $limits extracted lef lib spine_inv_unit spine_inv_slice spine_nand2_unit spine_nor2_unit
+} -cleanup {
+    cd $start
+    removeDirectory char_run
+} -result [list 1 [missing_netlist [file join [temporaryDirectory] char_run] spine_inv_unit]]
+
+test script-no-cell {a run with no cell gives the usage line} -setup {
+    set start [pwd]
+    set folder [char_scratch]
+} -body {
+    list {*}[run_char $limits extracted lef lib] [file exists [file join $folder build]]
+} -cleanup {
+    cd $start
+    removeDirectory char_run
+} -result [list 2 $usage 0]
+
 cleanupTests

@@ -181,6 +181,27 @@ test pin-capacitance {the pin capacitance is read in fF} -body {
     charcheck::pin_fF [reader::read [file join $cases charcheck_inv.lib]] spine_inv_unit A
 } -match approx -result 3.2
 
+# Refuse bad pin capacitances
+proc case_pin {name} {
+    charcheck::pin_fF [reader::read [file join $::cases $name]] spine_inv_unit A
+}
+
+test pin-capacitance-zero {a pin capacitance of zero fails} -body {
+    case_pin charcheck_zero_cap.lib
+} -returnCodes error -result {the capacitance of spine_inv_unit pin A is '0.0', not a positive number}
+
+test pin-capacitance-negative {a negative pin capacitance fails} -body {
+    case_pin charcheck_negative_cap.lib
+} -returnCodes error -result {the capacitance of spine_inv_unit pin A is '-0.0032', not a positive number}
+
+test pin-capacitance-word-read {the reader passes a word for the capacitance through} -body {
+    reader::attribute [reader::read [file join $cases charcheck_word_cap.lib]] spine_inv_unit A capacitance
+} -result unknown
+
+test pin-capacitance-word {a word for the pin capacitance fails} -body {
+    case_pin charcheck_word_cap.lib
+} -returnCodes error -result {the capacitance of spine_inv_unit pin A is 'unknown', not a positive number}
+
 test table-slopes {the slopes between the two largest loads at 0.01 ns} -body {
     set tree [reader::read [file join $cases charcheck_inv.lib]]
     lmap kind {cell_fall cell_rise} {

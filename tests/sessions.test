@@ -158,4 +158,74 @@ test whole-missing {a missing record fails} -body {
     sessions::whole [file join [temporaryDirectory] no_such.time]
 } -returnCodes error -match glob -result {no time record at *}
 
+# Run the report as make study and make check do
+set script [file join [file dirname $here] study sessions.tcl]
+set usage {usage: tclsh study/sessions.tcl SESSION_LOG ?SIGNOFF_FOLDER SIGNOFF_TIME?}
+
+# Give the exit status and the output of one run, stderr included
+proc run_sessions {args} {
+    set status 0
+    if {[catch {exec [info nameofexecutable] $::script {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        set status [lindex $code 2]
+
+        # Drop the line that exec adds for a nonzero exit
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    return [list $status $output]
+}
+
+# 21.49 CPU-s is 0.36 min, and 734512 kB is 717 MB
+set project_line {ngspice sessions run by the project: 3, CPU time 21.5 s (0.36 min), largest peak memory 717 MB (column_ss)}
+
+test script-log-only {the session log alone gives the project line} -body {
+    run_sessions [file join $cases sessions_peak_middle.tsv]
+} -result [list 0 $project_line]
+
+# Signoff adds 2 sessions and 95.50 + 4.31 = 99.81 CPU-s, so the total is
+# 121.30 CPU-s (2.02 min) and 812340 kB is 793 MB.
+test script-with-signoff {the log, run folder and time record give all three lines} -setup {
+    set folder [signoff_folder [list \
+        "cd /x && stdbuf -oL ngspice -b /x/arcs1-0.sp" \
+        "cd /x && magic -dnull -noconsole /x/drc.tcl" \
+        "cd /x && /usr/local/bin/ngspice -b /x/logic.sp"]]
+    set record [time_record "61.20 95.50 4.31 812340"]
+} -body {
+    run_sessions [file join $cases sessions_peak_middle.tsv] $folder $record
+} -cleanup {
+    removeDirectory signoff_run
+    removeFile signoff.time
+} -result [list 0 [join [list $project_line \
+    {ngspice sessions run by signoff: 2; the whole signoff run, all its tools, took 99.8 CPU-s with a largest peak of 793 MB} \
+    {ngspice sessions in all: 5; CPU time at most 121.3 s (2.02 min)}] \n]]
+
+test script-no-argument {no argument gives the usage line} -body {
+    run_sessions
+} -result [list 2 $usage]
+
+test script-two-arguments {a run folder without its time record gives the usage line} -setup {
+    set folder [signoff_folder [list "cd /x && ngspice -b /x/arcs1-0.sp"]]
+} -body {
+    run_sessions [file join $cases sessions_peak_middle.tsv] $folder
+} -cleanup {
+    removeDirectory signoff_run
+} -result [list 2 $usage]
+
+test script-four-arguments {a fourth argument gives the usage line} -setup {
+    set folder [signoff_folder [list "cd /x && ngspice -b /x/arcs1-0.sp"]]
+    set record [time_record "61.20 95.50 4.31 812340"]
+} -body {
+    run_sessions [file join $cases sessions_peak_middle.tsv] $folder $record extra
+} -cleanup {
+    removeDirectory signoff_run
+    removeFile signoff.time
+} -result [list 2 $usage]
+
+test script-bad-log {a log that does not exist exits 1} -body {
+    run_sessions [file join $cases sessions_no_such_log.tsv]
+} -match glob -result {1 {session report: no session log at *sessions_no_such_log.tsv}}
+
 cleanupTests

@@ -87,6 +87,33 @@ test solver-bisect-no-sign-change {bisection refuses a bracket without a root} -
     solver::bisect [list solver::rho_residual 1] 4.0 10.0 50
 } -returnCodes error -match glob -result {no sign change*}
 
+# Return an exact root at either end of the bracket
+# Halving gives back a double such as 2.0, so the integer 2 shows that the
+# end itself was returned.
+proc rising {x} {
+    expr {$x - 2}
+}
+
+proc falling {x} {
+    expr {2 - $x}
+}
+
+test solver-bisect-root-low-rising {a rising function with its root at the low end} -body {
+    solver::bisect rising 2 5 50
+} -result 2
+
+test solver-bisect-root-high-rising {a rising function with its root at the high end} -body {
+    solver::bisect rising 0 2 50
+} -result 2
+
+test solver-bisect-root-low-falling {a falling function with its root at the low end} -body {
+    solver::bisect falling 2 5 50
+} -result 2
+
+test solver-bisect-root-high-falling {a falling function with its root at the high end} -body {
+    solver::bisect falling 0 2 50
+} -result 2
+
 # Stage count boundaries
 
 test solver-boundary-one-zero {n 1 at p_inv 0 is 4} -body {
