@@ -3,7 +3,7 @@ namespace eval char {
     variable here [file dirname [file normalize [info script]]]
 }
 source [file join [file dirname $char::here] benches bench.tcl]
-foreach file {corners header cells deck pool measure liberty} {
+foreach file {corners header cells deck pool measure liberty lef} {
     source [file join $char::here $file.tcl]
 }
 
@@ -15,17 +15,7 @@ namespace eval char {
 
 # Read a cell's area from its LEF size
 proc char::area {lef cell} {
-    if {![file exists $lef]} {
-        error "no LEF view at $lef"
-    }
-    set text [bench::slurp $lef]
-    if {![regexp "(?:^|\n)MACRO\\s+$cell\\s*\n(.*?)\nEND\\s+$cell\\s*(?:\n|\$)" $text -> block]} {
-        error "$lef has no MACRO $cell"
-    }
-    if {![regexp -line "^\\s*SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $block -> width height]
-            || ![string is double -strict $width] || ![string is double -strict $height]} {
-        error "$lef gives no SIZE for $cell"
-    }
+    lassign [lef::size $lef $cell] width height
     return [expr {$width * $height}]
 }
 

@@ -10,7 +10,11 @@ proc reader::read {path} {
     set channel [open $path]
     set text [::read $channel]
     close $channel
+    return [parse $path $text]
+}
 
+# Parse Liberty text into a tree, naming path in every error
+proc reader::parse {path text} {
     set tokens [tokens $path $text]
     set position 0
     set body [statements $path $tokens position ""]

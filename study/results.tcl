@@ -3,10 +3,13 @@ package require json
 source [file join [file dirname [info script]] .. checks crosscheck.tcl]
 source [file join [file dirname [info script]] sessions.tcl]
 source [file join [file dirname [info script]] fits.tcl]
+source [file join [file dirname [info script]] area.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] char reader.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] char header.tcl]
 
 namespace eval results {
     variable corners {tt ss ff}
+    variable kit_cell sky130_fd_sc_hd__clkbuf_16
 
     # tau in ps and p_inv of the schematic-level probe in "Spine driver study:
     # architecture", section "Fitting p_inv, g and tau"
@@ -36,6 +39,65 @@ proc results::commit {} {
     return $commit
 }
 
+# Give the kit's tt Liberty file and its LEF file
+proc results::kit_views {} {
+    set library [file join [header::pdk_root] sky130A libs.ref sky130_fd_sc_hd]
+    return [list [file join $library lib sky130_fd_sc_hd__tt_025C_1v80.lib] \
+        [file join $library lef sky130_fd_sc_hd.lef]]
+}
+
+# Write every drawn cell's area on both terms beside clkbuf_16's
+proc results::area {run lefs} {
+    variable kit_cell
+    set report [json::json2dict [bench::slurp [file join $run report.json]]]
+    if {![dict exists $report figures]} {
+        error "[file join $run report.json] has no figures"
+    }
+    set measured {}
+    dict for {name value} [dict get $report figures] {
+        if {[regexp {^(\w+)\.area_um2$} $name -> cell]} {
+            dict set measured $cell $value
+        }
+    }
+    if {![dict size $measured]} {
+        error "[file join $run report.json] gives no area_um2 figure"
+    }
+
+    # Order the cells with logic first, as the Liberty file lists them
+    set order [reader::cells [reader::read lib/spine_tt.lib]]
+    foreach cell [lsort [dict keys $measured]] {
+        if {$cell ni $order} {
+            lappend order $cell
+        }
+    }
+
+    set lines [list "" "Area" "----" ""]
+    lappend lines "signoff reports the area of a cell (CELL.area_um2) as its LEF width times its height.\
+        The height of a drawn cell includes half a rail at each edge, so one slice is 3.20 um tall,\
+        while the kit's Liberty files give the area of a kit cell on its 2.72 um row. The area on the\
+        kit's terms is the width times 2.72 um for each slice, and only that column compares a drawn\
+        cell with $kit_cell like for like. For $kit_cell the area with half rails is its LEF width\
+        times 3.20 um, and the area on the kit's terms is read from the kit's tt Liberty file, which\
+        must agree with its LEF width times 2.72 um. The Liberty and LEF views of this library stay on\
+        signoff's terms, because signoff's liberty check holds the Liberty area to the LEF."
+    lappend lines "" ".. list-table::" "   :header-rows: 1" ""
+    lappend lines "   * - cell" "     - slices" "     - width (um)" "     - area_um2, with half rails (um2)" \
+        "     - area on the kit's terms (um2)"
+    foreach cell $order {
+        if {![dict exists $measured $cell]} {
+            error "[file join $run report.json] gives no area_um2 of $cell"
+        }
+        set drawn [area::cell [file join $lefs $cell.lef] $cell]
+        set figure [area::same [dict get $measured $cell] [dict get $drawn signoff_um2] $cell]
+        lappend lines "   * - $cell" "     - [dict get $drawn slices]" "     - [format %.2f [dict get $drawn width]]" \
+            "     - [format %.3f $figure]" "     - [format %.3f [dict get $drawn kit_um2]]"
+    }
+    set kit [area::kit_cell {*}[results::kit_views] $kit_cell]
+    lappend lines "   * - $kit_cell" "     - [dict get $kit slices]" "     - [format %.2f [dict get $kit width]]" \
+        "     - [format %.3f [dict get $kit signoff_um2]]" "     - [format %.3f [dict get $kit kit_um2]]"
+    return $lines
+}
+
 # Write the templates' Liberty figures at each corner
 # The delay is read from the tables at an input transition of 60 ps and a
 # load of four times the driven pin's capacitance, as the Verilog models are.
@@ -62,7 +124,7 @@ proc results::templates {libraries run} {
         build/lib, and its arcs check simulated one grid point of every table again. The delay is at an input transition of 60 ps into four times the pin's own\
         capacitance (FO4), rising and falling output."
     lappend lines "" ".. list-table::" "   :header-rows: 1" ""
-    lappend lines "   * - cell" "     - pin" "     - corner" "     - area (um2)" \
+    lappend lines "   * - cell" "     - pin" "     - corner" \
         "     - capacitance (fF)" "     - FO4 delay, rise (ps)" "     - FO4 delay, fall (ps)" \
         "     - mean leakage (pW)"
     set trees {}
@@ -81,7 +143,6 @@ proc results::templates {libraries run} {
                     lappend delays [format %.1f [expr {1e3 * [reader::lookup $table 0.06 [expr {4 * $capacitance}]]}]]
                 }
                 lappend lines "   * - $cell" "     - $pin" "     - $corner" \
-                    "     - [format %.3f [reader::cell_attribute $tree $cell area]]" \
                     "     - [format %.3f [expr {$capacitance * 1e3}]]" \
                     "     - [lindex $delays 0]" "     - [lindex $delays 1]" \
                     "     - [format %.1f [expr {[reader::cell_attribute $tree $cell cell_leakage_power] * 1e3}]]"
@@ -163,7 +224,8 @@ proc results::fits {run} {
         above up to this one. The first four columns are the p_inv of the table on the slide\
         \"Pragmatic aspects\" of the lecture notes \"Logic Gate Sizing: the method of logical effort\",\
         whose legible first row (4.0, 5.13, 5.48, 5.83) this one matches. The last three use the\
-        8-pair slice's fitted p_inv, because the rivals are built from it."
+        8-pair slice's fitted p_inv, because the rivals are built from it. The last row gives\
+        the best stage effort rho at each column's p_inv."
     lappend lines "" ".. list-table:: Path effort at the boundary from N to N + 1 stages" "   :header-rows: 1" ""
     lappend lines "   * - N"
     foreach value $solver::columns {
@@ -177,6 +239,10 @@ proc results::fits {run} {
         foreach value [lrange $row 1 end] {
             lappend lines "     - [format [expr {$value < 100 ? "%.2f" : "%.0f"}] $value]"
         }
+    }
+    lappend lines "   * - rho"
+    foreach value $columns {
+        lappend lines "     - [format %.3f [solver::rho $value]]"
     }
 
     # Recompute the H = 64 example
@@ -256,19 +322,20 @@ proc results::write {run gatefeed_run base target} {
     set lines {}
     lappend lines ".. Generated by study/results.tcl from the run folders $run and $gatefeed_run. Do not edit."
     lappend lines "" "Results" "=======" ""
-    lappend lines "The column and fanout figures below were made by [results::run_line $run]."
+    lappend lines "The column, area and fanout figures below were made by [results::run_line $run]."
     lappend lines "The column bench drives the spine of spine_column64 and the input A of\
         sky130_fd_sc_hd__clkbuf_16 with ideal 100 ps ramps and integrates each source's current\
         between settled states, so the load is charge over swing with the receivers switching."
-    lappend lines "Each figure is the larger of the rising and the falling edge, and H is the load\
-        over clkbuf_16's input capacitance."
+    lappend lines "load_fF and cin_kit_fF are each the larger of the rising and the falling edge, and H\
+        is load_fF over cin_kit_fF."
     lappend lines "" "Column load" "-----------" ""
     lappend lines ".. list-table::" "   :header-rows: 1" ""
     lappend lines "   * - corner" "     - load, rising (fF)" "     - load, falling (fF)" \
-        "     - load_fF" "     - cin_kit_fF" "     - H"
+        "     - load_fF" "     - clkbuf_16, rising (fF)" "     - clkbuf_16, falling (fF)" \
+        "     - cin_kit_fF" "     - H"
     foreach corner $corners {
         lappend lines "   * - $corner"
-        foreach name {load_rise_fF load_fall_fF load_fF cin_kit_fF H} {
+        foreach name {load_rise_fF load_fall_fF load_fF cin_kit_rise_fF cin_kit_fall_fF cin_kit_fF H} {
             lappend lines "     - [figure::read $run column.$name $corner]"
         }
     }
@@ -279,15 +346,17 @@ proc results::write {run gatefeed_run base target} {
     lappend lines "checks/handcalc.tcl sums, over the net A of each extracted netlist, the gate\
         capacitance of every device whose gate is on it (oxide plus overlaps, the drain overlap\
         counted twice) and the wiring capacitance that leaves the net. make check fails when a\
-        measured figure lies outside 0.7 to 1.3 times the hand figure, so a factor of 2 cannot pass."
+        measured figure, each edge on its own or the larger of the two, lies outside 0.7 to 1.3 times\
+        the hand figure, so a factor of 2 on either edge cannot pass."
     lappend lines "" ".. list-table::" "   :header-rows: 1" ""
     lappend lines "   * - figure at tt" "     - gate (fF)" "     - wiring (fF)" "     - hand" \
         "     - measured" "     - measured / hand"
     foreach row $rows {
         set figure [dict get $row figure]
-        if {[dict exists $hand $figure]} {
-            set gate [format %.1f [dict get $hand $figure gate_fF]]
-            set wiring [format %.1f [dict get $hand $figure wiring_fF]]
+        set cell [regsub {_(rise|fall)_fF$} $figure _fF]
+        if {[dict exists $hand $cell]} {
+            set gate [format %.1f [dict get $hand $cell gate_fF]]
+            set wiring [format %.1f [dict get $hand $cell wiring_fF]]
         } else {
             lassign {"" ""} gate wiring
         }
@@ -296,6 +365,7 @@ proc results::write {run gatefeed_run base target} {
             [format "     - %.3f" [dict get $row ratio]]
     }
 
+    lappend lines {*}[results::area $run lef]
     lappend lines {*}[results::templates lib $run]
     lappend lines {*}[results::fits $run]
     lappend lines {*}[results::gatefeed $gatefeed_run $base]

@@ -182,16 +182,14 @@ proc solver::report {values} {
         check_p_inv $value
     }
 
-    if {[llength $values]} {
-        puts "solver: best stage effort rho, from p_inv + rho (1 - ln rho) = 0"
-        puts [format "%10s%12s" p_inv rho]
-        foreach value $values {
-            puts [format "%10s%12.4f" $value [rho $value]]
-        }
-        puts ""
-    }
-
     set all [concat $columns $values]
+    puts "solver: best stage effort rho, from p_inv + rho (1 - ln rho) = 0"
+    puts [format "%10s%12s" p_inv rho]
+    foreach value $all {
+        puts [format "%10s%12.4f" $value [rho $value]]
+    }
+    puts ""
+
     puts "solver: path effort H at which n and n + 1 inverters give equal delay"
     puts [format "%10s%s" "n \\ p_inv" [join [lmap value $all {format %12s $value}] ""]]
     foreach row [table $all] {

@@ -141,5 +141,12 @@ test results-fits-table {the table's first row is the slide's and the fitted col
     lrange $lines $first [expr {$first + 7}]
 } -result {{   * - 1} {     - 4.00} {     - 5.13} {     - 5.48} {     - 5.83} {     - 4.99} {     - 5.06} {     - 4.98}}
 
+# Expected rho from a separate bisection of p_inv + rho (1 - ln rho) = 0
+test results-fits-rho {the stage table's last row gives rho at each column's p_inv} -body {
+    set lines [results::fits $run]
+    set first [lsearch -exact $lines "   * - rho"]
+    lrange $lines $first [expr {$first + 7}]
+} -result {{   * - rho} {     - 2.718} {     - 3.266} {     - 3.432} {     - 3.591} {     - 3.199} {     - 3.231} {     - 3.195}}
+
 removeDirectory fits_run
 cleanupTests

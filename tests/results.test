@@ -26,10 +26,66 @@ test templates-capacitance {the unit inverter's tt row holds its Liberty capacit
     set lines [results::templates lib [file join $cases results_pass]]
     set row [lsearch -exact $lines "   * - spine_inv_unit"]
     set capacitance [reader::attribute [reader::read lib/spine_tt.lib] spine_inv_unit A capacitance]
-    expr {[lindex $lines $row+2] eq "     - tt" && [lindex $lines $row+4] eq [format "     - %.3f" [expr {$capacitance * 1e3}]]}
+    expr {[lindex $lines $row+2] eq "     - tt" && [lindex $lines $row+3] eq [format "     - %.3f" [expr {$capacitance * 1e3}]]}
 } -cleanup {
     cd $here
 } -result 1
+
+# Give the area on both terms
+proc area_row {lines cell} {
+    set row [lsearch -exact $lines "   * - $cell"]
+    lmap line [lrange $lines $row+1 $row+4] {string range $line 7 end}
+}
+
+test area-rows {every drawn cell and clkbuf_16 get a row, the cells with logic first} -body {
+    cd $project
+    set lines [results::area [file join $cases results_pass] lef]
+    lmap line [lsearch -all -inline $lines "   \\* - *"] {string range $line 7 end}
+} -cleanup {
+    cd $here
+} -result {cell spine_inv_unit spine_inv_slice spine_nand2_unit spine_nor2_unit spine_column64 sky130_fd_sc_hd__clkbuf_16}
+
+test area-unit {the unit inverter is 8.960 um2 with rails and 2.80 x 2.72 um on the kit's terms} -body {
+    cd $project
+    area_row [results::area [file join $cases results_pass] lef] spine_inv_unit
+} -cleanup {
+    cd $here
+} -result [list 1 2.80 8.960 [format %.3f [expr {2.80 * 2.72}]]]
+
+test area-column {the column is 64 slices of 2.72 um on the kit's terms} -body {
+    cd $project
+    area_row [results::area [file join $cases results_pass] lef] spine_column64
+} -cleanup {
+    cd $here
+} -result [list 64 3.68 642.381 [format %.3f [expr {3.68 * 64 * 2.72}]]]
+
+test area-kit {clkbuf_16 is 25.024 um2 from the kit's Liberty and 9.20 x 3.20 um with rails} -body {
+    cd $project
+    area_row [results::area [file join $cases results_pass] lef] sky130_fd_sc_hd__clkbuf_16
+} -cleanup {
+    cd $here
+} -result {1 9.20 29.440 25.024}
+
+test area-missing-cell {a run without one cell's area fails} -body {
+    cd $project
+    results::area [file join $cases results_area_short] lef
+} -cleanup {
+    cd $here
+} -returnCodes error -match glob -result {*gives no area_um2 of spine_inv_slice}
+
+test area-other-terms {a run whose figure is on the kit's terms fails} -body {
+    cd $project
+    results::area [file join $cases results_area_kit_terms] lef
+} -cleanup {
+    cd $here
+} -returnCodes error -match glob -result {signoff's area of spine_inv_slice is 15.9936 um2, but its LEF gives 18.8160 um2}
+
+test area-no-figures {a run with no figures fails} -body {
+    cd $project
+    results::area [file join $cases results_fail] lef
+} -cleanup {
+    cd $here
+} -returnCodes error -match glob -result {*report.json has no figures}
 
 # Refuse stale or missing runs
 test templates-rebuilt-failed {a run whose rebuilt check failed is refused} -body {

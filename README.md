@@ -18,6 +18,8 @@ In the two-input templates the series devices take four fingers in one diffusion
 
 The rival drivers and their tiles are drawn once the fits have set their sizes.
 
+A drawn cell's LEF, its Liberty area and signoff's CELL.area_um2 include half a rail at each edge, so one slice is 3.20 um tall, while the kit's Liberty files give its cells' area on the bare 2.72 um row. The results page therefore gives every area on both terms, with half rails and on the kit's terms (the width times 2.72 um for each slice), and clkbuf_16's area on both terms beside them. Compare a drawn cell with a kit cell only on the kit's terms.
+
 ## Fanout fits
 
 The rivals are sized by logical effort, whose parameters come from the fanout bench (benches/fanout.tcl). It runs inside `signoff run` at every corner, on the netlists that `signoff extract` writes. Each template is driven through two earlier stages of the same cell, each driving the next and as many further copies of its own input as the template under test has load copies, so that the input edge is that of a real chain. The template drives 1, 2, 3, 4, 6 or 8 copies of spine_inv_unit (of spine_inv_slice for the 8-pair slice). A NAND2 or NOR2 is driven on A and on B in turn, with the other input at its non-controlling level. The electrical effort h is the load's charge over swing divided by that of the driven pin, both measured through 0 V sources, and the delay is the mean of the rising and falling 50 % delays. A least-squares line d = tau (g h + p) is fitted to the six points of each case.
@@ -33,8 +35,10 @@ The rivals are sized by logical effort, whose parameters come from the fanout be
 
 The specification holds fit_residual_pct at most 5 % at every corner. The bench also writes its points to points.tsv in its run folder. The 8-pair slice runs in four ngspice sessions and every other case in one, so a corner takes nine sessions.
 
-make check compares the fits once at tt with other simulations and with the lecture notes' formulas:
+After sign-off, make check runs the project's own comparisons in checks/ once at tt, against hand calculations, other simulations and the lecture notes' formulas:
 
+- checks/crosscheck.tcl compares the column's load and clkbuf_16's input capacitance, each edge on its own and the larger of the two, with the gate and wiring capacitance that checks/handcalc.tcl sums over the extracted netlist, and requires each to lie within 0.7 to 1.3 times the hand figure.
+- checks/charcheck.tcl compares the unit inverter's Liberty pin capacitance and delay slopes with hand figures from its extracted netlist.
 - checks/ringcheck.tcl runs a ring of 11 spine_inv_unit, each driving only the next, and requires its stage delay to lie within 10 % of tau (1 + p_inv).
 - checks/fitcheck.tcl compares each case's pin capacitance with the Liberty file, its rising and falling delays at four load copies with the Liberty tables at the same input transition and load, and g and p of NAND2 and NOR2 with 4/3, 5/3 and 2 p_inv.
 
