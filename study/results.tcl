@@ -371,10 +371,14 @@ proc results::write {run gatefeed_run base target} {
     lappend lines {*}[results::gatefeed $gatefeed_run $base]
 
     # Report the simulation cost
+    # The characteriser runs in make study only when make lib is out of date
     set cost [sessions::summary build/sessions.tsv]
+    set characteriser [llength [lsearch -all -regexp [split [bench::slurp build/sessions.tsv] \n] {^char/}]]
     lappend lines "" "Simulation cost" "---------------" ""
-    lappend lines [format "The project's own benches ran %d ngspice sessions in %.1f CPU seconds,\
-        and the largest session (%s) peaked at %.0f MB." [dict get $cost count] [dict get $cost cpu_s] \
+    lappend lines [format "In the make study run that wrote this page, the project's own code ran %d ngspice\
+        sessions (%d of them the characteriser's, the rest the benches') in %.1f CPU seconds, and the\
+        largest session (%s) peaked at %.0f MB. signoff's own sessions are not counted here." \
+        [dict get $cost count] $characteriser [dict get $cost cpu_s] \
         [dict get $cost largest] [expr {[dict get $cost peak_kB] / 1024.0}]]
     lappend lines ""
 
