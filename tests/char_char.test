@@ -3,6 +3,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+source [file join [file dirname [file normalize [info script]]] script.tcl]
 configure -tmpdir [scratch_folder] -verbose {pass error} {*}$argv
 
 # Source the characteriser before naming this folder, because char.tcl sets
@@ -276,20 +277,8 @@ set script [file join $project char char.tcl]
 set limits [file join $project signoff spine.limits.toml]
 set usage {usage: tclsh char/char.tcl LIMITS EXTRACTED_DIR LEF_DIR OUT_DIR CELL ...}
 
-# Give the exit status and the output of one run, stderr included
 proc run_char {args} {
-    set status 0
-    if {[catch {exec [info nameofexecutable] $::script {*}$args 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        set status [lindex $code 2]
-
-        # Drop the line that exec adds for a nonzero exit
-        regsub {\n?child process exited abnormally$} $output "" output
-    }
-    return [list $status $output]
+    run_script $::script {*}$args
 }
 
 # A full run starts many ngspice sessions, so the extracted folder is left

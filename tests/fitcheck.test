@@ -3,6 +3,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+source [file join [file dirname [file normalize [info script]]] script.tcl]
 configure -tmpdir [scratch_folder] -verbose {pass error} {*}$argv
 
 set here [file dirname [file normalize [info script]]]
@@ -109,12 +110,7 @@ proc run_fitcheck {top {liberty ""}} {
     if {$liberty eq ""} {
         set liberty $::liberty
     }
-    set script [file join [file dirname $::here] checks fitcheck.tcl]
-    if {[catch {exec [info nameofexecutable] $script $top $liberty 2>@1} output options]} {
-        set code [lindex [dict get $options -errorcode] 2]
-        return [list $code [regsub {\nchild process exited abnormally$} $output ""]]
-    }
-    return [list 0 $output]
+    run_script [file join [file dirname $::here] checks fitcheck.tcl] $top $liberty
 }
 
 # Count the ratio lines and list the failures

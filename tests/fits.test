@@ -3,6 +3,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+source [file join [file dirname [file normalize [info script]]] script.tcl]
 configure -tmpdir [scratch_folder] -verbose {pass error} {*}$argv
 
 set here [file dirname [file normalize [info script]]]
@@ -30,11 +31,7 @@ puts "fits tests: tables, plots and the results page from tests/cases/fits_run, 
 
 # Run the command line, giving its exit code and output
 proc run_fits {args} {
-    set script [file join $::project study fits.tcl]
-    if {[catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]} {
-        return [list [lindex [dict get $options -errorcode] 2] [regsub {\nchild process exited abnormally$} $output ""]]
-    }
-    return [list 0 $output]
+    run_script [file join $::project study fits.tcl] {*}$args
 }
 
 # Copy the case run so that one file can be changed

@@ -3,6 +3,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+source [file join [file dirname [file normalize [info script]]] script.tcl]
 configure -tmpdir [scratch_folder] -verbose {pass error} {*}$argv
 
 set here [file dirname [file normalize [info script]]]
@@ -162,20 +163,8 @@ test whole-missing {a missing record fails} -body {
 set script [file join [file dirname $here] study sessions.tcl]
 set usage {usage: tclsh study/sessions.tcl SESSION_LOG ?SIGNOFF_FOLDER SIGNOFF_TIME?}
 
-# Give the exit status and the output of one run, stderr included
 proc run_sessions {args} {
-    set status 0
-    if {[catch {exec [info nameofexecutable] $::script {*}$args 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        set status [lindex $code 2]
-
-        # Drop the line that exec adds for a nonzero exit
-        regsub {\n?child process exited abnormally$} $output "" output
-    }
-    return [list $status $output]
+    run_script $::script {*}$args
 }
 
 # 21.49 CPU-s is 0.36 min, and 734512 kB is 717 MB

@@ -1,0 +1,15 @@
+# Command-line runner for tests
+
+# Run a Tcl script and give its exit status and output, stderr included
+proc run_script {script args} {
+    if {[catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+
+        # Drop the line that exec adds for a nonzero exit
+        return [list [lindex $code 2] [regsub {\n?child process exited abnormally$} $output ""]]
+    }
+    return [list 0 $output]
+}
