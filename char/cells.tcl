@@ -6,8 +6,10 @@ namespace eval cells {
 
     # Each arc names its related pin and the level of every other input.
     # loads are in pF and must reach `reach` times the largest input
-    # capacitance; settle is the time in ns allowed after each input ramp
-    # for the output to reach its rail.
+    # capacitance, or for a driver `design` times the design load of
+    # layout/sizes.tcl; settle is the time in ns allowed after each input
+    # ramp for the output to reach its rail, and step a fixed time step in
+    # ns in place of the templates' twentieth of the input ramp.
     variable table {
         spine_inv_unit {
             function "!A" output Y sense negative_unate
@@ -33,6 +35,24 @@ namespace eval cells {
             loads {0.002 0.005 0.01 0.02 0.03 0.044}
             reach 8 settle 1.5
         }
+    }
+}
+
+# Add the drivers, each with its output and settling time in ns
+# An odd stage count inverts (Y) and an even one does not (X). The slowest
+# driver, spine_inv1, needs about 10 ns to settle at ss.
+namespace eval cells {
+    foreach {cell output settle} {
+        spine_inv1 Y 16
+        spine_chain2 X 2.5
+        spine_chain3 Y 1.5
+        spine_chain4 X 1.2
+        spine_inv_large Y 2
+    } {
+        dict set table $cell [dict create \
+            function [expr {$output eq "Y" ? "!A" : "A"}] output $output \
+            sense [expr {$output eq "Y" ? "negative_unate" : "positive_unate"}] \
+            arcs {A {}} loads {0.02 0.1 0.25 0.5 0.8 1.1} design 2 settle $settle step 0.005]
     }
 }
 

@@ -6,6 +6,7 @@ source [file join [file dirname $char::here] benches bench.tcl]
 foreach file {corners header cells deck pool measure liberty lef} {
     source [file join $char::here $file.tcl]
 }
+source [file join [file dirname $char::here] layout sizes.tcl]
 
 namespace eval char {
     # output must be this close to its rail, as a share of the supply,
@@ -147,10 +148,10 @@ proc char::measured {folder} {
 }
 
 # Refuse a load axis that stops short of its reach
-proc char::reach {cell corner loads factor capacitance} {
+proc char::reach {cell corner loads factor capacitance {what "its input capacitance"}} {
     set needed [expr {$factor * $capacitance}]
     if {[lindex $loads end] < $needed} {
-        error "$cell at $corner: the load axis ends at [lindex $loads end] pF, short of $factor times its input capacitance ([format %.5f $needed] pF)"
+        error "$cell at $corner: the load axis ends at [lindex $loads end] pF, short of $factor times $what ([format %.5f $needed] pF)"
     }
 }
 
@@ -201,7 +202,8 @@ proc char::run {limits extracted lefs out cells} {
                 file delete -force $folder
                 file mkdir $folder
                 set points [deck::arc $folder $cell $name $ports $related $side [dict get $entry output] \
-                    $cells::slews [dict get $entry loads] [dict get $entry settle] $header $netlist]
+                    $cells::slews [dict get $entry loads] [dict get $entry settle] $header $netlist \
+                    [expr {[dict exists $entry step] ? [dict get $entry step] : ""}]]
                 set channel [open [file join $folder plan.txt] w]
                 puts $channel [dict create points $points related $related output [dict get $entry output] \
                     sense [dict get $entry sense] side $side vdd [dict get $corner vdd]]
@@ -239,7 +241,11 @@ proc char::run {limits extracted lefs out cells} {
                 dict set result capacitance $related $capacitance
                 set largest [tcl::mathfunc::max $largest {*}$capacitance]
             }
-            char::reach $cell $name [dict get $entry loads] [dict get $entry reach] $largest
+            if {[dict exists $entry design]} {
+                char::reach $cell $name [dict get $entry loads] [dict get $entry design] [expr {$sizes::load_fF / 1000.0}] "the design load"
+            } else {
+                char::reach $cell $name [dict get $entry loads] [dict get $entry reach] $largest
+            }
             dict set library $cell $result
         }
         set path [file join $out spine_$name.lib]

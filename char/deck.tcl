@@ -32,14 +32,21 @@ proc deck::node {port} {
 
 # Give the times of one grid point, in ns
 # The input rises at start and falls at edge, each as a straight ramp whose
-# whole swing takes the 20 % to 80 % transition over 0.6.
-proc deck::timing {slew settle} {
+# whole swing takes the 20 % to 80 % transition over 0.6. The time step is
+# held to a twentieth of the ramp and to 1 ps unless a fixed step is given.
+# A driver's output is far slower than its input ramp, and its extracted
+# netlist holds thousands of resistors, so it takes a fixed step instead.
+proc deck::timing {slew settle {fixed ""}} {
     variable start
     variable slew_share
     set full [expr {$slew / $slew_share}]
     set edge [expr {$start + $full + $settle}]
     set stop [expr {$edge + $full + $settle}]
-    set step [expr {min(0.001, $full / 20.0)}]
+    if {$fixed eq ""} {
+        set step [expr {min(0.001, $full / 20.0)}]
+    } else {
+        set step $fixed
+    }
     return [dict create start $start full $full edge $edge stop $stop step $step]
 }
 
@@ -52,8 +59,8 @@ proc deck::write {folder lines} {
 }
 
 # Write the deck of one arc over the whole grid, and give its points
-proc deck::arc {folder cell corner ports related side output slews loads settle header netlist} {
-    set first [deck::timing [lindex $slews 0] $settle]
+proc deck::arc {folder cell corner ports related side output slews loads settle header netlist {fixed ""}} {
+    set first [deck::timing [lindex $slews 0] $settle $fixed]
     set in [deck::node $related]
     set lines [list "* $cell from $related to $output at $corner" \
         ".include \"$header\"" \
@@ -68,11 +75,13 @@ proc deck::arc {folder cell corner ports related side output slews loads settle 
     }
     lappend lines "Xdut [join [lmap port $ports {deck::node $port}]] $cell" \
         "Cload [deck::node $output] 0 {load}" \
+        ".options klu" \
         ".control" \
         "set num_threads=1" \
         "set numdgt=12" \
         "set wr_singlescale" \
-        "set wr_vecnames"
+        "set wr_vecnames" \
+        "save v($in) v([deck::node $output]) i(vdd) i(vin)"
 
     # one transient a grid point
     set points {}
@@ -80,7 +89,7 @@ proc deck::arc {folder cell corner ports related side output slews loads settle 
     foreach slew $slews {
         set j 0
         foreach load $loads {
-            set times [deck::timing $slew $settle]
+            set times [deck::timing $slew $settle $fixed]
             set file [file join $folder point_${i}_$j.txt]
             lappend lines "alterparam full = [dict get $times full]n" \
                 "alterparam edge = [dict get $times edge]n" \

@@ -7,7 +7,11 @@ namespace eval verilog {
 }
 
 # Write the text of one cell's model with its FO4 specify delays
-proc verilog::module {tt ss ff cell {slew 0.06} {fanout 4}} {
+# A driver's delays are taken at its design load in pF instead, as
+# min:typ:max from the ff, tt and ss tables. Its delay is mostly that of
+# its own stages, so the corners lie further apart than a table spans, and
+# no single tt figure falls within the ss and ff tables.
+proc verilog::module {tt ss ff cell {slew 0.06} {fanout 4} {design ""}} {
     set corners [list tt $tt ss $ss ff $ff]
     if {![reader::finite $slew] || $slew <= 0 || ![reader::finite $fanout] || $fanout <= 0} {
         error "$cell: the slew ($slew) and the fanout ($fanout) must be positive numbers"
@@ -62,9 +66,19 @@ proc verilog::module {tt ss ff cell {slew 0.06} {fanout 4}} {
             if {![reader::finite $capacitance] || $capacitance <= 0} {
                 error "$cell: the capacitance '$capacitance' of pin $related is not a positive number"
             }
-            set load [expr {$fanout * $capacitance}]
+            if {$design eq ""} {
+                set load [expr {$fanout * $capacitance}]
+            } elseif {![reader::finite $design] || $design <= 0} {
+                error "$cell: the design load ($design) must be a positive number"
+            } else {
+                set load $design
+            }
             set delays {}
             foreach kind {cell_rise cell_fall} edge {rise fall} {
+                if {$design ne ""} {
+                    lappend delays [verilog::triple $corners $cell $pin $related $kind $edge $slew $load]
+                    continue
+                }
                 set table [reader::table $tt $cell $pin $related $kind]
                 if {[catch {reader::lookup $table $slew $load} delay]} {
                     error "$cell: the $edge delay of $related -> $pin at tt: $delay"
@@ -94,6 +108,20 @@ proc verilog::module {tt ss ff cell {slew 0.06} {fanout 4}} {
         "module $cell ([join $pins {, }]);"]
     lappend lines {*}$declarations {*}$assigns "  specify" {*}$paths "  endspecify" "endmodule"
     return "[join $lines \n]\n"
+}
+
+# Give one edge's min:typ:max delay from the ff, tt and ss tables
+proc verilog::triple {corners cell pin related kind edge slew load} {
+    set values {}
+    foreach corner {ff tt ss} {
+        set table [reader::table [dict get $corners $corner] $cell $pin $related $kind]
+        if {[catch {reader::lookup $table $slew $load} delay]} {
+            error "$cell: the $edge delay of $related -> $pin at $corner: $delay"
+        }
+        set entries [concat {*}[dict get $table values]]
+        lappend values [number $delay [list [tcl::mathfunc::min {*}$entries] [tcl::mathfunc::max {*}$entries]]]
+    }
+    return [join $values :]
 }
 
 # Print a delay with four significant digits or more
@@ -238,6 +266,8 @@ proc verilog::write_node {node} {
 
 # Write a model for every cell of the tt library
 proc verilog::write_all {libdir outdir} {
+    variable project
+    uplevel #0 [list source [file join $project layout sizes.tcl]]
     set trees {}
     foreach corner {tt ss ff} {
         lappend trees [reader::read [file join $libdir spine_$corner.lib]]
@@ -247,7 +277,11 @@ proc verilog::write_all {libdir outdir} {
     # Make every text before writing any, so a failure leaves no partial set
     set texts {}
     foreach cell [reader::cells $tt] {
-        dict set texts $cell [module $tt $ss $ff $cell]
+        if {[dict exists $::sizes::drivers $cell]} {
+            dict set texts $cell [module $tt $ss $ff $cell 0.06 4 [expr {$::sizes::load_fF / 1000.0}]]
+        } else {
+            dict set texts $cell [module $tt $ss $ff $cell]
+        }
     }
     if {[dict size $texts] == 0} {
         error "no cell in [file join $libdir spine_tt.lib]"

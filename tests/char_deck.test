@@ -147,7 +147,25 @@ test timing-step-above {12.1 ps is just over it} -body {
     dict get [deck::timing 0.0121 1.5] step
 } -match approx -result 0.001
 
+test timing-fixed {a fixed step of 5 ps holds for a 10 ps and a 500 ps input alike} -body {
+    list [dict get [deck::timing 0.01 1.5 0.005] step] [dict get [deck::timing 0.5 1.5 0.005] step]
+} -match approx -result {0.005 0.005}
+
+test timing-fixed-window {a fixed step leaves the window as it was} -body {
+    dict remove [deck::timing 0.5 2 0.005] step
+} -match approx_dict -result [dict remove [deck::timing 0.5 2] step]
+
 # Write an arc deck
+test arc-save {the deck keeps only the vectors that it writes, and solves with KLU} -setup {
+    set folder [makeDirectory deck_arc]
+} -body {
+    nand2_arc $folder 1
+    set lines [split [bench::slurp [file join $folder deck.spice]] \n]
+    list [lsearch -inline $lines save*] [expr {[lsearch -exact $lines ".options klu"] < [lsearch -exact $lines .control]}]
+} -cleanup {
+    removeDirectory deck_arc
+} -result {{save v(a) v(y) i(vdd) i(vin)} 1}
+
 test arc-groups {a 2 x 3 grid gives six alterparam, reset, tran and wrdata groups} -setup {
     set folder [makeDirectory deck_arc]
 } -body {
@@ -155,7 +173,7 @@ test arc-groups {a 2 x 3 grid gives six alterparam, reset, tran and wrdata group
     control_words [file join $folder deck.spice]
 } -cleanup {
     removeDirectory deck_arc
-} -result [lrepeat 6 alterparam alterparam alterparam reset tran wrdata]
+} -result [list save {*}[lrepeat 6 alterparam alterparam alterparam reset tran wrdata]]
 
 test arc-points {the points come back in row order, one file each} -setup {
     set folder [makeDirectory deck_arc]
@@ -171,7 +189,7 @@ test arc-point-lines {each group sets its own point's times and load and writes 
     set folder [makeDirectory deck_arc]
 } -body {
     set points [nand2_arc $folder 1]
-    set groups [lrange [control_lines [file join $folder deck.spice]] 4 end]
+    set groups [lrange [control_lines [file join $folder deck.spice]] 5 end]
     set wrong {}
     foreach point $points {
         set group [lrange $groups 0 5]

@@ -77,6 +77,62 @@ test module-load-outside {an FO4 load past the table's last load fails} -body {
     verilog::module $tree $tree $tree spine_inv_unit 0.06 8
 } -returnCodes error -match glob -result {spine_inv_unit: the rise delay of A -> Y at tt: the load 0.0212 lies outside *}
 
+# Write a driver's delays at its design load
+proc lookup_ns {case kind load} {
+    reader::lookup [reader::table [read_case $case] spine_inv_unit Y A $kind] 0.06 $load
+}
+
+test module-design-triple {a design load gives min:typ:max from the ff, tt and ss tables, each its own lookup} -body {
+    set text [verilog::module [read_case char_inv_tt.lib] [read_case char_inv_ss.lib] [read_case char_inv_ff.lib] \
+        spine_inv_unit 0.06 4 0.01]
+    regexp -line {^    \(A => Y\) = \((\S+), (\S+)\);$} $text -> rise fall
+    set wrong {}
+    foreach kind {cell_rise cell_fall} triple [list $rise $fall] {
+        foreach corner {ff tt ss} value [split $triple :] {
+            set want [lookup_ns char_inv_$corner.lib $kind 0.01]
+            if {abs($value - $want) > 5e-4 * $want} {
+                lappend wrong $kind $corner $value $want
+            }
+        }
+    }
+    list [llength [split $rise :]] [llength [split $fall :]] $wrong
+} -result {3 3 {}}
+
+test module-design-order {the triple runs ff, tt, ss, so a slow ss table lands last} -body {
+    set text [verilog::module [read_case char_inv_tt.lib] [read_case char_inv_ss_slow.lib] [read_case char_inv_ff.lib] \
+        spine_inv_unit 0.06 4 0.01]
+    regexp -line {^    \(A => Y\) = \(([^:]+):([^:]+):([^,]+),} $text -> low typical high
+    expr {$low < $typical && $typical < $high && abs($high - [lookup_ns char_inv_ss_slow.lib cell_rise 0.01]) < 1e-4}
+} -result 1
+
+test module-design-outside {a design load past the tables' last load fails} -body {
+    verilog::module [read_case char_inv_tt.lib] [read_case char_inv_ss.lib] [read_case char_inv_ff.lib] \
+        spine_inv_unit 0.06 4 0.03
+} -returnCodes error -match glob -result {spine_inv_unit: the rise delay of A -> Y at ff: the load 0.03 lies outside *}
+
+test module-design-zero {a design load of zero fails} -body {
+    set tree [read_case char_inv_tt.lib]
+    verilog::module $tree $tree $tree spine_inv_unit 0.06 4 0
+} -returnCodes error -result {spine_inv_unit: the design load (0) must be a positive number}
+
+test module-design-word {a design load that is a word fails} -body {
+    set tree [read_case char_inv_tt.lib]
+    verilog::module $tree $tree $tree spine_inv_unit 0.06 4 nokit
+} -returnCodes error -result {spine_inv_unit: the design load (nokit) must be a positive number}
+
+test compile-design {iverilog compiles a model with min:typ:max delays} -setup {
+    set folder [makeDirectory verilog_compile]
+} -body {
+    set path [file join $folder spine_inv_unit.v]
+    set channel [open $path w]
+    puts -nonewline $channel [verilog::module [read_case char_inv_tt.lib] [read_case char_inv_ss.lib] \
+        [read_case char_inv_ff.lib] spine_inv_unit 0.06 4 0.01]
+    close $channel
+    exec iverilog -g2005 -o [file join $folder spine_inv_unit.vvp] $path 2>@1
+} -cleanup {
+    removeDirectory verilog_compile
+} -match glob -result {*Choosing typ expression*}
+
 # Convert functions
 test function-xor {Liberty ranks ^ above &, so the writer brackets it} -body {
     verilog::expression {A^B&C} {A B C}
