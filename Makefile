@@ -2,7 +2,9 @@
 
 CONFIG := signoff/spine.toml
 LIMITS := signoff/spine.limits.toml
-LOGIC := spine_inv_unit spine_inv_slice spine_nand2_unit spine_nor2_unit
+TEMPLATES := spine_inv_unit spine_inv_slice spine_nand2_unit spine_nor2_unit
+DRIVERS := spine_inv1 spine_chain2 spine_chain3 spine_chain4 spine_inv_large
+LOGIC := $(TEMPLATES) $(DRIVERS)
 CELLS := $(LOGIC) spine_column64
 KIT := sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__buf_16
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -13,7 +15,7 @@ GATEFEED_BASE := 80f23f3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: layout extract fits lib views update study test check report clean gatefeed fresh
+.PHONY: layout extract fits sizes lib views update study test check report clean gatefeed fresh
 .DELETE_ON_ERROR:
 
 layout: $(CELLS:%=build/gds/%.gds)
@@ -27,6 +29,9 @@ build/gds/%.gds: layout/%.tcl $(SLICES)
 	@grep -q "^writing $*" build/logs/layout.$*.txt && test -s $@ \
 		|| { tail -n 20 build/logs/layout.$*.txt; echo "layout: $* was not written"; exit 1; }
 
+# The drivers are drawn from the committed sizes
+$(DRIVERS:%=build/gds/%.gds): layout/sizes.tcl
+
 extract: build/extracted/.done
 
 build/extracted/.done: $(CELLS:%=build/gds/%.gds) $(CELLS:%=schematic/%.spice) $(CONFIG)
@@ -39,6 +44,12 @@ fits: extract
 	signoff sim $(CONFIG) fanout
 	signoff sim $(CONFIG) column
 	tclsh study/fits.tcl build/signoff/spine.sim.fanout build/signoff/spine.sim.column
+
+# Size the drivers from the last sign-off run and write their schematics
+# (never part of make check, which only compares)
+sizes:
+	tclsh study/sizing.tcl build/signoff/spine layout/sizes.tcl "the sign-off run on commit $$(git describe --always --dirty)"
+	tclsh study/schematic.tcl layout/sizes.tcl schematic
 
 # Characterise every cell with logic at every corner
 lib: build/lib/.done
@@ -82,6 +93,8 @@ check: fresh test layout extract lib views
 	@$(MAKE) --no-print-directory report
 
 report:
+	tclsh checks/sizes.tcl build/signoff/spine layout/sizes.tcl
+	tclsh checks/cincheck.tcl build/lib/spine_tt.lib build/signoff/spine
 	tclsh checks/crosscheck.tcl build/signoff/spine build/extracted
 	tclsh checks/charcheck.tcl build/lib/spine_tt.lib build/extracted
 	tclsh checks/ringcheck.tcl build/signoff/spine build/extracted

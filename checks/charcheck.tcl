@@ -63,11 +63,11 @@ proc charcheck::library {tree corner} {
     }
 }
 
-# Read the input pin capacitance, in fF
-proc charcheck::pin_fF {tree cell pin} {
-    set value [reader::attribute $tree $cell $pin capacitance]
+# Read an input pin's capacitance, or one edge's, in fF
+proc charcheck::pin_fF {tree cell pin {name capacitance}} {
+    set value [reader::attribute $tree $cell $pin $name]
     if {![bench::number $value] || $value <= 0} {
-        error "the capacitance of $cell pin $pin is '$value', not a positive number"
+        error "the $name of $cell pin $pin is '$value', not a positive number"
     }
     return [expr {$value * 1e3}]
 }

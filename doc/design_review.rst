@@ -24,12 +24,12 @@ First review
      - make layout drew the rivals from sizes.tcl before make sizes rewrote it, and the fits that set C_unit ran after the rivals. A CI run could judge a stale layout and leave a different sizes.tcl behind.
      - high
      - The build runs in a fixed order (templates and column, fits, sizes, rivals, views, benches). layout/sizes.tcl is committed and make check never rewrites it. It recomputes the sizes into build/ and fails when a committed stage differs.
-     - make check's sizes comparison, with a test in which a stage differs. Sizing part, not built yet, stands in signoff/pending.
+     - make check's sizes comparison (checks/sizes.tcl against the run's own figures), with tests in tests/sizes.test of a stage that differs, sizes 0.04 and 0.06 pairs from an edge and a missing or garbled report.json. make layout draws the drivers from the committed sizes.tcl, and only ``make sizes`` writes it.
    * - R3
      - Sizes can fall on a rounding edge. A 0.4 % change in C_in moves chain4's last stage between 74.49 and 74.55 pairs, and a 74-pair layout against a hand-written 75-pair schematic is 1.35 % off, beyond the 1 % that LVS allows.
      - high
      - Rival and tile schematics are generated from sizes.tcl and never from layout, and a test holds their finger counts equal to it. Stage 1 rounds down, so no rival's input capacitance exceeds clkbuf_16's. A recomputed size within 0.05 pairs of a rounding edge accepts either neighbour.
-     - The schematic-against-sizes test and signoff lvs on every rival. Sizing and rivals parts, not built yet, stand in signoff/pending.
+     - The schematic-against-sizes test (tests/schematic.test, which also refuses a schematic with one finger more) and signoff lvs on all five drivers, which passes. Tiles, not built yet, stand in signoff/pending.
    * - R4
      - The column had only its input A. Once the spine's resistance is extracted its far end is an unnamed node, so the far-end slew, the kit ratio and the sweep had no common point to measure (chain3 gave 188 ps at A but 220 ps at the far end).
      - medium to high
@@ -119,9 +119,9 @@ The stage floorplan changed after the first cells were drawn. Stacking every sta
      - Spreading stage 1 over three one-pair slices adds input wiring. It measured 9.22 fF against 7.67 fF for one 3-pair slice, which is 1.13 times clkbuf_16's 8.17 fF, so rounding stage 1 down no longer keeps a driver's input capacitance within the budget.
      - high
      - Stage 1 is one slice of s1 pairs with filler slices above it, and every driver is three slices tall. make check compares every driver's input capacitance with clkbuf_16's.
-     - The comparison of each driver's input capacitance from its tt Liberty file with cin_kit_fF in make check. The drivers are not drawn yet, so it stands in signoff/pending.
+     - checks/cincheck.tcl in make check, which compares each edge of pin A of spine_inv1, chain2, chain3 and chain4 in the tt Liberty file with cin_kit_fF, with tests of a case just past the limit, each edge over in turn and missing figures.
    * - T3
      - Stage k's output strap overlaps stage k+1's input pad under the stripe that they share, in every slice. Cutting the stripe only splits the inner net into pieces that are each still driven, and a cut below the lowest via changes nothing, so the planted cut could not fail LVS.
      - low
      - The planted cut removes the via that joins stage 1's output strap to the shared stripe, so stage 2's gates float.
-     - The cut_inner_node faults on chain2, chain3 and chain4. The drivers are not drawn yet, so they stand in signoff/pending.
+     - The cut_inner_node faults on chain2, chain3 and chain4, each caught by lvs on its own cell in signoff's faults check.

@@ -2,6 +2,14 @@
 
 namespace eval cell {
     variable out build
+
+    # every driver is this many slices tall
+    variable slices 3
+
+    # Stop a one-slice stage 1's input stripe just above its input via.
+    # The full stripe's extra 0.9 um of met2 put a driver's input 0.5 %
+    # over clkbuf_16's.
+    variable input_top 1.50
 }
 
 # Start an empty cell
@@ -69,17 +77,75 @@ proc cell::column {rows pairs spine_width} {
     }
 
     # rails, labelled piece by piece and strapped on met3
+    cell::rails $rows $width [expr {$width / 2.0}]
+}
+
+# Label every rail piece and join each net's pieces on met3
+# Each middle gets a VSS strap 0.5 um to its left and a VDD strap 0.5 um
+# to its right, clear of the met2 stripes.
+proc cell::rails {slices width middles} {
+    set pitch $slice::pitch
     set ground {}
     set power {}
-    for {set edge 0} {$edge <= $rows} {incr edge} {
+    for {set edge 0} {$edge <= $slices} {incr edge} {
         set y [expr {$edge * $pitch}]
         set net [expr {$edge % 2 ? "VDD" : "VSS"}]
         slice::label $net metal1 0 [expr {$y - 0.24}] $width [expr {$y + 0.24}] [expr {$edge % 2 ? "power" : "ground"}]
         lappend [expr {$edge % 2 ? "power" : "ground"}] $edge
     }
-    set middle [expr {$width / 2.0}]
-    slice::strap [expr {$middle - 0.50}] $ground
-    slice::strap [expr {$middle + 0.50}] $power
+    foreach middle $middles {
+        slice::strap [expr {$middle - 0.50}] $ground
+        slice::strap [expr {$middle + 0.50}] $power
+    }
+}
+
+# A driver of tapered inverter stages, S slices tall
+# Stage 1 takes one slice with fillers above it unless spread is set, and
+# every later stage spreads its pairs over all S slices. Each stage's
+# output stripe is the next stage's input stripe, so the stages overlap by
+# one stripe width. The left edge, width and pairs of each stage are kept
+# in cell::stages for the scripts that place the driver.
+proc cell::driver {pairs output {spread 0}} {
+    variable slices
+    variable input_top
+    variable stages {}
+    set pitch $slice::pitch
+    set stripe $slice::stripe_width
+    set top [expr {$slices * $pitch}]
+
+    # stages, every second slice mirrored
+    set x 0
+    set index 0
+    foreach count $pairs {
+        if {$index == 0 && !$spread} {
+            set rows [list $count]
+        } else {
+            set rows [slice::split $count $slices]
+        }
+        set width [tcl::mathfunc::max {*}[lmap row $rows {slice::width $row}]]
+        for {set row 0} {$row < $slices} {incr row} {
+            slice::at $x [expr {$row * $pitch}] [expr {$row % 2}]
+            if {$row < [llength $rows]} {
+                slice::inverter [lindex $rows $row] $width
+            } else {
+                slice::filler $width
+            }
+        }
+        if {$index == 0} {
+            set height [expr {[llength $rows] == 1 ? $input_top : $slices * $pitch - 0.30}]
+            slice::stripe $x [expr {$x + $stripe}] 0.30 $height
+            slice::label A metal2 $x 0.30 [expr {$x + $stripe}] $height signal
+        }
+        set right [expr {$x + $width}]
+        slice::stripe [expr {$right - $stripe}] $right 0.30 [expr {$top - 0.30}]
+        lappend stages [dict create x $x width $width rows $rows]
+        set x [expr {$right - $stripe}]
+        incr index
+    }
+    slice::label $output metal2 [expr {$right - $stripe}] 0.30 $right [expr {$top - 0.30}] signal
+
+    # rails, strapped in the middle of every stage
+    cell::rails $slices $right [lmap stage $stages {expr {[dict get $stage x] + [dict get $stage width] / 2.0}}]
 }
 
 # Write the views of the finished cell

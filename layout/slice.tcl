@@ -2,7 +2,10 @@
 
 namespace eval slice {
     variable pitch 2.72
-    variable pairs_max 8
+
+    # No diffusion may lie 15 um or more from a tap of its well (LU.2,
+    # LU.3), and the taps sit at the slice's left end.
+    variable pairs_max 30
 
     # vertical stack of one slice, VSS edge at 0
     variable rail_half 0.24
@@ -41,17 +44,24 @@ namespace eval slice {
     variable mirror 0
 }
 
-# Split F finger pairs over as few slices as hold them
-proc slice::split {pairs} {
+# Spread F finger pairs over a stack of slices as evenly as they go
+proc slice::split {pairs slices} {
     variable pairs_max
-    if {![regexp {^[1-9][0-9]*$} $pairs]} {
-        error "finger pairs must be a whole number of at least 1, not '$pairs'"
+    foreach {name value} [list "finger pairs" $pairs slices $slices] {
+        if {![regexp {^[1-9][0-9]*$} $value]} {
+            error "$name must be a whole number of at least 1, not '$value'"
+        }
     }
-    set count [expr {($pairs + $pairs_max - 1) / $pairs_max}]
-    set base [expr {$pairs / $count}]
-    set extra [expr {$pairs % $count}]
+    if {$pairs < $slices} {
+        error "$pairs finger pairs cannot fill $slices slices"
+    }
+    set base [expr {$pairs / $slices}]
+    set extra [expr {$pairs % $slices}]
+    if {$base + ($extra > 0) > $pairs_max} {
+        error "$pairs finger pairs over $slices slices put more than $pairs_max in one slice"
+    }
     set result {}
-    for {set i 0} {$i < $count} {incr i} {
+    for {set i 0} {$i < $slices} {incr i} {
         lappend result [expr {$base + ($i < $extra ? 1 : 0)}]
     }
     return $result
@@ -145,7 +155,9 @@ proc slice::frame {width} {
 }
 
 # Finger pairs of one inverter slice, gate fed along its length
-proc slice::fingers {pairs} {
+# A slice drawn wider than its pairs need carries its output strap on to
+# the stripe at its right edge.
+proc slice::fingers {pairs {width ""}} {
     variable pitch
     variable ndiff
     variable pdiff
@@ -161,7 +173,11 @@ proc slice::fingers {pairs} {
     variable gate_length
     variable stripe_width
 
-    set width [slice::width $pairs]
+    if {$width eq ""} {
+        set width [slice::width $pairs]
+    } elseif {$width < [slice::width $pairs]} {
+        error "a slice of $pairs pairs needs [slice::width $pairs] um, not $width um"
+    }
     set diff_right [expr {$diff_x + 0.29 + $finger_pitch * $pairs}]
 
     # diffusion
@@ -370,9 +386,12 @@ proc slice::gate2 {kind} {
 }
 
 # A whole inverter slice of F finger pairs
-proc slice::inverter {pairs} {
-    slice::frame [slice::width $pairs]
-    slice::fingers $pairs
+proc slice::inverter {pairs {width ""}} {
+    if {$width eq ""} {
+        set width [slice::width $pairs]
+    }
+    slice::frame $width
+    slice::fingers $pairs $width
 }
 
 # A filler slice: rails, well and taps only

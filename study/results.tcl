@@ -4,12 +4,16 @@ source [file join [file dirname [info script]] .. checks crosscheck.tcl]
 source [file join [file dirname [info script]] sessions.tcl]
 source [file join [file dirname [info script]] fits.tcl]
 source [file join [file dirname [info script]] area.tcl]
+source [file join [file dirname [info script]] sizing.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] char reader.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] char header.tcl]
 
 namespace eval results {
     variable corners {tt ss ff}
     variable kit_cell sky130_fd_sc_hd__clkbuf_16
+
+    # the driver whose input capacitance is held to the hand formula
+    variable hand_driver spine_chain4
 
     # tau in ps and p_inv of the schematic-level probe in "Spine driver study:
     # architecture", section "Fitting p_inv, g and tau"
@@ -131,7 +135,11 @@ proc results::templates {libraries run} {
     foreach corner $corners {
         dict set trees $corner [reader::read [file join $libraries spine_$corner.lib]]
     }
+    set drivers [dict keys [sizing::read layout/sizes.tcl]]
     foreach cell [reader::cells [dict get $trees tt]] {
+        if {$cell in $drivers} {
+            continue
+        }
         set output [lindex [reader::pins [dict get $trees tt] $cell] end]
         foreach pin [reader::arcs [dict get $trees tt] $cell $output] {
             foreach corner $corners {
@@ -149,6 +157,69 @@ proc results::templates {libraries run} {
             }
         }
     }
+    return $lines
+}
+
+# Write the drivers' sizes, area and input capacitance beside clkbuf_16's
+proc results::drivers {run libraries extracted} {
+    variable kit_cell
+    variable hand_driver
+    set sizes [sizing::read layout/sizes.tcl]
+    set tree [reader::read [file join $libraries spine_tt.lib]]
+    set report [json::json2dict [bench::slurp [file join $run report.json]]]
+
+    set lines [list "" "Drivers" "-------" ""]
+    lappend lines "Each driver was sized by the path method from the column's load, clkbuf_16's input\
+        capacitance and the 8-pair slice's capacitance a finger pair, all measured at tt, and its\
+        sizes are in layout/sizes.tcl. Stage 1 rounds down, so that the input capacitance stays\
+        within clkbuf_16's, and every later stage rounds to the nearest pair. spine_inv_large is one\
+        stage of chain2's last stage and lies outside that budget by design. Every driver is three\
+        slices tall. The area is signoff's area_um2 of the run named above, with half rails, and on\
+        the kit's terms (the width times 2.72 um a slice). The input capacitance is that of pin A in\
+        lib/spine_tt.lib, charge over swing with the output loaded, averaged over the grid."
+    lappend lines "" ".. list-table:: Drivers at tt" "   :header-rows: 1" ""
+    lappend lines "   * - driver" "     - N" "     - polarity" "     - stage effort" \
+        "     - real pairs" "     - drawn pairs" "     - area_um2 (um2)" "     - kit's terms (um2)" \
+        "     - C_in rise (fF)" "     - C_in fall (fF)" "     - C_in (fF)"
+    dict for {cell sized} $sizes {
+        set name $cell.area_um2
+        if {![dict exists $report figures $name]} {
+            error "[file join $run report.json] gives no $name"
+        }
+        set drawn [area::cell [file join lef $cell.lef] $cell]
+        set capacitance [lmap attribute {rise_capacitance fall_capacitance capacitance} {
+            format %.3f [expr {1e3 * [reader::attribute $tree $cell A $attribute]}]
+        }]
+        lappend lines "   * - $cell" "     - [dict get $sized N]" \
+            "     - [expr {[dict get $sized N] % 2 ? "inverting" : "non-inverting"}]" \
+            "     - [format %.3f [dict get $sized h]]" \
+            "     - [join [lmap value [dict get $sized real] {format %.2f $value}] {, }]" \
+            "     - [join [dict get $sized pairs] {, }]" \
+            "     - [format %.3f [area::same [dict get $report figures $name] [dict get $drawn signoff_um2] $cell]]" \
+            "     - [format %.3f [dict get $drawn kit_um2]]"
+        foreach value $capacitance {
+            lappend lines "     - $value"
+        }
+    }
+    set kit [area::kit_cell {*}[results::kit_views] $kit_cell]
+    lappend lines "   * - $kit_cell" "     - 2" "     - non-inverting" "     -" "     -" "     -" \
+        "     - [format %.3f [dict get $kit signoff_um2]]" "     - [format %.3f [dict get $kit kit_um2]]"
+    foreach name {cin_kit_rise_fF cin_kit_fall_fF cin_kit_fF} {
+        lappend lines "     - [figure::read $run column.$name tt]"
+    }
+    lappend lines "" "clkbuf_16's input capacitance is that of the column bench, whose cin_kit_fF is the\
+        larger of its two edges. make check fails when any edge of spine_inv1, chain2, chain3 or chain4\
+        exceeds it."
+
+    # Hold one driver's input capacitance to the hand formula
+    set hand [handcalc::net_load [handcalc::read_netlist [file join $extracted $hand_driver.spice]] A]
+    set measured [expr {1e3 * [reader::attribute $tree $hand_driver A capacitance]}]
+    set ratio [handcalc::compare $measured [dict get $hand total_fF]]
+    lappend lines "" [format "As a hand check, checks/handcalc.tcl sums over the net A of %s's extracted\
+        netlist %.2f fF of gate capacitance and %.2f fF of wiring, %.2f fF in all, against %.3f fF in the\
+        Liberty file (a ratio of %.3f). make study fails outside 0.7 to 1.3, so a factor of 2 cannot\
+        pass." $hand_driver [dict get $hand gate_fF] [dict get $hand wiring_fF] [dict get $hand total_fF] \
+        $measured $ratio]
     return $lines
 }
 
@@ -366,6 +437,7 @@ proc results::write {run gatefeed_run base target} {
     }
 
     lappend lines {*}[results::area $run lef]
+    lappend lines {*}[results::drivers $run lib build/extracted]
     lappend lines {*}[results::templates lib $run]
     lappend lines {*}[results::fits $run]
     lappend lines {*}[results::gatefeed $gatefeed_run $base]

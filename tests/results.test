@@ -43,7 +43,7 @@ test area-rows {every drawn cell and clkbuf_16 get a row, the cells with logic f
     lmap line [lsearch -all -inline $lines "   \\* - *"] {string range $line 7 end}
 } -cleanup {
     cd $here
-} -result {cell spine_inv_unit spine_inv_slice spine_nand2_unit spine_nor2_unit spine_column64 sky130_fd_sc_hd__clkbuf_16}
+} -result {cell spine_inv_unit spine_inv_slice spine_nand2_unit spine_nor2_unit spine_inv1 spine_chain2 spine_chain3 spine_chain4 spine_inv_large spine_column64 sky130_fd_sc_hd__clkbuf_16}
 
 test area-unit {the unit inverter is 8.960 um2 with rails and 2.80 x 2.72 um on the kit's terms} -body {
     cd $project
@@ -86,6 +86,84 @@ test area-no-figures {a run with no figures fails} -body {
 } -cleanup {
     cd $here
 } -returnCodes error -match glob -result {*report.json has no figures}
+
+# Give the drivers' table beside clkbuf_16
+proc driver_row {lines cell} {
+    set row [lsearch -exact $lines "   * - $cell"]
+    lmap line [lrange $lines $row+1 $row+10] {string range $line 7 end}
+}
+
+proc driver_lines {{extracted results_extracted} {run results_pass}} {
+    results::drivers [file join $::cases $run] lib [file join $::cases $extracted]
+}
+
+test drivers-rows {every driver of sizes.tcl and clkbuf_16 get a row, in the order of sizes.tcl} -body {
+    cd $project
+    set rows [lsearch -all -inline [driver_lines] "   \\* - *"]
+    lmap line [lrange $rows 1 end] {string range $line 7 end}
+} -cleanup {
+    cd $here
+} -result {spine_inv1 spine_chain2 spine_chain3 spine_chain4 spine_inv_large sky130_fd_sc_hd__clkbuf_16}
+
+test drivers-chain4 {chain4's row holds its sizes, its area on both terms and its Liberty capacitance in fF} -body {
+    cd $project
+    set sized [dict get [sizing::read layout/sizes.tcl] spine_chain4]
+    set tree [reader::read lib/spine_tt.lib]
+    lassign [lef::size lef/spine_chain4.lef spine_chain4] width height
+    set report [json::json2dict [bench::slurp [file join $cases results_pass report.json]]]
+    set want [list 4 non-inverting [format %.3f [dict get $sized h]] \
+        [join [lmap value [dict get $sized real] {format %.2f $value}] {, }] [join [dict get $sized pairs] {, }] \
+        [format %.3f [dict get $report figures spine_chain4.area_um2]] [format %.3f [expr {$width * 3 * 2.72}]]]
+    foreach attribute {rise_capacitance fall_capacitance capacitance} {
+        lappend want [format %.3f [expr {1e3 * [reader::attribute $tree spine_chain4 A $attribute]}]]
+    }
+    expr {[driver_row [driver_lines] spine_chain4] eq $want ? "same" : [list [driver_row [driver_lines] spine_chain4] $want]}
+} -cleanup {
+    cd $here
+} -result same
+
+test drivers-polarity {an odd stage count inverts and an even one does not} -body {
+    cd $project
+    set lines [driver_lines]
+    lmap cell {spine_inv1 spine_chain2 spine_chain3 spine_chain4 spine_inv_large} {lindex [driver_row $lines $cell] 1}
+} -cleanup {
+    cd $here
+} -result {inverting non-inverting inverting non-inverting inverting}
+
+test drivers-kit {clkbuf_16's row holds the column bench's rising, falling and larger input capacitance} -body {
+    cd $project
+    lrange [driver_row [driver_lines] sky130_fd_sc_hd__clkbuf_16] 5 end
+} -cleanup {
+    cd $here
+} -result {29.440 25.024 8.1602 8.1677 8.1677}
+
+test drivers-hand {the hand check gives the stand-in netlist's gate and wiring capacitance} -body {
+    cd $project
+    lindex [driver_lines] end
+} -cleanup {
+    cd $here
+} -match glob -result {*netlist 7.83 fF of gate capacitance and 1.40 fF of wiring, 9.23 fF in all*}
+
+test drivers-hand-double {a netlist with twice the input devices fails the hand check} -body {
+    cd $project
+    driver_lines results_extracted_double
+} -cleanup {
+    cd $here
+} -returnCodes error -match glob -result {*outside*}
+
+test drivers-missing-area {a run without a driver's area fails} -body {
+    cd $project
+    driver_lines results_extracted results_area_short
+} -cleanup {
+    cd $here
+} -returnCodes error -match glob -result {*gives no spine_inv1.area_um2}
+
+test drivers-missing-kit {a run without the column bench's output fails} -body {
+    cd $project
+    results::drivers [file join $cases results_no_column] lib [file join $cases results_extracted]
+} -cleanup {
+    cd $here
+} -returnCodes error -match glob -result {*no output of bench column at tt}
 
 # Refuse stale or missing runs
 test templates-rebuilt-failed {a run whose rebuilt check failed is refused} -body {

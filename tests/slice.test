@@ -1,4 +1,4 @@
-# Slice split and width tests
+# Slice spread and width tests
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -13,38 +13,44 @@ proc approx {expected actual} {
 }
 customMatch approx approx
 
-puts "slice: split and width of the spine slices"
+puts "slice: spread and width of the spine slices"
 
-# Split pairs over slices
-test split-8 {eight pairs fill one slice} -body {
-    slice::split 8
-} -result {8}
+# Spread pairs over a stack of slices
+test split-chain4 {73 pairs over three slices are 25, 24 and 24} -body {
+    slice::split 73 3
+} -result {25 24 24}
 
-test split-9 {nine pairs take two slices of 5 and 4} -body {
-    slice::split 9
-} -result {5 4}
+test split-even-stack {78 pairs over three slices are 26 each} -body {
+    slice::split 78 3
+} -result {26 26 26}
 
-test split-16 {sixteen pairs fill two slices} -body {
-    slice::split 16
-} -result {8 8}
+test split-one-slice {a stage of one slice keeps all its pairs} -body {
+    slice::split 3 1
+} -result {3}
 
-test split-17 {seventeen pairs take three slices of 6, 6 and 5} -body {
-    slice::split 17
-} -result {6 6 5}
+test split-full {90 pairs fill three slices of 30} -body {
+    slice::split 90 3
+} -result {30 30 30}
 
-test split-1 {one pair takes one slice} -body {
-    slice::split 1
-} -result {1}
+test split-over-full {91 pairs put 31 in one slice, past the latch-up reach of a tap column} -body {
+    slice::split 91 3
+} -returnCodes error -result {91 finger pairs over 3 slices put more than 30 in one slice}
 
-test split-even {every split from 1 to 64 pairs is as even and as short as it can be} -body {
+test split-one-each {three pairs over three slices are one each} -body {
+    slice::split 3 3
+} -result {1 1 1}
+
+test split-too-few {two pairs cannot fill three slices} -body {
+    slice::split 2 3
+} -returnCodes error -result {2 finger pairs cannot fill 3 slices}
+
+test split-even {every spread from 3 to 90 pairs over three slices is as even as it can be} -body {
     set bad {}
-    for {set pairs 1} {$pairs <= 64} {incr pairs} {
-        set slices [slice::split $pairs]
+    for {set pairs 3} {$pairs <= 90} {incr pairs} {
+        set slices [slice::split $pairs 3]
         set sum [tcl::mathop::+ {*}$slices]
         set spread [expr {[tcl::mathfunc::max {*}$slices] - [tcl::mathfunc::min {*}$slices]}]
-        set needed [expr {($pairs + 7) / 8}]
-        if {$sum != $pairs || $spread > 1 || [llength $slices] != $needed
-                || [tcl::mathfunc::max {*}$slices] > 8} {
+        if {$sum != $pairs || $spread > 1 || [llength $slices] != 3 || [lindex $slices 0] < [lindex $slices end]} {
             lappend bad $pairs $slices
         }
     }
@@ -53,30 +59,38 @@ test split-even {every split from 1 to 64 pairs is as even and as short as it ca
 
 # Refuse bad counts
 test split-zero {zero pairs are refused} -body {
-    slice::split 0
+    slice::split 0 3
 } -returnCodes error -match glob -result {finger pairs must be*}
 
 test split-negative {negative pairs are refused} -body {
-    slice::split -1
+    slice::split -1 3
 } -returnCodes error -match glob -result {finger pairs must be*}
 
 test split-empty {an empty count is refused} -body {
-    slice::split ""
+    slice::split "" 3
 } -returnCodes error -match glob -result {finger pairs must be*}
 
 test split-text {a word is refused} -body {
-    slice::split x
+    slice::split x 3
 } -returnCodes error -match glob -result {finger pairs must be*}
 
 test split-fraction {a fraction is refused} -body {
-    slice::split 3.5
+    slice::split 3.5 3
 } -returnCodes error -match glob -result {finger pairs must be*}
+
+test split-leading-zero {a count with a leading zero is refused, since Tcl would read it as octal} -body {
+    slice::split 010 3
+} -returnCodes error -match glob -result {finger pairs must be*}
+
+test split-no-slices {zero slices are refused} -body {
+    slice::split 9 0
+} -returnCodes error -match glob -result {slices must be*}
+
+test split-slice-word {a slice count that is a word is refused} -body {
+    slice::split 9 three
+} -returnCodes error -match glob -result {slices must be*}
 
 # Measure slice widths
-test split-leading-zero {a count with a leading zero is refused, since Tcl would read it as octal} -body {
-    slice::split 010
-} -returnCodes error -match glob -result {finger pairs must be*}
-
 test width-1 {a one-pair slice is 2.80 um wide} -body {
     slice::width 1
 } -match approx -result 2.80

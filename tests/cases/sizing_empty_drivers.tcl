@@ -1,0 +1,5 @@
+# Driver sizes with an empty drivers variable
+
+namespace eval sizes {
+    variable drivers {}
+}

@@ -1,0 +1,161 @@
+# Driver schematics against the committed sizes
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+source [file join [file dirname [file normalize [info script]]] script.tcl]
+configure -tmpdir [scratch_folder] -verbose {pass error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set project [file dirname $here]
+set cases [file join $here cases]
+source [file join $project study schematic.tcl]
+
+set sizes [file join $project layout sizes.tcl]
+set drivers [sizing::read $sizes]
+puts "schematic tests: fingers of [llength [dict keys $drivers]] committed drivers against layout/sizes.tcl"
+
+# List where a schematic's fingers part from a driver's pairs
+proc finger_differences {path pairs} {
+    set fingers [schematic::fingers $path]
+    if {[llength $fingers] != [llength $pairs]} {
+        return [list "[llength $fingers] stages, not [llength $pairs]"]
+    }
+    set found {}
+    set stage 0
+    foreach counts $fingers want $pairs {
+        incr stage
+        foreach kind {nfet pfet} count $counts {
+            if {$count != $want} {
+                lappend found "stage $stage $kind $count, not $want"
+            }
+        }
+    }
+    return $found
+}
+
+proc case {name} {
+    file join $::cases $name
+}
+
+# Hold the committed schematics to the sizes
+foreach name [dict keys $drivers] {
+    test fingers-$name "every stage of $name has its pairs of nfet and pfet fingers" -body {
+        finger_differences [file join $project schematic $name.spice] [dict get $drivers $name pairs]
+    } -result {}
+
+    test text-$name "schematic/$name.spice is exactly what the sizes write" -body {
+        expr {[schematic::text $name [dict get $drivers $name] layout/sizes.tcl] eq [bench::slurp [file join $project schematic $name.spice]]}
+    } -result 1
+}
+
+test fingers-chain4 {chain4's fingers are 3, 9, 26 and 73 of each kind} -body {
+    schematic::fingers [file join $project schematic spine_chain4.spice]
+} -result {{3 3} {9 9} {26 26} {73 73}}
+
+test fingers-every-driver {every committed driver has a schematic} -body {
+    lmap name [dict keys $drivers] {file exists [file join $project schematic $name.spice]}
+} -result {1 1 1 1 1}
+
+# Refuse a finger more
+test more-nfet {one nfet finger more in stage 2 is refused} -body {
+    finger_differences [case schematic_chain4_nfet_more.spice] [dict get $drivers spine_chain4 pairs]
+} -result {{stage 2 nfet 10, not 9}}
+
+test more-pfet {one pfet finger more in stage 3 is refused} -body {
+    finger_differences [case schematic_chain4_pfet_more.spice] [dict get $drivers spine_chain4 pairs]
+} -result {{stage 3 pfet 27, not 26}}
+
+test more-nfet-device {one nfet finger more in stage 4, as a device of its own, is refused} -body {
+    finger_differences [case schematic_chain4_nfet_device.spice] [dict get $drivers spine_chain4 pairs]
+} -result {{stage 4 nfet 74, not 73}}
+
+test more-pfet-device {one pfet finger more in stage 1, as a device of its own with no m, is refused} -body {
+    finger_differences [case schematic_chain4_pfet_device.spice] [dict get $drivers spine_chain4 pairs]
+} -result {{stage 1 pfet 4, not 3}}
+
+test other-driver {chain3's sizes do not fit chain4's schematic} -body {
+    finger_differences [file join $project schematic spine_chain4.spice] [dict get $drivers spine_chain3 pairs]
+} -result {{4 stages, not 3}}
+
+# Refuse schematics that are not one chain from A
+foreach {name file result} {
+    missing schematic_no_such.spice {couldn't open "*schematic_no_such.spice": no such file or directory}
+    empty schematic_empty.spice {*schematic_empty.spice: no stage is driven from A}
+    stray schematic_stray_branch.spice {*schematic_stray_branch.spice: devices on stray_in are not in the chain from A}
+    gap schematic_gap.spice {*schematic_gap.spice: devices on floating are not in the chain from A}
+    no-pfet schematic_no_pfet.spice {*schematic_no_pfet.spice: the stage on stage1 has no pfet}
+    no-nfet schematic_no_nfet.spice {*schematic_no_nfet.spice: the stage on stage2 has no nfet}
+    split-stage schematic_split_stage.spice {*schematic_split_stage.spice: the stage on stage1 drives two nets}
+    split-nfets schematic_split_nfets.spice {*schematic_split_nfets.spice: the nfets on A drive two nets}
+    short-line schematic_short_line.spice {*schematic_short_line.spice: cannot read 'XMN2 stage2 stage1 VSS'}
+    bare-mosfet schematic_bare_mosfet.spice {*schematic_bare_mosfet.spice: cannot read 'MN2 stage2 stage1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=9'}
+    continued schematic_continued.spice {*schematic_continued.spice: cannot read '+ m=9'}
+    fraction schematic_fraction.spice {*schematic_fraction.spice: XMP2 has m=9.5}
+    zero schematic_zero_fingers.spice {*schematic_zero_fingers.spice: XMN3 has m=0}
+    nokit schematic_nokit.spice {*schematic_nokit.spice: XMN2 is a nokit__nfet_01v8, not an nfet or pfet of the slices}
+} {
+    test refuse-$name "schematic::fingers refuses [file tail $file]" -body {
+        schematic::fingers [case $file]
+    } -returnCodes error -match glob -result $result
+}
+
+# Write the schematics
+# Write from the project's root, because the source line of every schematic is
+# the sizes file's path as make passes it.
+test write-all {schematic::write gives every driver's schematic as committed} -setup {
+    set folder [makeDirectory schematic_out]
+    set before [pwd]
+    cd $project
+} -body {
+    schematic::write layout/sizes.tcl $folder
+    list [lsort [glob -tails -directory $folder *.spice]] \
+        [lmap name [dict keys $drivers] {
+            expr {[bench::slurp [file join $folder $name.spice]] eq [bench::slurp [file join $project schematic $name.spice]]}
+        }]
+} -cleanup {
+    cd $before
+    removeDirectory schematic_out
+} -match glob -output "schematic: wrote *spine_inv1.spice\n*schematic: wrote *spine_inv_large.spice\n" \
+    -result {{spine_chain2.spice spine_chain3.spice spine_chain4.spice spine_inv1.spice spine_inv_large.spice} {1 1 1 1 1}}
+
+test write-output-net {an odd chain drives Y and an even one X} -body {
+    lmap name {spine_inv1 spine_chain2 spine_chain3 spine_chain4 spine_inv_large} {
+        lindex [regexp -inline -line {^\.subckt \S+ A (\S+) VDD VSS$} [schematic::text $name [dict get $drivers $name] test]] 1
+    }
+} -result {Y X Y X Y}
+
+test write-read-back {a written schematic reads back to its pairs} -body {
+    set path [makeFile [schematic::text spine_test {pairs {2 7 40}} test] schematic_written.spice]
+    schematic::fingers $path
+} -cleanup {
+    removeFile schematic_written.spice
+} -result {{2 2} {7 7} {40 40}}
+
+test write-garbled-sizes {a garbled sizes file writes nothing} -setup {
+    set folder [makeDirectory schematic_out]
+} -body {
+    list [catch {schematic::write [case sizing_garbled.tcl] $folder}] [glob -nocomplain -directory $folder *]
+} -cleanup {
+    removeDirectory schematic_out
+} -result {1 {}}
+
+# Run the command line
+test script-write {the command line writes every schematic and exits 0} -setup {
+    set folder [makeDirectory schematic_out]
+} -body {
+    lassign [run_script [file join $project study schematic.tcl] $sizes $folder] code output
+    list $code [llength [split $output \n]] [llength [glob -directory $folder *.spice]]
+} -cleanup {
+    removeDirectory schematic_out
+} -result {0 5 5}
+
+test script-refuse {the command line exits 1 on a missing sizes file} -body {
+    run_script [file join $project study schematic.tcl] [case sizing_no_such.tcl] [temporaryDirectory]
+} -match glob -result {1 {schematic: no sizes file at *sizing_no_such.tcl}}
+
+test script-usage {the command line wants exactly two arguments} -body {
+    run_script [file join $project study schematic.tcl] only_one
+} -result {2 {usage: tclsh study/schematic.tcl SIZES_FILE SCHEMATIC_FOLDER}}
+
+cleanupTests

@@ -13,10 +13,15 @@ Every cell is built from full-custom slices of 2.72 um pitch, one sky130_fd_sc_h
 | spine_nand2_unit | NAND2 template with the unit inverter's drive, for g and p of a NAND2 | nfet 2 x 2 fingers in series, pfet 1 finger each | 4.12 um wide, one slice |
 | spine_nor2_unit | NOR2 template with the unit inverter's drive, for g and p of a NOR2 | nfet 1 finger each, pfet 2 x 2 fingers in series | 4.12 um wide, one slice |
 | spine_column64 | the load, 64 receivers on a 0.60 um met2 spine with outputs row0_out to row63_out | 3 a row | 3.68 um by 174.56 um |
+| spine_inv1 | rival driver, one inverter (output Y) | 3 | 3.68 um wide, three slices |
+| spine_chain2 | rival driver, two tapered inverters (output X) | 3, 26 | 9.40 um wide, three slices |
+| spine_chain3 | rival driver, three tapered inverters (output Y) | 3, 13, 52 | 17.32 um wide, three slices |
+| spine_chain4 | rival driver, four tapered inverters (output X), the chosen driver | 3, 9, 26, 73 | 25.24 um wide, three slices |
+| spine_inv_large | reference driver, one inverter of chain2's last stage (output Y) | 26 | 6.32 um wide, three slices |
 
 In the two-input templates the series devices take four fingers in one diffusion and the parallel devices one finger each in the other. A is fed by a poly contact at stripe 1 and B at stripe 4 of the slice, each under its own met2 stripe, and Y is the met2 stripe at the right edge.
 
-The rival drivers and their tiles are drawn once the fits have set their sizes.
+The tiles, each a driver abutted to the column, are not drawn yet.
 
 A drawn cell's LEF, its Liberty area and signoff's CELL.area_um2 include half a rail at each edge, so one slice is 3.20 um tall, while the kit's Liberty files give its cells' area on the bare 2.72 um row. The results page therefore gives every area on both terms, with half rails and on the kit's terms (the width times 2.72 um for each slice), and clkbuf_16's area on both terms beside them. Compare a drawn cell with a kit cell only on the kit's terms.
 
@@ -37,12 +42,35 @@ The specification holds fit_residual_pct at most 5 % at every corner. The bench 
 
 After sign-off, make check runs the project's own comparisons in checks/ once at tt, against hand calculations, other simulations and the lecture notes' formulas:
 
+- checks/sizes.tcl recomputes the drivers' sizes from the run and compares them with layout/sizes.tcl, as described under Drivers.
+- checks/cincheck.tcl requires the input capacitance of pin A of spine_inv1, chain2, chain3 and chain4 in the tt Liberty file, each edge on its own and their mean, to be no larger than clkbuf_16's cin_kit_fF. spine_inv_large is printed but not judged.
 - checks/crosscheck.tcl compares the column's load and clkbuf_16's input capacitance, each edge on its own and the larger of the two, with the gate and wiring capacitance that checks/handcalc.tcl sums over the extracted netlist, and requires each to lie within 0.7 to 1.3 times the hand figure.
 - checks/charcheck.tcl compares the unit inverter's Liberty pin capacitance and delay slopes with hand figures from its extracted netlist.
 - checks/ringcheck.tcl runs a ring of 11 spine_inv_unit, each driving only the next, and requires its stage delay to lie within 10 % of tau (1 + p_inv).
 - checks/fitcheck.tcl compares each case's pin capacitance with the Liberty file, its rising and falling delays at four load copies with the Liberty tables at the same input transition and load, and g and p of NAND2 and NOR2 with 4/3, 5/3 and 2 p_inv.
 
 study/solver.tcl gives the best stage effort rho from p_inv + rho (1 - ln rho) = 0, the path effort at which N and N + 1 inverters are equally fast, and chains of 1 to 6 inverters for a given H. `make fits` runs the fanout and column benches alone through `signoff sim` and prints their figures.
+
+## Drivers
+
+The drivers are sized by the path method from three figures of a sign-off run at tt: clkbuf_16's input capacitance (column.cin_kit_fF, 8.17 fF), the column's load (column.load_fF, 522 fF) and the capacitance of one finger pair (fanout.c_unit_fF, the 8-pair slice's over 8, 2.53 fF). For N stages the stage effort is h = H^(1/N) with H = load_fF / cin_kit_fF, and stage i takes cin_kit_fF h^(i-1) / c_unit_fF pairs. Stage 1 is rounded down, so that no driver's input exceeds clkbuf_16's, and every later stage is rounded to the nearest pair. spine_inv_large is a single stage of chain2's last stage, so its input lies outside that budget by design. It shows what a one-stage driver sized for the load costs the stage before it.
+
+`make sizes` runs study/sizing.tcl on the last sign-off run in build/signoff/spine and writes layout/sizes.tcl, which holds each stage's real size, drawn pairs and rounding error, and then study/schematic.tcl writes the drivers' schematics from it. Both are committed, and make check never writes them. Instead, checks/sizes.tcl recomputes the sizes from make check's own sign-off run and fails when a committed stage differs. A stage whose recomputed real size lies within 0.05 pairs of a rounding edge accepts the size on either side of the edge, and the check lists it. The test suite holds every schematic's nfet and pfet finger counts equal to layout/sizes.tcl.
+
+Every driver is three slices tall, mirrored like the column's rows 0 to 2, so its rails and wells line up with the column and its output stripe abuts the column's spine along the bottom three rows. Stage 1 is one slice in the bottom row with filler slices (rails, well and taps) above it. Every later stage spreads its pairs over all three slices as evenly as they go (73 pairs as 25, 24 and 24), and a narrower slice carries its output strap on to the common output stripe. The output stripe of one stage is the input stripe of the next, so the stages abut with no other routing. A slice holds at most 30 pairs after its tap column, because no diffusion may lie 15 um or more from a tap of its well. The rail pieces are joined by met3 straps in the middle of every stage.
+
+| port | direction | meaning |
+|---|---|---|
+| A | input | met2 stripe at the left edge of stage 1 (all three rows for spine_inv_large) |
+| Y or X | output | met2 stripe at the right edge over all three rows; Y for an odd stage count (inverting), X for an even one |
+| VDD, VSS | supply | met1 rails at the slice edges, VSS at the bottom edge |
+
+Two faults are planted in the drivers by `signoff run` as [[fault]] entries. Each patch in tests/faults/ edits a copy of one driver's layout script, and lvs must fail on that driver.
+
+| fault | drivers | what the patch does |
+|---|---|---|
+| removed_finger_contact | all five | drops the n-diffusion contact of the first drain stripe of the last stage in the bottom slice |
+| cut_inner_node | chain2, chain3, chain4 | removes the via from stage 1's output strap to the stripe that it shares with stage 2, so stage 2's gates float |
 
 ## Views
 
@@ -64,7 +92,7 @@ The characteriser simulates the netlist that `signoff extract` writes, with the 
 | internal energy | supply energy from one input edge to the next, less leakage and, where the supply charges the load, the load's C V^2 |
 | leakage | supply power in each static input state |
 
-The input transitions run from 10 ps to 500 ps. The load axis of each template reaches at least 8 times its own input capacitance, and the characteriser fails when it does not, or when an output has not settled within 2 % of its rail before the next edge. The Verilog `specify` delays are the tt tables at an input transition of 60 ps and a load of four times the pin's capacitance, and the writer fails unless each lies within the table's range at every corner.
+The input transitions run from 10 ps to 500 ps. The load axis of each template reaches at least 8 times its own input capacitance, that of each driver runs from 20 fF to 1.1 pF, at least twice the design load in layout/sizes.tcl, and the characteriser fails when it does not, or when an output has not settled within 2 % of its rail before the next edge. The Verilog `specify` delays are the tt tables at an input transition of 60 ps and a load of four times the pin's capacitance, and the writer fails unless each lies within the table's range at every corner. A driver's delay is mostly that of its own stages, so its corners lie further apart than one table spans. Its `specify` delays are therefore written as min:typ:max from the ff, tt and ss tables at an input transition of 60 ps and the design load, each within its own table's range.
 
 Run `make lib views` to build the views into build/, and `make update` to copy them over the committed ones after a change to a cell.
 
@@ -87,7 +115,9 @@ Run the study on the default column of 64 rows:
 
     make study
 
-For now this builds, extracts, characterises and benches the cells in the table above. It prints the fanout fits, the table of the best stage count against path effort and the H = 64 example, and plots each fit (delay against h, the points and the line) into build/study/. It also draws a scratch slice of 25 pairs with the gate feed of an earlier commit and with the current one, and compares their delays (`make gatefeed` runs that part alone). The figures, with the runs that made them, are written to doc/results.rst.
+For now this builds, extracts, characterises and benches the cells in the table above, the drivers included. It prints the fanout fits, the table of the best stage count against path effort and the H = 64 example, and plots each fit (delay against h, the points and the line) into build/study/. It also draws a scratch slice of 25 pairs with the gate feed of an earlier commit and with the current one, and compares their delays (`make gatefeed` runs that part alone). The figures, with the runs that made them, are written to doc/results.rst.
+
+After a change to the templates or the column that moves their figures, run `make check` and then `make sizes`, which sizes the drivers again from that run. Commit layout/sizes.tcl and the schematics that it rewrites, and rebuild the drivers' views with `make update`.
 
 Run the tests and sign-off:
 
