@@ -39,15 +39,17 @@ namespace eval cells {
 }
 
 # Add the drivers, each with its output and settling time in ns
-# An odd stage count inverts (Y) and an even one does not (X). The slowest
-# driver, spine_inv1, needs about 10 ns to settle at ss.
+# An odd stage count inverts (Y) and an even one does not (X). Each settling
+# time is about 1.3 times the longest that the driver took to come within
+# 2 % of its rail at ss (9.6 ns for spine_inv1, 0.79 ns for chain4), since
+# a driver's sessions are the longest of the characterisation.
 namespace eval cells {
     foreach {cell output settle} {
-        spine_inv1 Y 16
-        spine_chain2 X 2.5
-        spine_chain3 Y 1.5
-        spine_chain4 X 1.2
-        spine_inv_large Y 2
+        spine_inv1 Y 13
+        spine_chain2 X 2.0
+        spine_chain3 Y 1.2
+        spine_chain4 X 1.0
+        spine_inv_large Y 1.6
     } {
         dict set table $cell [dict create \
             function [expr {$output eq "Y" ? "!A" : "A"}] output $output \

@@ -5,6 +5,6 @@ module spine_chain4 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.2396:0.3000:0.4112, 0.2499:0.3115:0.4248);
+    (A => X) = (0.2396:0.3000:0.4112, 0.2498:0.3115:0.4247);
   endspecify
 endmodule
