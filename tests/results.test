@@ -93,8 +93,20 @@ proc driver_row {lines cell} {
     lmap line [lrange $lines $row+1 $row+10] {string range $line 7 end}
 }
 
-proc driver_lines {{extracted results_extracted} {run results_pass}} {
-    results::drivers [file join $::cases $run] lib [file join $::cases $extracted]
+# Lay out a run folder from a case report and the column bench's tt output
+proc driver_run {report} {
+    set run [makeDirectory results_driver_run]
+    file copy -force [file join $::cases $report report.json] $run
+    file mkdir [file join $run spec column tt]
+    file copy -force [file join $::cases cincheck_command.out] [file join $run spec column tt command.log]
+    return $run
+}
+
+proc driver_lines {{extracted results_extracted} {report results_pass}} {
+    set run [driver_run $report]
+    catch {results::drivers $run lib [file join $::cases $extracted]} result options
+    removeDirectory results_driver_run
+    return -options $options $result
 }
 
 test drivers-rows {every driver of sizes.tcl and clkbuf_16 get a row, in the order of sizes.tcl} -body {
@@ -160,7 +172,7 @@ test drivers-missing-area {a run without a driver's area fails} -body {
 
 test drivers-missing-kit {a run without the column bench's output fails} -body {
     cd $project
-    results::drivers [file join $cases results_no_column] lib [file join $cases results_extracted]
+    results::drivers [file join $cases results_pass] lib [file join $cases results_extracted]
 } -cleanup {
     cd $here
 } -returnCodes error -match glob -result {*no output of bench column at tt}
