@@ -2,7 +2,6 @@
 
 namespace eval cincheck {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable rivals {spine_inv1 spine_chain2 spine_chain3 spine_chain4}
     variable pin A
     variable corner tt
     variable attributes {capacitance rise_capacitance fall_capacitance}
@@ -19,7 +18,7 @@ namespace eval cincheck {
 }
 
 source [file join $cincheck::root checks charcheck.tcl]
-source [file join $cincheck::root study figure.tcl]
+source [file join $cincheck::root study sizing.tcl]
 
 proc cincheck::say {text} {
     puts "cincheck: $text"
@@ -43,7 +42,6 @@ proc cincheck::verdict {driver_fF kit_fF} {
 
 # Read every driver's figures and judge the rivals
 proc cincheck::rows {liberty run} {
-    variable rivals
     variable unjudged
     variable pin
     variable corner
@@ -56,7 +54,7 @@ proc cincheck::rows {liberty run} {
 
     # Compare each edge and the mean
     set rows {}
-    foreach driver [concat $rivals [dict keys $unjudged]] {
+    foreach driver [concat [dict keys $sizing::rivals] [dict keys $unjudged]] {
         foreach name $attributes {
             set driver_fF [charcheck::pin_fF $tree $driver $pin $name]
             if {[dict exists $unjudged $driver]} {

@@ -1,5 +1,4 @@
 # Study results page
-package require json
 source [file join [file dirname [info script]] .. checks crosscheck.tcl]
 source [file join [file dirname [info script]] sessions.tcl]
 source [file join [file dirname [info script]] fits.tcl]
@@ -22,7 +21,7 @@ namespace eval results {
 
 # Say which run made the figures
 proc results::run_line {run} {
-    set report [json::json2dict [bench::slurp [file join $run report.json]]]
+    set report [sizing::report [file join $run report.json]]
     foreach key {version name verdict} {
         if {![dict exists $report $key]} {
             error "[file join $run report.json] has no $key"
@@ -53,7 +52,7 @@ proc results::kit_views {} {
 # Write every drawn cell's area on both terms beside clkbuf_16's
 proc results::area {run lefs} {
     variable kit_cell
-    set report [json::json2dict [bench::slurp [file join $run report.json]]]
+    set report [sizing::report [file join $run report.json]]
     if {![dict exists $report figures]} {
         error "[file join $run report.json] has no figures"
     }
@@ -109,7 +108,7 @@ proc results::templates {libraries run} {
     variable corners
 
     # Name the characterisation, which the run's rebuilt check repeated
-    set report [json::json2dict [bench::slurp [file join $run report.json]]]
+    set report [sizing::report [file join $run report.json]]
     if {![dict exists $report checks rebuilt status] || [dict get $report checks rebuilt status] ne "pass"} {
         error "the run in $run did not pass its rebuilt check, so the Liberty files may be stale"
     }
@@ -166,7 +165,7 @@ proc results::drivers {run libraries extracted} {
     variable hand_driver
     set sizes [sizing::read layout/sizes.tcl]
     set tree [reader::read [file join $libraries spine_tt.lib]]
-    set report [json::json2dict [bench::slurp [file join $run report.json]]]
+    set report [sizing::report [file join $run report.json]]
 
     set lines [list "" "Drivers" "-------" ""]
     lappend lines "Each driver was sized by the path method from the column's load, clkbuf_16's input\

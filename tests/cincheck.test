@@ -155,7 +155,7 @@ test cincheck-equal {a figure equal to the kit's passes though scaling pF to fF 
 # Judge each edge on its own
 # The mean lies under the kit's figure in every case, so only the edge check
 # can catch the broken edge.
-foreach rival $cincheck::rivals {
+foreach rival [dict keys $sizing::rivals] {
     test cincheck-rise-over-$rival "$rival with rise over and fall under fails on rise alone" -body {
         failures [edited [list $rival rise_capacitance 0.0081678 $rival fall_capacitance 0.008167 \
             $rival capacitance 0.0081674]] [fake_run]
