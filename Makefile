@@ -5,7 +5,8 @@ LIMITS := signoff/spine.limits.toml
 TEMPLATES := spine_inv_unit spine_inv_slice spine_nand2_unit spine_nor2_unit
 DRIVERS := spine_inv1 spine_chain2 spine_chain3 spine_chain4 spine_inv_large
 LOGIC := $(TEMPLATES) $(DRIVERS)
-CELLS := $(LOGIC) spine_column64
+TILES := spine_tile_inv1 spine_tile_chain2 spine_tile_chain3 spine_tile_chain4
+CELLS := $(LOGIC) spine_column64 $(TILES)
 KIT := sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__buf_16
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SLICES := layout/slice.tcl layout/cell.tcl
@@ -31,6 +32,9 @@ build/gds/%.gds: layout/%.tcl $(SLICES)
 
 # The drivers are drawn from the committed sizes
 $(DRIVERS:%=build/gds/%.gds): layout/sizes.tcl
+
+# A tile places the drawn driver and column
+$(TILES:%=build/gds/%.gds): build/gds/spine_tile_%.gds: build/gds/spine_%.gds build/gds/spine_column64.gds
 
 extract: build/extracted/.done
 
@@ -99,6 +103,9 @@ report:
 	tclsh checks/charcheck.tcl build/lib/spine_tt.lib build/extracted
 	tclsh checks/ringcheck.tcl build/signoff/spine build/extracted
 	tclsh checks/fitcheck.tcl build/signoff/spine build/lib/spine_tt.lib
+	tclsh checks/pathcheck.tcl build/signoff/spine build/extracted
+	tclsh checks/chargecheck.tcl build/signoff/spine build/extracted
+	tclsh checks/tilecheck.tcl build/signoff/spine
 	tclsh study/sessions.tcl $(SESSIONS) build/signoff/spine build/logs/signoff.time
 
 study: fresh layout extract lib views
@@ -106,6 +113,7 @@ study: fresh layout extract lib views
 	@$(MAKE) --no-print-directory gatefeed
 	tclsh study/results.tcl build/signoff/spine build/signoff/gatefeed.sim.gatefeed $(GATEFEED_BASE) doc/results.rst
 	tclsh study/fits.tcl build/signoff/spine build/signoff/spine build/study
+	tclsh study/plots.tcl build/signoff/spine build/extracted build/study
 	tclsh study/sessions.tcl $(SESSIONS)
 
 # Compare the gate feed of the slice at GATEFEED_BASE with the working tree's

@@ -64,8 +64,13 @@ proc bench::worse {rise fall} {
 }
 
 # Run one ngspice session and log its CPU time and peak memory
+# A session of a bench that signoff runs is logged under signoff/, because
+# signoff's own time for its whole run includes it.
 proc bench::ngspice {deck label} {
     variable sessions
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set label signoff/$label
+    }
     set folder [file dirname $deck]
     set timing [file join $folder time.txt]
     set log [file join $folder [file rootname [file tail $deck]].out]

@@ -29,17 +29,17 @@ First review
      - Sizes can fall on a rounding edge. A 0.4 % change in C_in moves chain4's last stage between 74.49 and 74.55 pairs, and a 74-pair layout against a hand-written 75-pair schematic is 1.35 % off, beyond the 1 % that LVS allows.
      - high
      - Rival and tile schematics are generated from sizes.tcl and never from layout, and a test holds their finger counts equal to it. Stage 1 rounds down, so no rival's input capacitance exceeds clkbuf_16's. A recomputed size within 0.05 pairs of a rounding edge accepts either neighbour.
-     - The schematic-against-sizes test (tests/schematic.test, which also refuses a schematic with one finger more) and signoff lvs on all five drivers, which passes. Tiles, not built yet, stand in signoff/pending.
+     - The schematic-against-sizes test (tests/schematic.test, which also refuses a schematic with one finger more and holds the committed driver and tile schematics equal to the generator's) and signoff lvs on all five drivers and all four tiles, which passes.
    * - R4
      - The column had only its input A. Once the spine's resistance is extracted its far end is an unnamed node, so the far-end slew, the kit ratio and the sweep had no common point to measure (chain3 gave 188 ps at A but 220 ps at the far end).
      - medium to high
      - Every driver is measured at row0_out and row63_out through the same column netlist. The far-end slew is read at the gate of row 63's receiver, which the bench finds in the extracted netlist from row63_out. The bench fails when it cannot find that node.
-     - The outputs row0_out to row63_out are named in the column's schematic and labelled in its layout. The node finder with its test (a small extracted netlist, a missing node, a garbled file) and the spine bench at three corners belong to the spine bench part, not built yet, and stand in signoff/pending.
+     - The outputs row0_out to row63_out are named in the column's schematic and labelled in its layout, and each tile names row0_out and row63_out in its own top cell, because LVS of the flattened tile cannot tell the 64 alike receivers apart. The node finder (benches/farend.tcl) and tests/farend.test, with a small extracted netlist, a missing node, devices gated from two nets and garbled files. The receiver's gate strap has resistance, so its six fingers sit on six pieces of the spine, and the bench takes the worst slew over them. The spine and rivals benches run at tt, ss and ff.
    * - R5
      - A binding bar of 0.80 against clkbuf_16 left almost no margin (chain3 at 0.78 to 0.80 at tt and 0.75 to 0.77 at ss and ff), and a goal of 0.60 was out of reach.
      - medium
      - The binding bar is 0.85 on the upstream-stage path and the stretch goal is 0.75, both in signoff/spine.limits.toml. They are set again once the first extracted rival is measured, and never loosened.
-     - The spine bench, and the extracted ratio that the rivals part reports. Spine bench and rivals parts, not built yet, stand in signoff/pending.
+     - The spine bench, which measures spine_chain4 at 0.983, 0.891 and 1.019 of clkbuf_16 at tt, ss and ff on the worse like edge, the spine's falling edge at every corner. The binding row is missed and stands in signoff/pending with these figures. The rivals bench reports every other driver's ratio as a stretch row.
    * - R6
      - Loading the kit's models costs ngspice about 4 s a session, so about 1,850 separate runs need about 149 CPU-minutes, beyond the CPU budget and beyond an hour of CI on 2 cores. The benches also ran twice, in make study and in signoff.
      - high
@@ -49,17 +49,17 @@ First review
      - A plain spine deck holding every driver and a column for each is about 9,500 transistors, about 7.6 GB a corner. Both large benches at three corners would need 52 GB.
      - medium
      - The spine and rivals benches are command benches that run one driver per ngspice session in the worker pool.
-     - The peak memory in make check's session report. The column bench is a command bench with one session a corner. Covered.
+     - The peak memory in make check's session report. The column bench is a command bench with one session a corner, and the spine and rivals benches run one driver a session (about 530 MB for chain4 and the column). Covered.
    * - R8
      - With every driver in one bench, spine_inv1 reaches 80 % about 2 ns after its input at ss. A window sized for $top makes that measure fail, which voids the run and fails $top's binding rows although they are met.
      - medium
      - The binding spine bench holds only $top and clkbuf_16. Every other driver is in the stretch rivals bench, whose measures are listed in may_fail. The transient window is 8 ns.
-     - The spine and rivals benches at ss. Spine bench and rivals parts, not built yet, stand in signoff/pending.
+     - The spine and rivals benches at ss, where spine_inv1's far-end slew of about 2 ns is measured within the window. The rivals bench notes a rival that it cannot measure and leaves its figures out, which its may_fail list allows, and a test (tests/spine.test, report-rival-noted) holds it to that. signoff runs a command bench only when a row reads its figures, so every rival has stretch rows in signoff/spine.toml.
    * - R9
      - A tile carries its own 500 fF, so its delay ranges at tt, ss and ff (219, 307 and 172 ps for chain3) do not overlap, and a Verilog delay taken from the tt table lies outside the ss and ff tables.
      - medium
      - Tiles have no output port. From outside they are a load on A, and the spine bench judges them at every corner. A driver's Verilog is confirmed with ``signoff run --only liberty`` before it is committed.
-     - signoff liberty on the rivals. The Verilog writer refuses a ``specify`` delay outside any corner's table range, and signoff liberty passes for the four templates at tt, ss and ff. The rivals are not drawn yet and stand in signoff/pending.
+     - signoff liberty on the five drivers and the four templates, which passes at tt, ss and ff. The Verilog writer refuses a ``specify`` delay outside any corner's table range. The tiles have no output and no Verilog, and the spine benches judge them at every corner.
    * - R10
      - The sweep had only the 64-row load. Building 256 rows from four parallel columns gives four 174 um spines (about 19 ps of wire delay) in place of one 696 um spine (about 311 ps).
      - medium
@@ -69,7 +69,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan found four more cases. They were found by reading alone, and none was simulated because the parts they concern are not built. Each stands in signoff/pending with the rule below until its part is built.
+A second reading of the plan found four more cases. They were found by reading alone, and none was simulated at the time because the parts they concern were not built. Each stands in signoff/pending with the rule below until its part is built, and the status names the tests in tests/spine.test that fail on the case that the rule describes.
 
 .. list-table::
    :header-rows: 1
@@ -82,15 +82,15 @@ A second reading of the plan found four more cases. They were found by reading a
    * - S1
      - A figure given as one number does not say which edge it judges. A mean ratio of 0.84 can hide a falling edge at 0.91, and a duty cycle of -17 % passes a maximum of 10.
      - In the spine bench, kit_ratio is the worse of the rising and falling ratios, each comparing $top and clkbuf_16 on the same edge of the spine. skew_ps and slew_far_ps are taken on the worse edge, and duty_pct is an absolute value. The column bench built now already prints both edges and takes the larger as load_fF.
-     - Spine bench not built yet.
+     - Built in the spine bench. judge-fall-worse and judge-rise-worse give 0.95 where a mean would give 0.875, judge-skew-edges takes the worse edge in either order, and judge-duty gives 9.52 % for a rise 30 ps faster or slower than the fall.
    * - S2
      - An inverting driver such as spine_chain3 could pass as a replacement for clkbuf_16, which does not invert.
      - $top must be non-inverting (spine_chain2 or spine_chain4), and signoff/spine.toml names spine_chain4. The spine bench fails when the polarity of $top differs from that of clkbuf_16. spine_chain3 stays a stretch rival and is reported as inverting.
-     - Spine bench and rivals not built yet.
+     - Built in the spine and rivals benches, which take the polarity from the simulated levels, not from the cell's name. polarity-differs fails the spine bench for an inverting chosen driver, and rivals-inverting reports chain3 as inverting and compares like edges of the spine (0.75, where unlike edges would give 1.0).
    * - S3
      - The binding spine bench never simulated the tiles, so the drawn joint between $top and the column was not judged there.
      - The tile of $top runs in the binding spine bench as a session of its own. slew_far_ps and skew_ps are the worse of the tile and the separately joined netlists, and a failed measure on the tile fails the bench.
-     - Spine bench and tiles not built yet.
+     - Built in the spine bench. sessions-spine runs the tile as a session of its own, judge-tile-worse and judge-joined-worse take skew and slew from whichever is worse, spine-without-tile fails without the tile, and report-tile-fails fails the bench when the tile cannot be measured.
    * - S4
      - A bare NAND2 clock gate cuts or adds a pulse when enable changes while the clock is high.
      - A latch that is transparent while the clock is low drives the enable input of the NAND2. Its setup and hold are characterised, and a bench moves enable in both phases of the clock.
@@ -114,7 +114,7 @@ The stage floorplan changed after the first cells were drawn. Stacking every sta
      - The gate of a slice was a poly bar fed by one poly contact at the input end. With resistance extracted, a 25-pair slice had 327 ohm to its first gate and 64 ohm more a pair, an Elmore delay of about 66 ps (11 ps at 8 pairs). That would move chain4's ratio to clkbuf_16 from about 0.81 to about 0.90, over the binding 0.85.
      - high
      - The middle met1 track between the diffusions is a gate strap from the input stack over the whole slice, with a poly contact on every source stripe that has a gate to its right, which is one every two fingers. The p-diffusion moved 0.045 um up so that the contact keeps 0.19 um from the n-diffusion and 0.235 um from the p-diffusion. The output strap runs on a met1 track over the p-diffusion (1.60 to 1.86 um). Every cell is extracted with ``parasitics = "rc"``.
-     - signoff drc, lvs and pex on spine_inv_unit, spine_inv_slice and spine_column64 with resistance extracted, which pass. The scratch 25-pair slice drawn both ways by ``make gatefeed``, whose delays are in the results. The fanout bench, which fits the unit and 8-pair slices with the strap at every corner (the results page, section "Fanout fits"). chain4's ratio in the spine bench belongs to a part not built yet and stands in signoff/pending.
+     - signoff drc, lvs and pex on spine_inv_unit, spine_inv_slice and spine_column64 with resistance extracted, which pass. The scratch 25-pair slice drawn both ways by ``make gatefeed``, whose delays are in the results. The fanout bench, which fits the unit and 8-pair slices with the strap at every corner (the results page, section "Fanout fits"). The spine bench measures chain4, drawn with the strap, at 0.983 of clkbuf_16 at tt on the worse like edge. The ratio on the spine's rising edge is 0.832, and the falling edge misses because clkbuf_16's own fall is fast (334 ps at tt). That miss stands in signoff/pending as the against_kit row.
    * - T2
      - Spreading stage 1 over three one-pair slices adds input wiring. It measured 9.22 fF against 7.67 fF for one 3-pair slice, which is 1.13 times clkbuf_16's 8.17 fF, so rounding stage 1 down no longer keeps a driver's input capacitance within the budget.
      - high

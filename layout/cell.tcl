@@ -148,6 +148,51 @@ proc cell::driver {pairs output {spread 0}} {
     cell::rails $slices $right [lmap stage $stages {expr {[dict get $stage x] + [dict get $stage width] / 2.0}}]
 }
 
+# A driver and the column placed as drawn, the spine on the output stripe
+# The tile paints its ports over the driver's own metal, because Magic
+# reads a port only from the top cell: A on the lowest part of the input
+# stripe and the two rails of the bottom slice.
+proc cell::tile {driver column} {
+    variable out
+    variable input_top
+    set pitch $slice::pitch
+    set stripe $slice::stripe_width
+    set half $slice::rail_half
+    addpath $out/mag
+
+    # place the driver at the origin
+    box values 0 0 0 0
+    getcell $driver child 0 0 parent 0 0
+    identify driver
+    select top cell
+    set width [lindex [box values] 2]
+
+    # place the column with its spine over the output stripe
+    set left [expr {$width - $stripe}]
+    box values 0 0 0 0
+    getcell $column child 0 0 parent $left 0
+    identify column
+    select cell column
+    lassign [box values] - - right top
+    set rows [expr {round(($top - $half) / $pitch)}]
+
+    # Name the near and far rows' outputs in the top cell, because the
+    # receivers are alike and LVS cannot tell their outputs apart.
+    foreach row [list 0 [expr {$rows - 1}]] {
+        set y [expr {$row * $pitch}]
+        slice::rect metal2 [expr {$right - $stripe}] [expr {$y + 0.30}] $right [expr {$y + $pitch - 0.30}]
+        slice::label row${row}_out metal2 [expr {$right - $stripe}] [expr {$y + 0.30}] $right [expr {$y + $pitch - 0.30}]
+    }
+
+    # ports of the tile
+    slice::rect metal2 0 0.30 $stripe $input_top
+    slice::label A metal2 0 0.30 $stripe $input_top signal
+    slice::rect metal1 0 -$half $width $half
+    slice::label VSS metal1 0 -$half $width $half ground
+    slice::rect metal1 0 [expr {$pitch - $half}] $width [expr {$pitch + $half}]
+    slice::label VDD metal1 0 [expr {$pitch - $half}] $width [expr {$pitch + $half}] power
+}
+
 # Write the views of the finished cell
 proc cell::finish {name} {
     variable out

@@ -6,6 +6,9 @@ source [file join [file dirname [info script]] area.tcl]
 source [file join [file dirname [info script]] sizing.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] char reader.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] char header.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] char corners.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches spine.tcl]
+source [file join [file dirname [file normalize [info script]]] pathmethod.tcl]
 
 namespace eval results {
     variable corners {tt ss ff}
@@ -17,6 +20,16 @@ namespace eval results {
     # tau in ps and p_inv of the schematic-level probe in "Spine driver study:
     # architecture", section "Fitting p_inv, g and tau"
     variable probe {tt {16.1 0.67} ss {23.2 0.72} ff {12.2 0.62}}
+
+    # kit cells on the column, and their stage counts
+    variable kit_stages {sky130_fd_sc_hd__clkbuf_16 2 sky130_fd_sc_hd__buf_16 2}
+
+    variable config signoff/spine.toml
+    variable limits signoff/spine.limits.toml
+
+    # Largest gap between a judged figure that a bench printed and the one
+    # recomputed here from its rounded session figures
+    variable slack {ratio 2e-4 ps 2e-3}
 }
 
 # Say which run made the figures
@@ -349,6 +362,458 @@ proc results::fits {run} {
     return $lines
 }
 
+# Read the chosen driver from the sign-off configuration's [vars] table
+proc results::top {path} {
+    set inside 0
+    foreach line [split [bench::slurp $path] \n] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {[string index $line 0] eq "\["} {
+            set inside [expr {$line eq {[vars]}}]
+            continue
+        }
+        if {$inside && [regexp {^top\s*=\s*"([^"]+)"$} $line -> top]} {
+            return $top
+        }
+    }
+    error "$path gives no top in its \[vars\] table"
+}
+
+# Find the binding spec row of one figure in the limits file
+# Only the keys that the page quotes are read, and a stretch row is skipped.
+proc results::bar {path figure} {
+    variable corners
+    set rows {}
+    set current {}
+    set inside 0
+    foreach line [concat [split [bench::slurp $path] \n] {{[end]}}] {
+        set line [string trim [regsub {\s+#.*$} $line ""]]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
+                lappend rows $current
+            }
+            set inside [expr {$line eq {[[spec]]}}]
+            set current {}
+            continue
+        }
+        if {$inside && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            regexp {^"(.*)"$} $value -> value
+            dict set current $key $value
+        }
+    }
+    foreach row $rows {
+        if {![dict exists $row figure] || [dict get $row figure] ne $figure
+                || ([dict exists $row stretch] && [dict get $row stretch] eq "true")} {
+            continue
+        }
+        if {![dict exists $row name] || ![dict exists $row max] || ![bench::number [dict get $row max]]} {
+            error "$path: the spec row of $figure has no name or no numeric max"
+        }
+        set judged $corners
+        if {[dict exists $row corners]} {
+            set judged [regexp -all -inline {[a-z]+} [dict get $row corners]]
+        }
+        return [dict create name [dict get $row name] max [dict get $row max] corners $judged]
+    }
+    error "$path has no binding spec row of $figure"
+}
+
+# Give the bench that measured a cell
+# The spine bench holds the chosen driver, its tile and clkbuf_16, and the
+# rivals bench every other cell.
+proc results::bench_of {cell top} {
+    variable kit_cell
+    if {$cell in [list $top [spine::tile $top] $kit_cell]} {
+        return spine
+    }
+    return rivals
+}
+
+# Give the larger of a rising and a falling figure and its edge
+proc results::worse {rise fall} {
+    if {$fall > $rise} {
+        return [list fall $fall]
+    }
+    return [list rise $rise]
+}
+
+# Read one session's figures in the shape that spine::judge takes
+# A rival that the bench could not measure leaves only a note, which is
+# passed on with the error.
+proc results::session {run bench short corner} {
+    if {[catch {figure::read $run $bench.${short}_inverting $corner} inverting options]} {
+        set log [file join $run spec $bench $corner command.log]
+        if {[file exists $log]} {
+            foreach {-> cell reason} [regexp -all -inline -line {^note: (\S+) not measured: (.*)$} [bench::slurp $log]] {
+                if {![catch {spine::short $cell} name] && $name eq $short} {
+                    append inverting " ($cell was not measured: $reason)"
+                }
+            }
+        }
+        return -options $options $inverting
+    }
+    if {$inverting ni {0 1}} {
+        error "$bench.${short}_inverting at $corner is '$inverting', not 0 or 1"
+    }
+    set session [dict create inverting $inverting]
+    foreach drive $spine::drives {
+        set quantities {row0_ps row63_ps skew_ps slew_far_ps}
+        if {$drive eq "upstream"} {
+            lappend quantities tree63_ps
+        }
+        foreach edge {rise fall} {
+            foreach quantity $quantities {
+                dict set session $drive $edge $quantity \
+                    [figure::read $run $bench.${short}_${drive}_${edge}_$quantity $corner]
+            }
+        }
+    }
+    foreach edge {rise fall} {
+        dict set session cin_fF $edge [figure::read $run $bench.${short}_cin_${edge}_fF $corner]
+    }
+    return $session
+}
+
+# Gather what every row of the comparison needs from one run
+# The area does not depend on the corner, so it is taken here once.
+proc results::context {run extracted {sizes layout/sizes.tcl}} {
+    variable config
+    variable kit_stages
+    set drivers [sizing::read $sizes]
+    set report [sizing::report [file join $run report.json]]
+    set areas {}
+    foreach cell [dict keys $drivers] {
+        set drawn [area::cell [file join lef $cell.lef] $cell]
+        if {[dict exists $report figures $cell.area_um2]} {
+            area::same [dict get $report figures $cell.area_um2] [dict get $drawn signoff_um2] $cell
+        }
+        dict set areas $cell [dict get $drawn kit_um2]
+    }
+    foreach cell [dict keys $kit_stages] {
+        dict set areas $cell [results::kit_area $cell]
+    }
+    return [dict create run $run top [results::top $config] sizes_path $sizes sizes $drivers \
+        netlist [file join $extracted spine_column64.spice] areas $areas]
+}
+
+# Give a kit cell's area on the kit's terms, read once a process
+# Cutting a cell out of the kit's Liberty file takes about 0.4 s, and the
+# kit's views do not change while the page is written.
+proc results::kit_area {cell} {
+    variable kit_areas
+    if {![info exists kit_areas] || ![dict exists $kit_areas $cell]} {
+        dict set kit_areas $cell [dict get [area::kit_cell {*}[results::kit_views] $cell] kit_um2]
+    }
+    return [dict get $kit_areas $cell]
+}
+
+# Read a session once for all the rows of one corner
+proc results::cached {store run bench short corner} {
+    upvar 1 $store sessions
+    if {![dict exists $sessions $bench $short]} {
+        dict set sessions $bench $short [results::session $run $bench $short $corner]
+    }
+    return [dict get $sessions $bench $short]
+}
+
+# Give one cell's figures on the column at one corner
+proc results::row {context cell corner {store ""}} {
+    variable kit_cell
+    variable kit_stages
+    variable slack
+    if {$store eq ""} {
+        set sessions {}
+    } else {
+        upvar 1 $store sessions
+    }
+    dict with context {}
+    set short [spine::short $cell]
+    set bench [results::bench_of $cell $top]
+
+    # Judge the cell against the clkbuf_16 of its own bench
+    set own [results::cached sessions $run $bench $short $corner]
+    set reference [results::cached sessions $run $bench [spine::short $kit_cell] $corner]
+    set others {}
+    if {[string match spine_* $cell] && [spine::drawn_tile $cell]} {
+        set tile [spine::tile $cell]
+        lappend others [results::cached sessions $run [results::bench_of $tile $top] [spine::short $tile] $corner]
+    }
+    set judged [spine::judge $own $reference $others]
+    set ratios {}
+    foreach edge {rise fall} {
+        lappend ratios [expr {double([dict get $own upstream $edge row63_ps])
+            / [dict get $reference upstream $edge row63_ps]}]
+    }
+    lassign [results::worse {*}$ratios] ratio_edge ratio
+
+    # Hold the figures that the bench judged to the ones recomputed here
+    if {$cell ne $kit_cell} {
+        set prefix [expr {$cell eq $top ? "" : "${short}_"}]
+        foreach {name value unit} [list kit_ratio $ratio ratio skew_ps [dict get $judged skew_ps] ps \
+                slew_far_ps [dict get $judged slew_far_ps] ps] {
+            set printed [figure::read $run $bench.$prefix$name $corner]
+            if {abs($printed - $value) > [dict get $slack $unit]} {
+                error "$bench.$prefix$name at $corner is $printed, but the session figures give [format %.4f $value]"
+            }
+        }
+    }
+
+    # Count the stages
+    if {[dict exists $sizes $cell]} {
+        set stages [dict get $sizes $cell N]
+    } elseif {[dict exists $kit_stages $cell]} {
+        set stages [dict get $kit_stages $cell]
+    } else {
+        error "[dict get $context sizes_path] has no driver $cell"
+    }
+
+    # Predict a drawn driver's arrival against the ramp drive's mean
+    set ramp [expr {([dict get $own ramp rise row63_ps] + [dict get $own ramp fall row63_ps]) / 2.0}]
+    set predicted ""
+    set error ""
+    if {[dict exists $sizes $cell]} {
+        set predicted [dict get [pathmethod::predict $run $cell $corner $sizes_path $netlist] delay_ps]
+        set error [expr {100.0 * ($predicted / $ramp - 1.0)}]
+    }
+
+    lassign [results::worse [dict get $own upstream rise row63_ps] [dict get $own upstream fall row63_ps]] \
+        arrival_edge arrival
+    lassign [results::worse [dict get $own upstream rise tree63_ps] [dict get $own upstream fall tree63_ps]] \
+        tree_edge tree
+    return [dict create cell $cell short $short bench $bench stages $stages \
+        inverting [dict get $own inverting] \
+        cin [tcl::mathfunc::max [dict get $own cin_fF rise] [dict get $own cin_fF fall]] \
+        area [dict get $areas $cell] \
+        rise [dict get $own upstream rise row63_ps] fall [dict get $own upstream fall row63_ps] \
+        arrival $arrival arrival_edge $arrival_edge tree $tree tree_edge $tree_edge \
+        skew [dict get $judged skew_ps] slew [dict get $judged slew_far_ps] \
+        charge [figure::read $run $bench.${short}_charge_pC $corner] \
+        ratio $ratio ratio_edge $ratio_edge ramp $ramp predicted $predicted error $error]
+}
+
+# Give every driver's row and the kit cells' at one corner
+proc results::rows {context corner} {
+    variable kit_stages
+    set rows {}
+    set sessions {}
+    foreach cell [concat [dict keys [dict get $context sizes]] [dict keys $kit_stages]] {
+        lappend rows [results::row $context $cell $corner sessions]
+    }
+    return $rows
+}
+
+# Write one corner's comparison table
+proc results::column_table {rows corner} {
+    set lines [list "" ".. list-table:: Drivers on the column at $corner" "   :header-rows: 1" ""]
+    lappend lines "   * - cell" "     - stages" "     - polarity" "     - C_in (fF)" \
+        "     - area, kit's terms (um2)" "     - row 63, spine rising (ps)" \
+        "     - row 63, spine falling (ps)" "     - from upstream input, worse edge (ps)" \
+        "     - skew (ps)" "     - far-end slew (ps)" "     - charge per cycle (pC)" \
+        "     - ratio to clkbuf_16" "     - path method (ps)" "     - path method error (%)"
+    foreach row $rows {
+        dict with row {}
+        lappend lines "   * - $cell" "     - $stages" \
+            "     - [expr {$inverting ? "inverting" : "non-inverting"}]" \
+            "     - [format %.2f $cin]" "     - [format %.3f $area]" \
+            "     - [format %.1f $rise]" "     - [format %.1f $fall]" \
+            "     - [format %.1f $tree] ($tree_edge)" "     - [format %.1f $skew]" \
+            "     - [format %.1f $slew]" "     - [format %.3f $charge]" \
+            "     - [format %.3f $ratio] ($ratio_edge)" \
+            [string trimright "     - [fits::cell %.1f $predicted]"] \
+            [string trimright "     - [fits::cell %+.1f $error]"]
+    }
+    return $lines
+}
+
+# Pick one cell's row
+proc results::find {rows cell} {
+    foreach row $rows {
+        if {[dict get $row cell] eq $cell} {
+            return $row
+        }
+    }
+    error "no row of $cell"
+}
+
+# Join words into a list that reads as English
+proc results::series {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+}
+
+# State the study's answer from the rows at every corner
+proc results::answer {all bar top} {
+    variable corners
+    variable kit_cell
+
+    # Find the fastest driver within the input budget at each corner
+    set winners {}
+    foreach corner $corners {
+        set best ""
+        foreach row [dict get $all $corner] {
+            if {[dict get $row cell] ni [dict keys $sizing::rivals]} {
+                continue
+            }
+            if {$best eq "" || [dict get $row ratio] < [dict get $best ratio]} {
+                set best $row
+            }
+        }
+        if {$best eq ""} {
+            error "no driver of [join [dict keys $sizing::rivals] {, }] was measured at $corner"
+        }
+        dict set winners $corner $best
+    }
+    set names [lsort -unique [lmap corner $corners {dict get $winners $corner cell}]]
+    if {[llength $names] == 1} {
+        set first "Of the drivers within clkbuf_16's input budget, [lindex $names 0] has the lowest ratio\
+            to clkbuf_16 at every corner, so [dict get $winners tt stages] stages win on this column."
+    } else {
+        set first "Of the drivers within clkbuf_16's input budget, the lowest ratio to clkbuf_16 is\
+            [results::series [lmap corner $corners {format "%s's at %s" [dict get $winners $corner cell] $corner}]]."
+    }
+
+    # Set the tt winner beside clkbuf_16 on its worse edge
+    set best [dict get $winners tt]
+    set kit [results::find [dict get $all tt] $kit_cell]
+    set edge [dict get $best ratio_edge]
+    set own [dict get $best $edge]
+    set theirs [dict get $kit $edge]
+    set gap [expr {$theirs - $own}]
+    set spine_edge [expr {$edge eq "rise" ? "rising" : "falling"}]
+    set second [format "At tt its worse edge is the spine's %s edge, where it reaches row 63 %.1f ps %s than\
+        clkbuf_16 (%.1f against %.1f ps, a ratio of %.3f), for %.1f times clkbuf_16's area on the kit's terms\
+        (%.1f against %.1f um2) and %.2f times its charge per cycle (%.3f against %.3f pC)." \
+        $spine_edge [expr {abs($gap)}] [expr {$gap >= 0 ? "earlier" : "later"}] $own $theirs \
+        [dict get $best ratio] [expr {[dict get $best area] / [dict get $kit area]}] \
+        [dict get $best area] [dict get $kit area] [expr {[dict get $best charge] / [dict get $kit charge]}] \
+        [dict get $best charge] [dict get $kit charge]]
+
+    # Note a driver outside the input budget that beats the winner at tt
+    set outside {}
+    foreach row [dict get $all tt] {
+        if {[string match spine_* [dict get $row cell]] && [dict get $row cell] ni [dict keys $sizing::rivals]
+                && [dict get $row ratio] < [dict get $best ratio]} {
+            lappend outside [format "%s has a lower ratio still (%.3f at tt), but its input of %.1f fF is %.1f\
+                times clkbuf_16's, outside the budget that the drivers were sized to." [dict get $row cell] \
+                [dict get $row ratio] [dict get $row cin] [expr {[dict get $row cin] / [dict get $kit cin]}]]
+        }
+    }
+
+    # Hold the chosen driver to the binding bar
+    set met {}
+    set missed {}
+    set quoted {}
+    foreach corner [dict get $bar corners] {
+        set ratio [dict get [results::find [dict get $all $corner] $top] ratio]
+        lappend quoted [format "%.3f at %s" $ratio $corner]
+        if {$ratio <= [dict get $bar max]} {
+            lappend met $corner
+        } else {
+            lappend missed $corner
+        }
+    }
+    if {![llength $missed]} {
+        set verdict "meets the bar at every corner"
+    } elseif {![llength $met]} {
+        set verdict "misses the bar at every corner"
+    } else {
+        set verdict "meets the bar at [results::series $met] and misses it at [results::series $missed]"
+    }
+    set third "The specification's binding row [dict get $bar name] holds spine.kit_ratio at most\
+        [dict get $bar max] at [results::series [dict get $bar corners]]. The chosen driver $top has a ratio\
+        of [results::series $quoted], so it $verdict."
+    return [list $first $second {*}$outside $third]
+}
+
+# Write the drivers on the column, a table a corner, with the H = 64 example and the answer
+proc results::column {run extracted} {
+    variable corners
+    variable kit_cell
+    variable limits
+    set context [results::context $run $extracted]
+    set top [dict get $context top]
+    set bar [results::bar $limits spine.kit_ratio]
+    set all {}
+    foreach corner $corners {
+        dict set all $corner [results::rows $context $corner]
+    }
+
+    set lines [list "" "Drivers on the column" "---------------------" ""]
+    lappend lines [format "The spine and rivals benches run one driver in each ngspice session, joined at A to\
+        the same extracted netlist of spine_column64. Each session runs twice, with A driven first by an\
+        upstream stage of %d %s in parallel and then by a %g ps ramp, over a window of %g ns that holds one\
+        rising and one falling edge. The driver and the column are on separate supplies, so the driver's own\
+        charge is measured apart from the receivers'. The tile of each rival (the driver abutted to the column\
+        as drawn) runs as a session of its own. Every figure is named by the edge of the spine, and because\
+        the receivers invert, each row's output moves the other way. The spine bench runs %s, its tile and\
+        %s, and the rivals bench runs every other driver, the other tiles, sky130_fd_sc_hd__buf_16 and %s\
+        again, so every ratio is taken against the %s session of the same bench. The figures were made by %s." \
+        $spine::copies $spine::upstream [expr {$spine::ramp * 1e3}] $spine::window $top $kit_cell $kit_cell \
+        $kit_cell [results::run_line $run]]
+    lappend lines "" "Both kit cells are buffers of two stages. A drawn cell's area is given on the kit's terms\
+        (the width times 2.72 um a slice) and a kit cell's is its Liberty area, so you can compare the two\
+        like for like. The tables take their columns from the bench figures below, in which S is a cell's\
+        short name (chain4, clkbuf_16), D the drive (upstream or ramp) and E the spine's edge (rise or fall)."
+    lappend lines "" ".. list-table::" "   :header-rows: 1" ""
+    lappend lines "   * - column" "     - figure"
+    foreach {column meaning} {
+        "C_in" "the larger of S_cin_rise_fF and S_cin_fall_fF, the charge into A over the swing on the ramp drive"
+        "row 63, spine rising and falling" "S_upstream_E_row63_ps, from 50 % of A to 50 % of row 63's receiver output on the upstream drive"
+        "from upstream input" "S_upstream_E_tree63_ps on the edge where it is larger, measured from the upstream stage's own input, so it charges a driver for its input capacitance"
+        "skew" "S_D_E_skew_ps (row 63 less row 0) of the largest size with its sign, over both edges, both drives and the tile, so a negative skew means that row 63 switches first"
+        "far-end slew" "the largest S_D_E_slew_far_ps, 20 to 80 % at the gate of row 63's receiver, over the same sessions"
+        "charge per cycle" "S_charge_pC, the charge of the driver's own supply over one rising and one falling edge, with the spine's charge and without the receivers'"
+        "ratio to clkbuf_16" "the larger of the two like-edge ratios of S_upstream_E_row63_ps to clkbuf_16's, with the edge that sets it"
+        "path method" "pathmethod::predict from the drawn pairs and the 8-pair slice's fitted tau and p_inv at that corner, every stage tau (h + p_inv) and row 63's receiver one stage more"
+        "path method error" "the prediction over the mean of S_ramp_rise_row63_ps and S_ramp_fall_row63_ps, less 1"
+    } {
+        lappend lines "   * - $column" "     - $meaning"
+    }
+    foreach corner $corners {
+        lappend lines {*}[results::column_table [dict get $all $corner] $corner]
+    }
+
+    # Set the H = 64 example beside the measured chains
+    set examples [fits::examples $run]
+    set chains {}
+    foreach {cell count} $sizing::rivals {
+        if {$count in {3 4}} {
+            dict set chains $count $cell
+        }
+    }
+    lappend lines "" "The H = 64 example of the fanout fits predicts an ideal chain on an ideal load, while the\
+        measured arrival also holds the extracted spine, row 63's receiver and the rounding of the drawn\
+        sizes. The measured figure is the mean of the ramp drive's two row-63 arrivals."
+    lappend lines "" ".. list-table:: H = 64 example against the measured chains" "   :header-rows: 1" ""
+    lappend lines "   * - corner"
+    dict for {count cell} $chains {
+        lappend lines "     - N = $count, predicted (ps)" "     - $cell, measured (ps)"
+    }
+    foreach corner $corners {
+        lappend lines "   * - $corner"
+        dict for {count cell} $chains {
+            set predicted ""
+            foreach example [dict get $examples $corner rows] {
+                if {[dict get $example n] == $count} {
+                    set predicted [dict get $example delay_ps]
+                }
+            }
+            if {$predicted eq ""} {
+                error "the H = 64 example at $corner has no chain of $count stages"
+            }
+            set measured [dict get [results::find [dict get $all $corner] $cell] ramp]
+            lappend lines "     - [format %.1f $predicted]" "     - [format %.1f $measured]"
+        }
+    }
+
+    lappend lines "" [join [results::answer $all $bar $top]]
+    return $lines
+}
+
 # Write the gate feed comparison
 proc results::gatefeed {run base} {
     set log [file join $run spec gatefeed tt command.log]
@@ -439,6 +904,7 @@ proc results::write {run gatefeed_run base target} {
     lappend lines {*}[results::drivers $run lib build/extracted]
     lappend lines {*}[results::templates lib $run]
     lappend lines {*}[results::fits $run]
+    lappend lines {*}[results::column $run build/extracted]
     lappend lines {*}[results::gatefeed $gatefeed_run $base]
 
     # Report the simulation cost

@@ -33,6 +33,38 @@ proc sessions::summary {path} {
     return [dict create count $count cpu_s $cpu peak_kB $peak largest $largest]
 }
 
+# Sum the sessions that ran inside signoff's run, logged under signoff/
+proc sessions::inside {path} {
+    sessions::summary $path
+    set count 0
+    set cpu 0.0
+    foreach line [split [string trim [bench::slurp $path]] \n] {
+        lassign [split $line \t] label elapsed user system memory
+        if {[string match signoff/* $label]} {
+            incr count
+            set cpu [expr {$cpu + $user + $system}]
+        }
+    }
+    return [dict create count $count cpu_s $cpu]
+}
+
+# Give the CPU seconds of the whole check
+# The sessions that ran inside signoff are part of its whole run's time
+# already, so only the others are added to it. They cannot have taken more
+# than the whole run, and a log that says so is refused.
+proc sessions::total {summary inside whole} {
+    set own [dict get $summary cpu_s]
+    set within [dict get $inside cpu_s]
+    set run [dict get $whole cpu_s]
+    if {$within > $run} {
+        error [format "the sessions inside signoff took %.1f CPU-s, more than its whole run's %.1f" $within $run]
+    }
+    if {$within > $own} {
+        error [format "the sessions inside signoff took %.1f CPU-s, more than all sessions' %.1f" $within $own]
+    }
+    return [expr {$own - $within + $run}]
+}
+
 # Refuse GNU time's elapsed, user and system seconds and peak kB unless plain
 proc sessions::check_times {fields where} {
     lassign $fields elapsed user system memory
@@ -98,13 +130,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {[catch {
             set own [sessions::signoff_count [lindex $argv 1]]
             set whole [sessions::whole [lindex $argv 2]]
+            set inside [sessions::inside [lindex $argv 0]]
+            set total_cpu [sessions::total $found $inside $whole]
         } message]} {
             puts stderr "session report: $message"
             exit 1
         }
         # signoff keeps no time for each session, so its whole run stands in
-        set total_cpu [expr {$cpu_s + [dict get $whole cpu_s]}]
-        puts [format "ngspice sessions run by signoff: %d; the whole signoff run, all its tools, took %.1f CPU-s with a largest peak of %.0f MB" \
+        puts [format "of those, %d ran inside signoff's run (its benches) and took %.1f CPU-s" \
+            [dict get $inside count] [dict get $inside cpu_s]]
+        puts [format "ngspice sessions run by signoff: %d; the whole signoff run, all its tools and the benches it ran, took %.1f CPU-s with a largest peak of %.0f MB" \
             $own [dict get $whole cpu_s] [expr {[dict get $whole peak_kB] / 1024.0}]]
         puts [format "ngspice sessions in all: %d; CPU time at most %.1f s (%.2f min)" \
             [expr {$count + $own}] $total_cpu [expr {$total_cpu / 60.0}]]

@@ -205,4 +205,215 @@ test templates-uncommitted {Liberty files that no commit holds are refused} -set
     removeDirectory results_lib
 } -returnCodes error -match glob -result {no commit holds the Liberty files in *}
 
+# Lay out spine and rivals runs for the drivers on the column
+source [file join $cases results_layout.tcl]
+set column [file join $cases results_column]
+
+# Give one cell's cells in one corner's table, the cell name left out
+proc column_row {lines corner cell} {
+    set table [lsearch -exact $lines ".. list-table:: Drivers on the column at $corner"]
+    if {$table < 0} {
+        error "no table at $corner"
+    }
+    set row [lsearch -exact -start $table $lines "   * - $cell"]
+    lmap line [lrange $lines $row+1 $row+13] {string range $line 7 end}
+}
+
+# Write the section from a run laid out with changes and edits
+proc column_lines {{changes {}} {edits {}}} {
+    set run [layout::run results_column_run $changes $edits]
+    catch {results::column $run $::column} result options
+    removeDirectory results_column_run
+    return -options $options $result
+}
+
+puts "results: laying out a spine and rivals run and writing its section"
+cd $project
+set base [column_lines]
+cd $here
+
+test column-rows {every driver of sizes.tcl, clkbuf_16 and buf_16 get a row, under 14 columns} -body {
+    cd $project
+    set lines $::base
+    set table [lsearch -exact $lines ".. list-table:: Drivers on the column at tt"]
+    set end [lsearch -exact -start $table+4 $lines ""]
+    set rows [lsearch -all -inline [lrange $lines $table $end] "   \\* - *"]
+    list [lmap line $rows {string range $line 7 end}] \
+        [llength [lsearch -all -inline [lrange $lines $table [lsearch -exact -start $table $lines "   * - spine_inv1"]] "     - *"]]
+} -cleanup {
+    cd $here
+} -result {{cell spine_inv1 spine_chain2 spine_chain3 spine_chain4 spine_inv_large sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__buf_16} 13}
+
+# chain4 at tt, from the spine bench's figures laid out above:
+#   C_in is the larger of 8.0 and 7.9 fF, and the area 25.24 um x 3 slices x 2.72 um
+#   from upstream input: 170 ps rising, 160 ps falling, so the rising edge
+#   skew: -2 ps of its own against 20 ps of its tile, so 20 ps
+#   ratio: 134 / 400 = 0.335 rising, 136 / 320 = 0.425 falling, so 0.425 (fall)
+#   path method, pairs 3 9 26 73 with tau 10 ps, p_inv 0.5, c_unit 2.5 fF,
+#   load 547.5 fF and 0.75 fF on row63_out:
+#     efforts 9/3 = 3, 26/9 = 2.8889, 73/26 = 2.8077, 547.5 / (73 x 2.5) = 3
+#     receiver 0.75 / (3 x 2.5) = 0.1
+#     4 x 0.5 + 11.6966 + 0.1 + 0.5 = 14.2966 tau, so 142.97 ps
+#   error: the ramp's mean is (128 + 132) / 2 = 130 ps, and 142.97 / 130 - 1 = +9.97 %
+test column-chain4 {chain4's row holds its figures, the ratio and the error worked by hand} -body {
+    cd $project
+    lassign [lef::size lef/spine_chain4.lef spine_chain4] width
+    set want [list 4 non-inverting 8.00 [format %.3f [expr {$width * 3 * 2.72}]] 134.0 136.0 "170.0 (rise)" \
+        20.0 100.0 1.600 "0.425 (fall)" 143.0 +10.0]
+    set got [column_row $::base tt spine_chain4]
+    expr {$got eq $want ? "same" : [list $got $want]}
+} -cleanup {
+    cd $here
+} -result same
+
+# chain3 at tt against the rivals bench's clkbuf_16:
+#   ratio: 300 / 400 = 0.75 rising, 330 / 320 = 1.03125 falling, so 1.031 (fall)
+#   path method, pairs 3 13 52: efforts 13/3 = 4.3333, 52/13 = 4, 547.5 / (52 x 2.5) = 4.2115
+#     3 x 0.5 + 12.5449 + 0.1 + 0.5 = 14.6449 tau, so 146.45 ps
+#   error: the ramp's mean is (296 + 326) / 2 = 311 ps, and 146.45 / 311 - 1 = -52.91 %
+test column-rival-ratio {a rival's ratio and error are worked against the clkbuf_16 of its own bench} -body {
+    cd $project
+    lmap index {10 11 12} {lindex [column_row $::base tt spine_chain3] $index}
+} -cleanup {
+    cd $here
+} -result {{1.031 (fall)} 146.4 -52.9}
+
+test column-kit {clkbuf_16's ratio is 1 and it has no prediction} -body {
+    cd $project
+    column_row $::base tt sky130_fd_sc_hd__clkbuf_16
+} -cleanup {
+    cd $here
+} -result {2 non-inverting 8.20 25.024 400.0 320.0 {440.0 (rise)} -5.0 300.0 1.000 {1.000 (rise)} {} {}}
+
+test column-polarity {the polarity follows S_inverting, not the stage count} -body {
+    cd $project
+    set lines [column_lines {} {spine tt chain4_inverting 1}]
+    lmap cell {spine_inv1 spine_chain2 spine_chain3 spine_chain4 sky130_fd_sc_hd__buf_16} {
+        lindex [column_row $lines tt $cell] 1
+    }
+} -cleanup {
+    cd $here
+} -result {inverting non-inverting inverting inverting non-inverting}
+
+# chain4's tree63 is 170 ps rising against 160 ps falling, chain2's ratio
+# 480 / 400 = 1.2 rising against 320 / 320 = 1.0 falling
+test column-worse-rise {the rising edge is shown where it is the worse} -body {
+    cd $project
+    set lines $::base
+    list [lindex [column_row $lines tt spine_chain4] 6] [lindex [column_row $lines tt spine_chain2] 10]
+} -cleanup {
+    cd $here
+} -result {{170.0 (rise)} {1.200 (rise)}}
+
+# chain4's tree63 made 180 ps falling against 170 ps rising, and its ratio
+# 136 / 320 = 0.425 falling against 134 / 400 = 0.335 rising
+test column-worse-fall {the falling edge is shown where it is the worse} -body {
+    cd $project
+    set lines [column_lines {tt chain4 tree_fall 180}]
+    lmap index {6 10} {lindex [column_row $lines tt spine_chain4] $index}
+} -cleanup {
+    cd $here
+} -result {{180.0 (fall)} {0.425 (fall)}}
+
+test column-missing {a missing figure fails} -body {
+    cd $project
+    column_lines {} {rivals tt chain2_cin_fall_fF {}}
+} -cleanup {
+    cd $here
+} -returnCodes error -match glob -result {*has no figure chain2_cin_fall_fF}
+
+test column-garbled {a garbled value fails} -body {
+    cd $project
+    column_lines {} {spine tt chain4_upstream_rise_row63_ps 13x.4}
+} -cleanup {
+    cd $here
+} -returnCodes error -match glob -result {chain4_upstream_rise_row63_ps in * is '13x.4', which is not a finite number}
+
+test column-inverting-garbled {an S_inverting other than 0 or 1 fails} -body {
+    cd $project
+    column_lines {} {rivals tt chain3_inverting 2}
+} -cleanup {
+    cd $here
+} -returnCodes error -result {rivals.chain3_inverting at tt is '2', not 0 or 1}
+
+test column-judged-differs {a judged figure that its sessions do not give fails} -body {
+    cd $project
+    column_lines {} {rivals ss chain3_kit_ratio 0.9000}
+} -cleanup {
+    cd $here
+} -returnCodes error -match glob -result {rivals.chain3_kit_ratio at ss is 0.9000, but the session figures give 1.031*}
+
+# With p_inv 0.5 and tau 10 ps, N = 3 gives 3 (4 + 0.5) = 13.5 tau and N = 4
+# gives 4 (2.8284 + 0.5) = 13.314 tau. The chains' ramp means are 311 and 130 ps.
+test column-example {the H = 64 example stands beside the measured chain3 and chain4} -body {
+    cd $project
+    set lines $::base
+    set row [lsearch -exact [lrange $lines [lsearch -glob $lines "*H = 64 example against*"] end] "   * - tt"]
+    set start [expr {[lsearch -glob $lines "*H = 64 example against*"] + $row}]
+    lmap line [lrange $lines $start+1 $start+4] {string range $line 7 end}
+} -cleanup {
+    cd $here
+} -result {135.0 311.0 133.1 130.0}
+
+# chain4 is 136 against 320 ps on the falling edge, 184 ps earlier, at
+# 205.958 / 25.024 = 8.2 times the area and 1.6 / 1.0 times the charge
+test column-answer {the answer names the winner, its gap and cost, and the bar at every corner} -body {
+    cd $project
+    set text [lindex $::base end]
+    list [string match "*spine_chain4 has the lowest ratio to clkbuf_16 at every corner, so 4 stages win*" $text] \
+        [string match "*184.0 ps earlier than clkbuf_16 (136.0 against 320.0 ps, a ratio of 0.425)*" $text] \
+        [string match "*8.2 times clkbuf_16's area*1.60 times its charge per cycle*" $text] \
+        [string match "*at most 0.85 at tt, ss and ff*so it meets the bar at every corner." $text]
+} -cleanup {
+    cd $here
+} -result {1 1 1 1}
+
+# At ss chain4's falling arrival of 300 ps gives 300 / 320 = 0.9375, above 0.85
+test column-answer-missed {a corner above the bar is named} -body {
+    cd $project
+    set text [lindex [column_lines {ss chain4 up_fall 300}] end]
+    string match "*0.425 at tt, 0.938 at ss and 0.425 at ff, so it meets the bar at tt and ff and misses it at ss." $text
+} -cleanup {
+    cd $here
+} -result 1
+
+# inv_large's ratio is max(230 / 400, 200 / 320) = 0.625 against chain4's
+# 0.425, so it is named only when made faster: 120 / 400 = 0.3 and 120 / 320
+# = 0.375 give 0.375, with an input of 65.0 / 8.2 = 7.9 times clkbuf_16's.
+test column-answer-outside {a faster driver outside the input budget is named with its input} -body {
+    cd $project
+    list [string match "*spine_inv_large*" [lindex $::base end]] \
+        [string match "*spine_inv_large has a lower ratio still (0.375 at tt), but its input of 65.0 fF is 7.9 times*" \
+            [lindex [column_lines {tt inv_large up_rise 120 tt inv_large up_fall 120}] end]]
+} -cleanup {
+    cd $here
+} -result {0 1}
+
+test column-area-report {a run whose area figure disagrees with the LEF fails} -body {
+    cd $project
+    set run [layout::run results_column_run]
+    set channel [open [file join $run report.json] w]
+    puts $channel {{"version": "1.6c", "name": "spine", "verdict": "OPEN", "figures": {"spine_chain4.area_um2": 205.958}}}
+    close $channel
+    results::column $run $column
+} -cleanup {
+    cd $here
+    removeDirectory results_column_run
+} -returnCodes error -match glob -result {signoff's area of spine_chain4 is 205.958 um2, but its LEF gives * um2}
+
+test column-bar {the binding row of spine.kit_ratio is read from the limits, not its stretch goal} -body {
+    cd $project
+    results::bar signoff/spine.limits.toml spine.kit_ratio
+} -cleanup {
+    cd $here
+} -result {name against_kit max 0.85 corners {tt ss ff}}
+
+test column-top {the chosen driver is read from the sign-off configuration} -body {
+    cd $project
+    list [results::top signoff/spine.toml] [results::bench_of sky130_fd_sc_hd__buf_16 spine_chain4] \
+        [results::bench_of spine_tile_chain4 spine_chain4]
+} -cleanup {
+    cd $here
+} -result {spine_chain4 rivals spine}
+
 cleanupTests

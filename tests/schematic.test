@@ -109,15 +109,39 @@ test write-all {schematic::write gives every driver's schematic as committed} -s
     cd $project
 } -body {
     schematic::write layout/sizes.tcl $folder
-    list [lsort [glob -tails -directory $folder *.spice]] \
-        [lmap name [dict keys $drivers] {
-            expr {[bench::slurp [file join $folder $name.spice]] eq [bench::slurp [file join $project schematic $name.spice]]}
-        }]
+    set written [lsort [glob -tails -directory $folder *.spice]]
+    list $written [lmap name $written {
+        expr {[bench::slurp [file join $folder $name]] eq [bench::slurp [file join $project schematic $name]]}
+    }]
 } -cleanup {
     cd $before
     removeDirectory schematic_out
-} -match glob -output "schematic: wrote *spine_inv1.spice\n*schematic: wrote *spine_inv_large.spice\n" \
-    -result {{spine_chain2.spice spine_chain3.spice spine_chain4.spice spine_inv1.spice spine_inv_large.spice} {1 1 1 1 1}}
+} -match glob -output "schematic: wrote *spine_inv1.spice\n*schematic: wrote *spine_tile_chain4.spice\n" \
+    -result {{spine_chain2.spice spine_chain3.spice spine_chain4.spice spine_inv1.spice spine_inv_large.spice spine_tile_chain2.spice spine_tile_chain3.spice spine_tile_chain4.spice spine_tile_inv1.spice} {1 1 1 1 1 1 1 1 1}}
+
+# Tiles
+test tile-instances {a tile joins its driver's output to the column's A at the net spine} -body {
+    set text [schematic::tile spine_chain3 [dict get $drivers spine_chain3] test]
+    list [regexp -all -inline -line {^\S.*$} $text]
+} -match glob -result {{{* spine_tile_chain3: spine_chain3 (3, 13, 52 finger pairs) driving spine_column64} * {.subckt spine_tile_chain3 A VDD VSS} {Xdriver A spine VDD VSS spine_chain3} {Xcolumn spine VDD VSS spine_column64} .ends}}
+
+test tile-rivals-only {the four rivals get tiles and spine_inv_large does not} -body {
+    lsort [lmap name [dict keys $sizing::rivals] {schematic::tile_name $name}]
+} -result {spine_tile_chain2 spine_tile_chain3 spine_tile_chain4 spine_tile_inv1}
+
+test tile-bad-name {a driver not named spine_NAME has no tile} -body {
+    schematic::tile_name chain4
+} -returnCodes error -result {driver 'chain4' is not named spine_NAME}
+
+test tile-missing-rival {a sizes file without one rival writes no tile} -setup {
+    set folder [makeDirectory schematic_out]
+    set path [makeFile [string map {spine_chain3 spine_chain9} [bench::slurp $sizes]] schematic_no_chain3.tcl]
+} -body {
+    list [catch {schematic::write $path $folder} message] $message [glob -nocomplain -directory $folder *]
+} -cleanup {
+    removeDirectory schematic_out
+    removeFile schematic_no_chain3.tcl
+} -match glob -result {1 {*has no rival spine_chain3} {}}
 
 test write-output-net {an odd chain drives Y and an even one X} -body {
     lmap name {spine_inv1 spine_chain2 spine_chain3 spine_chain4 spine_inv_large} {
@@ -148,7 +172,7 @@ test script-write {the command line writes every schematic and exits 0} -setup {
     list $code [llength [split $output \n]] [llength [glob -directory $folder *.spice]]
 } -cleanup {
     removeDirectory schematic_out
-} -result {0 5 5}
+} -result {0 9 9}
 
 test script-refuse {the command line exits 1 on a missing sizes file} -body {
     run_script [file join $project study schematic.tcl] [case sizing_no_such.tcl] [temporaryDirectory]

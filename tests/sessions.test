@@ -188,8 +188,40 @@ test script-with-signoff {the log, run folder and time record give all three lin
     removeDirectory signoff_run
     removeFile signoff.time
 } -result [list 0 [join [list $project_line \
-    {ngspice sessions run by signoff: 2; the whole signoff run, all its tools, took 99.8 CPU-s with a largest peak of 793 MB} \
+    {of those, 0 ran inside signoff's run (its benches) and took 0.0 CPU-s} \
+    {ngspice sessions run by signoff: 2; the whole signoff run, all its tools and the benches it ran, took 99.8 CPU-s with a largest peak of 793 MB} \
     {ngspice sessions in all: 5; CPU time at most 121.3 s (2.02 min)}] \n]]
+
+# Sessions inside signoff: 17.50 + 3.25 = 20.75 CPU-s of 32.05 in all, so
+# with a whole run of 99.81 CPU-s the total is 32.05 - 20.75 + 99.81 = 111.11.
+test inside-sum {only sessions logged under signoff/ are summed} -body {
+    sessions::inside [file join $cases sessions_inside.tsv]
+} -match summary -result {count 2 cpu_s 20.75}
+
+test inside-none {a log with no session under signoff/ sums to nothing} -body {
+    sessions::inside [file join $cases sessions_peak_middle.tsv]
+} -match summary -result {count 0 cpu_s 0.0}
+
+test inside-garbled {a garbled log fails before any sum} -body {
+    sessions::inside [file join $cases sessions_garbled.tsv]
+} -returnCodes error -match glob -result {session log line * does not have five fields}
+
+test total-inside {the sessions inside signoff are counted once} -body {
+    set path [file join $cases sessions_inside.tsv]
+    format %.2f [sessions::total [sessions::summary $path] [sessions::inside $path] {cpu_s 99.81 peak_kB 812340}]
+} -result 111.11
+
+test total-just-over {sessions inside signoff 0.01 CPU-s over its whole run fail} -body {
+    sessions::total {cpu_s 40.0} {cpu_s 20.76} {cpu_s 20.75}
+} -returnCodes error -result {the sessions inside signoff took 20.8 CPU-s, more than its whole run's 20.8}
+
+test total-just-within {sessions inside signoff equal to its whole run pass} -body {
+    sessions::total {cpu_s 40.0} {cpu_s 20.75} {cpu_s 20.75}
+} -result 40.0
+
+test total-more-than-all {sessions inside signoff above all sessions' time fail} -body {
+    sessions::total {cpu_s 20.0} {cpu_s 20.5} {cpu_s 99.0}
+} -returnCodes error -result {the sessions inside signoff took 20.5 CPU-s, more than all sessions' 20.0}
 
 test script-no-argument {no argument gives the usage line} -body {
     run_sessions

@@ -1,0 +1,74 @@
+# Path method prediction of a driver's arrival at row 63
+source [file join [file dirname [file normalize [info script]]] figure.tcl]
+source [file join [file dirname [file normalize [info script]]] sizing.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] checks handcalc.tcl]
+
+namespace eval pathmethod {
+    # finger pairs of each receiver in spine_column64
+    variable receiver_pairs 3
+}
+
+# Give each stage's electrical effort from the drawn pairs and the load
+proc pathmethod::efforts {pairs load_fF c_unit_fF} {
+    if {![llength $pairs]} {
+        error "a driver needs at least one stage"
+    }
+    foreach value [concat $pairs [list $load_fF $c_unit_fF]] {
+        if {![bench::number $value] || !($value > 0)} {
+            error "'$value' is not a positive number"
+        }
+    }
+    set efforts {}
+    foreach this [lrange $pairs 0 end-1] next [lrange $pairs 1 end] {
+        lappend efforts [expr {double($next) / $this}]
+    }
+    lappend efforts [expr {$load_fF / ([lindex $pairs end] * $c_unit_fF)}]
+    return $efforts
+}
+
+# Give the wiring capacitance that leaves a net with no gate on it, in fF
+proc pathmethod::wiring_fF {netlist net} {
+    set pieces [handcalc::pieces $netlist $net]
+    if {![llength $pieces]} {
+        error "unknown net $net in [dict get $netlist path]"
+    }
+    set on_net [dict create]
+    foreach piece $pieces {
+        dict set on_net $piece 1
+    }
+    set wiring 0.0
+    foreach capacitor [dict get $netlist capacitors] {
+        if {[dict exists $on_net [dict get $capacitor a]] != [dict exists $on_net [dict get $capacitor b]]} {
+            set wiring [expr {$wiring + [dict get $capacitor fF]}]
+        }
+    }
+    return $wiring
+}
+
+# Predict a driver's arrival at row63_out at one corner
+# Every stage of the driver costs tau (h + p_inv), with the 8-pair slice's
+# fitted tau and p_inv, and row 63's receiver one more stage whose load is
+# its own output wiring. The spine's resistance is left out, because its
+# met2 adds tens of ohms to the hundreds of the gates' own feed.
+proc pathmethod::predict {run driver corner sizes column_netlist} {
+    variable receiver_pairs
+    set drivers [sizing::read $sizes]
+    if {![dict exists $drivers $driver]} {
+        error "$sizes has no driver $driver"
+    }
+    set pairs [dict get $drivers $driver pairs]
+    set tau [figure::read $run fanout.slice_tau_ps $corner]
+    set p_inv [figure::read $run fanout.slice_p_inv $corner]
+    set c_unit [figure::read $run fanout.c_unit_fF $corner]
+    set load [figure::read $run column.load_fF $corner]
+
+    set efforts [pathmethod::efforts $pairs $load $c_unit]
+    set wiring [pathmethod::wiring_fF [handcalc::read_netlist $column_netlist] row63_out]
+    set receiver [expr {$wiring / ($receiver_pairs * $c_unit)}]
+    set delay [expr {[llength $pairs] * $p_inv + $receiver + $p_inv}]
+    foreach effort $efforts {
+        set delay [expr {$delay + $effort}]
+    }
+    return [dict create tau_ps $tau p_inv $p_inv efforts $efforts receiver_effort $receiver \
+        delay_tau $delay delay_ps [expr {$delay * $tau}]]
+}

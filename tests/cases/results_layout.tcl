@@ -1,0 +1,148 @@
+# Spine and rivals run folders laid out at test time
+
+namespace eval layout {
+    # session figures of every short name, the same at each corner
+    # inverting, upstream row 63 rise and fall, tree63 rise and fall, ramp
+    # row 63 rise and fall, skew, far-end slew, C_in rise and fall, charge
+    # per cycle (empty for a tile)
+    variable sessions {
+        clkbuf_16   {0  400  320  440  350  390  310  -5  300  8.2  8.1  1.0}
+        chain4      {0  134  136  170  160  128  132  -2  100  8.0  7.9  1.6}
+        tile_chain4 {0  140  142  176  166  134  138  20   98  8.0  7.9  {}}
+        inv1        {1 1200  900 1230  930 1190  890  40 1500  8.0  7.9  0.9}
+        chain2      {0  480  320  510  352  470  310  -4  240  8.0  7.9  1.1}
+        chain3      {1  300  330  340  360  296  326  -3  120  8.0  7.9  1.4}
+        inv_large   {1  230  200  300  310  224  196  -4  230 65.0 64.0  1.0}
+        buf_16      {0  360  250  400  290  350  245  -6  390 14.3 14.2  1.1}
+        tile_inv1   {1 1210  910 1240  940 1200  900  45 1490  8.0  7.9  {}}
+        tile_chain2 {0  490  330  520  362  480  320  12  235  8.0  7.9  {}}
+        tile_chain3 {1  310  340  350  370  306  336  15  118  8.0  7.9  {}}
+    }
+    variable keys {inverting up_rise up_fall tree_rise tree_fall ramp_rise ramp_fall skew slew cin_rise cin_fall charge}
+
+    # bench of each short name, and the drivers that the rivals bench judges
+    variable benches {
+        spine {chain4 tile_chain4 clkbuf_16}
+        rivals {inv1 chain2 chain3 inv_large buf_16 clkbuf_16 tile_inv1 tile_chain2 tile_chain3}
+    }
+    variable judged {spine {chain4 {tile_chain4}} rivals {inv1 {tile_inv1} chain2 {tile_chain2}
+        chain3 {tile_chain3} inv_large {} buf_16 {}}}
+
+    # column and fanout figures
+    variable basics {column {load_fF 547.5 cin_kit_fF 7.5} fanout {slice_tau_ps 10 slice_p_inv 0.5 c_unit_fF 2.5}}
+}
+
+# Give one session's printed lines
+proc layout::session_lines {short values} {
+    variable keys
+    set lines {}
+    foreach key $keys value $values {
+        set $key $value
+    }
+    lappend lines "${short}_inverting = $inverting"
+    foreach drive {upstream ramp} {
+        foreach edge {rise fall} {
+            if {$drive eq "upstream"} {
+                set row63 [set up_$edge]
+            } else {
+                set row63 [set ramp_$edge]
+            }
+            lappend lines "${short}_${drive}_${edge}_row0_ps = [expr {$row63 - $skew}]" \
+                "${short}_${drive}_${edge}_row63_ps = $row63"
+            if {$drive eq "upstream"} {
+                lappend lines "${short}_${drive}_${edge}_tree63_ps = [set tree_$edge]"
+            }
+            lappend lines "${short}_${drive}_${edge}_skew_ps = $skew" "${short}_${drive}_${edge}_slew_far_ps = $slew"
+        }
+    }
+    lappend lines "${short}_cin_rise_fF = $cin_rise" "${short}_cin_fall_fF = $cin_fall"
+    if {$charge ne ""} {
+        lappend lines [format "%s_charge_rise_pC = %.4f" $short [expr {0.8 * $charge}]] \
+            [format "%s_charge_fall_pC = %.4f" $short [expr {0.2 * $charge}]] "${short}_charge_pC = $charge"
+    }
+    return $lines
+}
+
+# Give the judged lines of one driver, worked here apart from results.tcl
+proc layout::judged_lines {prefix own kit tiles} {
+    set ratio [expr {max([lindex $own 1] / double([lindex $kit 1]), [lindex $own 2] / double([lindex $kit 2]))}]
+    set skew [lindex $own 7]
+    set slew [lindex $own 8]
+    foreach tile $tiles {
+        if {abs([lindex $tile 7]) > abs($skew)} {
+            set skew [lindex $tile 7]
+        }
+        set slew [expr {max($slew, [lindex $tile 8])}]
+    }
+    return [list [format "%skit_ratio = %.4f" $prefix $ratio] "${prefix}skew_ps = $skew" \
+        "${prefix}slew_far_ps = $slew"]
+}
+
+# Lay out a run folder at every corner
+# changes: corner, short name, key and new value, applied before the judged
+# figures are worked. edits: bench, corner, printed name and new text, applied
+# to the printed lines afterwards, an empty text dropping the line.
+# basics: bench, name and value of column and fanout figures to replace.
+proc layout::run {name {changes {}} {edits {}} {basics {}}} {
+    variable sessions
+    variable keys
+    variable benches
+    variable judged
+    set run [makeDirectory $name]
+    set channel [open [file join $run report.json] w]
+    puts $channel {{"version": "1.6c", "name": "spine", "verdict": "OPEN", "figures": {}}}
+    close $channel
+
+    set figures $layout::basics
+    foreach {bench figure value} $basics {
+        dict set figures $bench $figure $value
+    }
+    foreach corner {tt ss ff} {
+        set values $sessions
+        foreach {where short key value} $changes {
+            if {$where eq $corner} {
+                set session [dict get $values $short]
+                lset session [lsearch -exact $keys $key] $value
+                dict set values $short $session
+            }
+        }
+        set logs {}
+        dict for {bench lines} $figures {
+            dict set logs $bench [lmap {figure value} $lines {set value "$figure = $value"}]
+        }
+        dict for {bench shorts} $benches {
+            set lines [list "session: $bench/$corner done"]
+            foreach short $shorts {
+                lappend lines {*}[layout::session_lines $short [dict get $values $short]]
+            }
+            dict for {short tiles} [dict get $judged $bench] {
+                set prefix [expr {$bench eq "spine" ? "" : "${short}_"}]
+                lappend lines {*}[layout::judged_lines $prefix [dict get $values $short] \
+                    [dict get $values clkbuf_16] [lmap tile $tiles {dict get $values $tile}]]
+            }
+            dict set logs $bench $lines
+        }
+        dict for {bench lines} $logs {
+            foreach {where_bench where name text} $edits {
+                if {$where_bench ne $bench || $where ne $corner} {
+                    continue
+                }
+                set index [lsearch -glob $lines "$name = *"]
+                if {$index < 0} {
+                    error "no line $name in the $bench log at $corner"
+                }
+                if {$text eq ""} {
+                    set lines [lreplace $lines $index $index]
+                } else {
+                    lset lines $index "$name = $text"
+                }
+            }
+            set folder [file join $run spec $bench $corner]
+            file mkdir $folder
+            set channel [open [file join $folder command.log] w]
+            puts $channel [join $lines \n]
+            close $channel
+        }
+    }
+    return $run
+}

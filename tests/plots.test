@@ -1,0 +1,143 @@
+# Driver plot tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+source [file join [file dirname [file normalize [info script]]] script.tcl]
+configure -tmpdir [scratch_folder] -verbose {pass error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+set project [file dirname $here]
+set script [file join $project study plots.tcl]
+source $script
+source [file join $cases results_layout.tcl]
+set column [file join $cases results_column]
+
+puts "plots: laying out spine and rivals runs in [temporaryDirectory]"
+
+# Compare numbers to a relative 1e-9
+proc approx {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {![string is double -strict $got] || abs($got - $want) > 1e-9 * abs($want)} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch approx approx
+
+# Run the plot script with PATH set to one folder, or as it is
+proc plot_with_path {run folder {path ""}} {
+    set saved $::env(PATH)
+    if {$path ne ""} {
+        set ::env(PATH) $path
+    }
+    catch {run_script $::script $run $::column $folder} result
+    set ::env(PATH) $saved
+    return $result
+}
+
+# The column here has H = 607.5 / 7.5 = 81, so the ideal chains of 1, 2 and 4
+# stages are exactly the drawn pairs in plots_sizes.tcl. With tau 10 ps,
+# p_inv 0.5 and a receiver effort of 0.75 / (3 x 2.5) = 0.1:
+#   N = 1: 81 + 0.5 + 0.1 + 0.5 = 82.1 tau, 821 ps
+#   N = 2: 2 (9 + 0.5) + 0.6 = 19.6 tau, 196 ps
+#   N = 4: 4 (3 + 0.5) + 0.6 = 14.6 tau, 146 ps
+test curve-hand {the curve gives the hand figures where the chains are exact} -body {
+    set run [layout::run plots_exact {} {} {column load_fF 607.5}]
+    dict values [plots::curve $run tt [file join $column spine_column64.spice] {1 2 4}]
+} -cleanup {
+    removeDirectory plots_exact
+} -match approx -result {821.0 196.0 146.0}
+
+test curve-predict {the curve equals pathmethod::predict at every drawn stage count} -body {
+    set run [layout::run plots_exact {} {} {column load_fF 607.5}]
+    set netlist [file join $column spine_column64.spice]
+    set sizes [file join $cases plots_sizes.tcl]
+    set curve [plots::curve $run tt $netlist {1 2 4}]
+    set unequal {}
+    foreach {cell count} {spine_inv1 1 spine_chain2 2 spine_chain4 4} {
+        set predicted [dict get [pathmethod::predict $run $cell tt $sizes $netlist] delay_ps]
+        if {![approx $predicted [dict get $curve $count]]} {
+            lappend unequal [list $count [dict get $curve $count] $predicted]
+        }
+    }
+    set unequal
+} -cleanup {
+    removeDirectory plots_exact
+} -result {}
+
+test curve-missing {a missing fanout figure fails the curve} -body {
+    set run [layout::run plots_short {} {fanout ss slice_p_inv {}}]
+    plots::curve $run ss [file join $column spine_column64.spice]
+} -cleanup {
+    removeDirectory plots_short
+} -returnCodes error -match glob -result {*has no figure slice_p_inv}
+
+test script-writes {a whole run gives three plots, each file printed} -setup {
+    set folder [makeDirectory plots_out]
+} -body {
+    cd $project
+    set run [layout::run plots_whole]
+    lassign [plot_with_path $run $folder] status output
+    list $status [lsort [lmap line [split $output \n] {
+        if {![regexp {^plots: wrote .*/(arrival_\w+\.svg)$} $line -> name]} continue
+        set name
+    }]] [llength [glob -directory $folder *.svg]]
+} -cleanup {
+    cd $here
+    removeDirectory plots_whole
+    removeDirectory plots_out
+} -result {0 {arrival_area.svg arrival_energy.svg arrival_stages.svg} 3}
+
+test script-missing-figure {the script fails on a run without one figure} -setup {
+    set folder [makeDirectory plots_out]
+} -body {
+    cd $project
+    set run [layout::run plots_short {} {rivals ff buf_16_charge_pC {}}]
+    plot_with_path $run $folder
+} -cleanup {
+    cd $here
+    removeDirectory plots_short
+    removeDirectory plots_out
+} -match glob -result {1 {plots: *has no figure buf_16_charge_pC}}
+
+test script-no-gnuplot {the script fails when gnuplot is not on PATH} -setup {
+    set folder [makeDirectory plots_out]
+    set bare [makeDirectory plots_bare_path]
+} -body {
+    cd $project
+    set run [layout::run plots_whole]
+    plot_with_path $run $folder $bare
+} -cleanup {
+    cd $here
+    removeDirectory plots_whole
+    removeDirectory plots_out
+    removeDirectory plots_bare_path
+} -result {1 {plots: gnuplot is not installed, so the drivers cannot be plotted}}
+
+test script-gnuplot-fails {the script fails when gnuplot exits with an error} -setup {
+    set folder [makeDirectory plots_out]
+    set stand_in [makeDirectory plots_stand_in]
+    set fake [makeFile "#!/bin/sh\necho 'stand-in gnuplot refused the script' >&2\nexit 1" gnuplot $stand_in]
+    file attributes $fake -permissions 0755
+} -body {
+    cd $project
+    set run [layout::run plots_whole]
+    plot_with_path $run $folder $stand_in
+} -cleanup {
+    cd $here
+    removeDirectory plots_whole
+    removeDirectory plots_out
+    removeDirectory plots_stand_in
+} -match glob -result {1 {plots: gnuplot failed on *plots.gp: stand-in gnuplot refused the script*}}
+
+test script-usage {the script wants three folders} -body {
+    run_script $script only_one
+} -result {2 {usage: tclsh study/plots.tcl RUN_FOLDER EXTRACTED_FOLDER PLOT_FOLDER}}
+
+cleanupTests

@@ -18,10 +18,10 @@ Every cell is built from full-custom slices of 2.72 um pitch, one sky130_fd_sc_h
 | spine_chain3 | rival driver, three tapered inverters (output Y) | 3, 13, 52 | 17.32 um wide, three slices |
 | spine_chain4 | rival driver, four tapered inverters (output X), the chosen driver | 3, 9, 26, 73 | 25.24 um wide, three slices |
 | spine_inv_large | reference driver, one inverter of chain2's last stage (output Y) | 26 | 6.32 um wide, three slices |
+| spine_tile_inv1 .. spine_tile_chain4 | a rival and the column placed side by side as drawn, with ports A, VDD and VSS | | the driver's width plus 3.08 um, by 174.56 um |
 
 In the two-input templates the series devices take four fingers in one diffusion and the parallel devices one finger each in the other. A is fed by a poly contact at stripe 1 and B at stripe 4 of the slice, each under its own met2 stripe, and Y is the met2 stripe at the right edge.
 
-The tiles, each a driver abutted to the column, are not drawn yet.
 
 A drawn cell's LEF, its Liberty area and signoff's CELL.area_um2 include half a rail at each edge, so one slice is 3.20 um tall, while the kit's Liberty files give its cells' area on the bare 2.72 um row. The results page therefore gives every area on both terms, with half rails and on the kit's terms (the width times 2.72 um for each slice), and clkbuf_16's area on both terms beside them. Compare a drawn cell with a kit cell only on the kit's terms.
 
@@ -72,6 +72,45 @@ Two faults are planted in the drivers by `signoff run` as [[fault]] entries. Eac
 | removed_finger_contact | all five | drops the n-diffusion contact of the first drain stripe of the last stage in the bottom slice |
 | cut_inner_node | chain2, chain3, chain4 | removes the via from stage 1's output strap to the stripe that it shares with stage 2, so stage 2's gates float |
 
+## Tiles
+
+A tile places one rival (spine_inv1 to spine_chain4) and spine_column64 as drawn, the column's spine stripe over the driver's output stripe, so the joint is checked by DRC and LVS and simulated after extraction. Both are instances of the signed-off cells, and the tile adds only its ports, painted over the driver's own metal: A on the lowest part of the input stripe, and VSS and VDD on the bottom slice's rails. Because the 64 receivers are alike, LVS of the flattened tile cannot tell their outputs apart, so the tile also names row0_out and row63_out on the column's output stripes of those rows, and the extracted netlist keeps the names. The schematics (schematic/spine_tile_*.spice) are written by study/schematic.tcl with the drivers' own, and instantiate the driver and the column. A tile has no output, so it has no logic view. The spine benches simulate it at every corner.
+
+## Spine benches
+
+The spine bench (benches/spine.tcl, bench `spine` in signoff/spine.toml) measures the chosen driver ([vars] top, spine_chain4) and clkbuf_16 on the column at tt, ss and ff, and the rivals bench (bench `rivals`) every other driver, spine_inv_large, sky130_fd_sc_hd__buf_16 and the other tiles. Each driver runs in an ngspice session of its own, in a pool of workers (a third of CHAR_WORKERS or of the cores, because signoff runs the three corners at once), on the netlists that `signoff extract` writes.
+
+| item | value |
+|---|---|
+| load | the extracted spine_column64, joined to the driver's output at A, on a supply of its own |
+| drive | an upstream stage of four spine_inv_unit instances, then the same 50 ps ramp (0 to 100 %) directly, in one session through two resistors swapped by `alter` |
+| window | 8 ns, input rising at 0.2 ns and falling at 4.2 ns |
+| tile | the chosen driver's tile in the spine bench and the other tiles in the rivals bench, each a session of its own on one supply |
+| steps | `.options klu reltol=1e-4 trtol=1` under a 100 ps cap, within 0.2 % of a 1 ps step on chain4 at tt |
+
+Every figure is named by the edge of the spine itself, so an inverting driver is compared with clkbuf_16 on like edges. The receivers invert, so the row outputs move the other way.
+
+| figure | meaning |
+|---|---|
+| S_D_E_row0_ps, S_D_E_row63_ps | from the driver's input at 50 % to row 0's or row 63's receiver output at 50 %, drive D (upstream or ramp), spine edge E (rise or fall) |
+| S_upstream_E_tree63_ps | the same arrival at row 63, from the upstream stage's own input |
+| S_D_E_skew_ps | row 63's arrival less row 0's |
+| S_D_E_slew_far_ps | 20 % to 80 % at the gate of row 63's receiver, the worst of its gate pieces |
+| S_cin_rise_fF, S_cin_fall_fF | charge over swing from the ramp, on the driver's input edges |
+| S_charge_rise_pC, S_charge_fall_pC, S_charge_pC | the driver's own supply charge in the half window of each spine edge, and over one cycle (upstream drive; the spine's charge is the driver's, the receivers' is not) |
+| S_inverting | 1 when the spine moves against the driver's input |
+| kit_ratio | the worse of the two like-edge ratios of the upstream-path arrivals at row 63 over clkbuf_16's |
+| skew_ps, slew_far_ps | the worst over both edges, both drives, and the joined netlist and the tile |
+| duty_pct | the difference of the upstream rise and fall arrivals at row 63 over their mean, as an absolute value |
+
+S is the cell's short name (chain4, clkbuf_16, tile_chain4). The spine bench prints kit_ratio, skew_ps, slew_far_ps and duty_pct for the chosen driver, and fails when its polarity differs from clkbuf_16's or when any measure fails, the tile's included. The rivals bench prints the same four figures with the rival's short name in front, and a rival whose measure fails is only noted.
+
+The gate of row 63's receiver has no name of its own, because the receiver's gate strap has resistance. benches/farend.tcl finds, in the extracted netlist, the devices with a diffusion terminal on row63_out (Magic does not tell drain from source) and gives the pieces of the one net that their gates lie on, and fails when there is no such device, when the gates lie on two nets, or when a line cannot be read.
+
+checks/tilecheck.tcl holds every tile's arrival at row 63 within 0.9 to 1.1 of its driver's on the joined netlist, on each edge at every corner, with the same polarity. The tile feeds the receivers through the column's rails from the driver's end, while the joined netlist gives the column a supply of its own, so the tiles come out 0 to 6 % slower.
+
+checks/pathcheck.tcl compares chain4's arrival at row 63 at tt with the path method's prediction from the 8-pair slice's fitted tau and p_inv (study/pathmethod.tcl), and checks/chargecheck.tcl compares chain4's supply charge on each spine edge with the column's load times the supply plus the capacitance of the driver's own nets that rise on that edge. `make study` writes the comparison to doc/results.rst and plots arrival against stage count, area and energy into build/study/.
+
 ## Views
 
 Every cell with logic has a Liberty model at each corner of the specification, a Verilog model and a LEF abstract. They are committed, and `signoff run` checks that they equal the ones that make check builds again.
@@ -115,7 +154,7 @@ Run the study on the default column of 64 rows:
 
     make study
 
-For now this builds, extracts, characterises and benches the cells in the table above, the drivers included. It prints the fanout fits, the table of the best stage count against path effort and the H = 64 example, and plots each fit (delay against h, the points and the line) into build/study/. It also draws a scratch slice of 25 pairs with the gate feed of an earlier commit and with the current one, and compares their delays (`make gatefeed` runs that part alone). The figures, with the runs that made them, are written to doc/results.rst.
+This builds, extracts, characterises and benches the cells in the table above, the drivers and tiles included. It prints the fanout fits, the table of the best stage count against path effort and the H = 64 example, and plots each fit (delay against h, the points and the line) into build/study/. It also draws a scratch slice of 25 pairs with the gate feed of an earlier commit and with the current one, and compares their delays (`make gatefeed` runs that part alone). The figures, with the runs that made them, are written to doc/results.rst.
 
 After a change to the templates or the column that moves their figures, run `make check` and then `make sizes`, which sizes the drivers again from that run. Commit layout/sizes.tcl and the schematics that it rewrites, and rebuild the drivers' views with `make update`.
 
@@ -123,7 +162,7 @@ Run the tests and sign-off:
 
     make check
 
-The tcltest suite must pass first. At the end, make check prints how many ngspice sessions the project's own code ran, their CPU time and the largest peak memory of one session. It also counts the sessions that signoff ran itself and gives the CPU time of the whole signoff run, all its tools included, because signoff keeps no time for each session.
+The tcltest suite must pass first. At the end, make check prints how many ngspice sessions the project's own code ran, their CPU time and the largest peak memory of one session. It also counts the sessions that signoff ran itself and gives the CPU time of the whole signoff run, all its tools included, because signoff keeps no time for each session. The project's benches (column, fanout, spine and rivals) run inside that signoff run, so their sessions are logged under signoff/ and their time is counted once, in the whole run's.
 
 ## Sign-off
 
