@@ -143,7 +143,7 @@ proc chargecheck::run {run extracted} {
     set failed {}
     foreach row [dict get $compared rows] {
         dict with row {
-            set text [format "%s %.4f pC measured, %.4f pC by hand, ratio %.3f, band %g to %g" \
+            set text [format "%s %.4f pC measured, %.4f pC from C V, ratio %.3f, band %g to %g" \
                 $figure $measured $hand $ratio {*}$band]
             if {$verdict eq "pass"} {
                 say "$text, passes"

@@ -692,6 +692,24 @@ proc results::answer {all bar top} {
         [dict get $best area] [dict get $kit area] [expr {[dict get $best charge] / [dict get $kit charge]}] \
         [dict get $best charge] [dict get $kit charge]]
 
+    # Name the best driver of clkbuf_16's polarity when the winner inverts
+    set polarity {}
+    if {[dict get $best inverting] != [dict get $kit inverting]} {
+        set alike ""
+        foreach row [dict get $all tt] {
+            if {[dict get $row cell] in [dict keys $sizing::rivals] && [dict get $row inverting] == [dict get $kit inverting]
+                    && ($alike eq "" || [dict get $row ratio] < [dict get $alike ratio])} {
+                set alike $row
+            }
+        }
+        set polarity "[dict get $best cell] inverts and clkbuf_16 does not, so it can take clkbuf_16's place only\
+            where the tree above can absorb the inversion."
+        if {$alike ne ""} {
+            append polarity [format " Of the drivers of clkbuf_16's polarity, %s has the lowest ratio at tt (%.3f)." \
+                [dict get $alike cell] [dict get $alike ratio]]
+        }
+    }
+
     # Note a driver outside the input budget that beats the winner at tt
     set outside {}
     foreach row [dict get $all tt] {
@@ -726,7 +744,7 @@ proc results::answer {all bar top} {
     set third "The specification's binding row [dict get $bar name] holds spine.kit_ratio at most\
         [dict get $bar max] at [results::series [dict get $bar corners]]. The chosen driver $top has a ratio\
         of [results::series $quoted], so it $verdict."
-    return [list $first $second {*}$outside $third]
+    return [list $first $second {*}$polarity {*}$outside $third]
 }
 
 # Write the drivers on the column, a table a corner, with the H = 64 example and the answer

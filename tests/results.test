@@ -255,7 +255,7 @@ test column-rows {every driver of sizes.tcl, clkbuf_16 and buf_16 get a row, und
 #     receiver 0.75 / (3 x 2.5) = 0.1
 #     4 x 0.5 + 11.6966 + 0.1 + 0.5 = 14.2966 tau, so 142.97 ps
 #   error: the ramp's mean is (128 + 132) / 2 = 130 ps, and 142.97 / 130 - 1 = +9.97 %
-test column-chain4 {chain4's row holds its figures, the ratio and the error worked by hand} -body {
+test column-chain4 {chain4's row holds its figures, the ratio and the error as worked out above} -body {
     cd $project
     lassign [lef::size lef/spine_chain4.lef spine_chain4] width
     set want [list 4 non-inverting 8.00 [format %.3f [expr {$width * 3 * 2.72}]] 134.0 136.0 "170.0 (rise)" \
@@ -388,6 +388,18 @@ test column-answer-outside {a faster driver outside the input budget is named wi
 } -cleanup {
     cd $here
 } -result {0 1}
+
+# chain3 at 100 ps on both edges gives max(100 / 400, 100 / 320) = 0.3125 at
+# tt, under chain4's 0.425, but chain3 inverts and clkbuf_16 does not
+test column-answer-polarity {an inverting winner is named as such, beside the best of clkbuf_16's polarity} -body {
+    cd $project
+    set text [lindex [column_lines {tt chain3 up_rise 100 tt chain3 up_fall 100}] end]
+    list [string match "*spine_chain3 inverts and clkbuf_16 does not, so it can take clkbuf_16's place only*" $text] \
+        [string match "*Of the drivers of clkbuf_16's polarity, spine_chain4 has the lowest ratio at tt (0.425).*" $text] \
+        [string match "*inverts and clkbuf_16 does not*" [lindex $::base end]]
+} -cleanup {
+    cd $here
+} -result {1 1 0}
 
 test column-area-report {a run whose area figure disagrees with the LEF fails} -body {
     cd $project
