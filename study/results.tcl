@@ -541,6 +541,8 @@ proc results::row {context cell corner {store ""}} {
         lappend others [results::cached sessions $run [results::bench_of $tile $top] [spine::short $tile] $corner]
     }
     set judged [spine::judge $own $reference $others]
+    set skew_from [expr {abs([dict get $judged skew_ps]) > abs([dict get [spine::judge $own $reference {}] skew_ps])
+        ? "tile" : "joined"}]
     set ratios {}
     foreach edge {rise fall} {
         lappend ratios [expr {double([dict get $own upstream $edge row63_ps])
@@ -588,7 +590,7 @@ proc results::row {context cell corner {store ""}} {
         area [dict get $areas $cell] \
         rise [dict get $own upstream rise row63_ps] fall [dict get $own upstream fall row63_ps] \
         arrival $arrival arrival_edge $arrival_edge tree $tree tree_edge $tree_edge \
-        skew [dict get $judged skew_ps] slew [dict get $judged slew_far_ps] \
+        skew [dict get $judged skew_ps] skew_from $skew_from slew [dict get $judged slew_far_ps] \
         charge [figure::read $run $bench.${short}_charge_pC $corner] \
         ratio $ratio ratio_edge $ratio_edge ramp $ramp predicted $predicted error $error]
 }
@@ -772,6 +774,22 @@ proc results::column {run extracted} {
         again, so every ratio is taken against the %s session of the same bench. The figures were made by %s." \
         $spine::copies $spine::upstream [expr {$spine::ramp * 1e3}] $spine::window $top $kit_cell $kit_cell \
         $kit_cell [results::run_line $run]]
+    set from_tile {}
+    set from_joined {}
+    foreach corner $corners {
+        foreach row [dict get $all $corner] {
+            if {[string match spine_* [dict get $row cell]] && [spine::drawn_tile [dict get $row cell]]} {
+                lappend from_[dict get $row skew_from] "[dict get $row cell] at $corner"
+            }
+        }
+    }
+    set skew_text [expr {[llength $from_joined]
+        ? "The skew of a driver that has a tile is its tile's, except for [results::series $from_joined]."
+        : "In this run the skew of every driver that has a tile is its tile's."}]
+    lappend lines "" "A tile feeds its receivers through the column's own rails from the driver's end, while the\
+        joined netlist gives the column a supply of its own, so the far rows of a tile switch later. $skew_text\
+        On the joined netlist the met2 spine adds tens of ohms to the hundreds of each receiver's own gate\
+        feed, so there the far and near rows switch within a few ps of each other."
     lappend lines "" "Both kit cells are buffers of two stages. A drawn cell's area is given on the kit's terms\
         (the width times 2.72 um a slice) and a kit cell's is its Liberty area, so you can compare the two\
         like for like. The tables take their columns from the bench figures below, in which S is a cell's\

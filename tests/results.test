@@ -401,6 +401,17 @@ test column-answer-polarity {an inverting winner is named as such, beside the be
     cd $here
 } -result {1 1 0}
 
+# Every laid-out tile's skew is larger than its driver's own, until chain2's
+# own skew at ss is made -40 ps against its tile's 12 ps
+test column-skew-tiles {the page says whether each driver's skew is its tile's} -body {
+    cd $project
+    list [llength [lsearch -all -glob $::base "*In this run the skew of every driver that has a tile is its tile's.*"]] \
+        [llength [lsearch -all -glob [column_lines {ss chain2 skew -40}] \
+            "*The skew of a driver that has a tile is its tile's, except for spine_chain2 at ss.*"]]
+} -cleanup {
+    cd $here
+} -result {1 1}
+
 test column-area-report {a run whose area figure disagrees with the LEF fails} -body {
     cd $project
     set run [layout::run results_column_run]
