@@ -6,6 +6,7 @@ source [file join $spine_here farend.tcl]
 source [file join [file dirname $spine_here] char pool.tcl]
 source [file join [file dirname $spine_here] char measure.tcl]
 source [file join [file dirname $spine_here] study sizing.tcl]
+source [file join [file dirname $spine_here] study schematic.tcl]
 
 namespace eval spine {
     variable column spine_column64
@@ -43,7 +44,7 @@ proc spine::short {cell} {
 
 # Give the tile of a drawn driver
 proc spine::tile {driver} {
-    return spine_tile_[spine::short $driver]
+    return [schematic::tile_name $driver]
 }
 
 # Give the sessions of one bench: spine holds the chosen driver, its tile

@@ -34,7 +34,7 @@ proc chargecheck::nets {count} {
     for {set stage 1} {$stage < $count} {incr stage} {
         lappend nets stage$stage [expr {($count - $stage) % 2 ? "fall" : "rise"}]
     }
-    lappend nets [expr {$count % 2 ? "Y" : "X"}] rise
+    lappend nets [schematic::output $count] rise
     return $nets
 }
 
@@ -53,7 +53,7 @@ proc chargecheck::hand {netlist count vdd load_rise_fF} {
     set output [lindex [nets $count] end-1]
     foreach {net edge} [nets $count] {
         if {$net eq $output} {
-            set wiring [pathmethod::wiring_fF $netlist $net]
+            set wiring [handcalc::wiring_fF $netlist $net]
             set load [dict create gate_fF 0.0 wiring_fF $wiring total_fF $wiring]
         } else {
             set load [handcalc::net_load $netlist $net]

@@ -230,17 +230,27 @@ proc handcalc::net_load {netlist net} {
         error "no gate on net $net in [dict get $netlist path]"
     }
 
-    # Add the wiring that leaves the net
+    set wiring [wiring_fF $netlist $net]
+    return [dict create gate_fF $gate wiring_fF $wiring total_fF [expr {$gate + $wiring}]]
+}
+
+# Sum the wiring capacitance that leaves a net, in fF
+proc handcalc::wiring_fF {netlist net} {
+    set pieces [pieces $netlist $net]
+    if {![llength $pieces]} {
+        error "unknown net $net in [dict get $netlist path]"
+    }
+    set on_net [dict create]
+    foreach piece $pieces {
+        dict set on_net $piece 1
+    }
     set wiring 0.0
     foreach capacitor [dict get $netlist capacitors] {
-        set a_on [dict exists $on_net [dict get $capacitor a]]
-        set b_on [dict exists $on_net [dict get $capacitor b]]
-        if {$a_on != $b_on} {
+        if {[dict exists $on_net [dict get $capacitor a]] != [dict exists $on_net [dict get $capacitor b]]} {
             set wiring [expr {$wiring + [dict get $capacitor fF]}]
         }
     }
-
-    return [dict create gate_fF $gate wiring_fF $wiring total_fF [expr {$gate + $wiring}]]
+    return $wiring
 }
 
 # Check a measured load against the hand figure

@@ -26,25 +26,6 @@ proc pathmethod::efforts {pairs load_fF c_unit_fF} {
     return $efforts
 }
 
-# Give the wiring capacitance that leaves a net with no gate on it, in fF
-proc pathmethod::wiring_fF {netlist net} {
-    set pieces [handcalc::pieces $netlist $net]
-    if {![llength $pieces]} {
-        error "unknown net $net in [dict get $netlist path]"
-    }
-    set on_net [dict create]
-    foreach piece $pieces {
-        dict set on_net $piece 1
-    }
-    set wiring 0.0
-    foreach capacitor [dict get $netlist capacitors] {
-        if {[dict exists $on_net [dict get $capacitor a]] != [dict exists $on_net [dict get $capacitor b]]} {
-            set wiring [expr {$wiring + [dict get $capacitor fF]}]
-        }
-    }
-    return $wiring
-}
-
 # Predict a driver's arrival at row63_out at one corner
 # Every stage of the driver costs tau (h + p_inv), with the 8-pair slice's
 # fitted tau and p_inv, and row 63's receiver one more stage whose load is
@@ -63,7 +44,7 @@ proc pathmethod::predict {run driver corner sizes column_netlist} {
     set load [figure::read $run column.load_fF $corner]
 
     set efforts [pathmethod::efforts $pairs $load $c_unit]
-    set wiring [pathmethod::wiring_fF [handcalc::read_netlist $column_netlist] row63_out]
+    set wiring [handcalc::wiring_fF [handcalc::read_netlist $column_netlist] row63_out]
     set receiver [expr {$wiring / ($receiver_pairs * $c_unit)}]
     set delay [expr {[llength $pairs] * $p_inv + $receiver + $p_inv}]
     foreach effort $efforts {

@@ -35,7 +35,7 @@ proc plots::curve {run corner netlist {counts ""}} {
         error "column.cin_kit_fF at $corner is $cin, not a positive capacitance"
     }
     set total [expr {double($load) / $cin}]
-    set wiring [pathmethod::wiring_fF [handcalc::read_netlist $netlist] row63_out]
+    set wiring [handcalc::wiring_fF [handcalc::read_netlist $netlist] row63_out]
     set receiver [expr {$wiring / ($pathmethod::receiver_pairs * $c_unit)}]
 
     set points {}

@@ -79,6 +79,15 @@ test continuation-1 {devices and a capacitor split over lines are read whole} -b
         + [expected_gate sky130_fd_pr__pfet_01v8_hvt 1.0 0.15]}] \
     0.4]
 
+# Wiring alone, as the output of a driver has it
+test wiring-only {the wiring of A alone is the capacitors that leave it} -body {
+    handcalc::wiring_fF [handcalc::read_netlist [file join $cases inverter_split.spice]] A
+} -match approx -result $split_wiring
+
+test wiring-unknown {the wiring of an unknown net fails} -body {
+    handcalc::wiring_fF [handcalc::read_netlist [file join $cases inverter_split.spice]] B
+} -returnCodes error -match glob -result {unknown net B in *}
+
 # Faulty nets and files
 test net-1 {an unknown net fails} -body {
     load_of inverter_split.spice B

@@ -268,7 +268,7 @@ test pathcheck-other-cell {a netlist of another cell fails} -body {
 # Its row63_out must carry wiring, and the receiver's effort is that wiring
 # over 3 pairs of the case's 1 fF.
 test pathcheck-real-column {the extracted column gives a receiver effort of its wiring over 3 fF} -constraints extracted -body {
-    set wiring [pathmethod::wiring_fF [handcalc::read_netlist $real_column] row63_out]
+    set wiring [handcalc::wiring_fF [handcalc::read_netlist $real_column] row63_out]
     set compared [pathcheck::compare [fake_run] [file dirname $real_column]]
     list [expr {$wiring > 0}] [expr {abs([dict get $compared prediction receiver_effort] - $wiring / 3.0) < 1e-12}]
 } -cleanup {
