@@ -7,7 +7,7 @@ DRIVERS := spine_inv1 spine_chain2 spine_chain3 spine_chain4 spine_inv_large
 LOGIC := $(TEMPLATES) $(DRIVERS)
 TILES := spine_tile_inv1 spine_tile_chain2 spine_tile_chain3 spine_tile_chain4
 CELLS := $(LOGIC) spine_column64 $(TILES)
-KIT := sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__buf_16
+KIT := sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__buf_16 sky130_fd_sc_hd__dlclkp_4
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SLICES := layout/slice.tcl layout/cell.tcl
 SESSIONS := build/sessions.tsv
@@ -36,12 +36,21 @@ $(DRIVERS:%=build/gds/%.gds): layout/sizes.tcl
 # A tile places the drawn driver and column
 $(TILES:%=build/gds/%.gds): build/gds/spine_tile_%.gds: build/gds/spine_%.gds build/gds/spine_column64.gds
 
-extract: build/extracted/.done
+extract: build/extracted/.done $(KIT:%=build/kit/%.spice)
 
 build/extracted/.done: $(CELLS:%=build/gds/%.gds) $(CELLS:%=schematic/%.spice) $(CONFIG)
 	@echo "extract: $(CELLS) $(KIT)"
 	@signoff extract $(CONFIG) $(CELLS) $(KIT)
 	@touch $@
+
+# Extract a kit cell with resistance from its .mag view
+build/kit/%.spice: layout/kit_rc.tcl
+	@mkdir -p build/logs build/kit
+	@echo "extract: $* with resistance"
+	@rm -f $@
+	@KIT_CELL=$* $(MAGIC) $< > build/logs/kit.$*.txt 2>&1 < /dev/null
+	@grep -q "^writing $*" build/logs/kit.$*.txt && test -s $@ \
+		|| { tail -n 20 build/logs/kit.$*.txt; echo "extract: $* was not written with resistance"; exit 1; }
 
 # Run the fanout and column benches alone and print their figures
 fits: extract

@@ -151,6 +151,45 @@ proc bench::short_net {text cell copy net} {
     error "found no whole subcircuit $cell"
 }
 
+# Copy one subcircuit under a new name, so that two extractions of a cell
+# can sit in one deck
+proc bench::renamed {text cell copy} {
+    foreach name [list $cell $copy] {
+        if {![regexp {^\w+$} $name]} {
+            error "'$name' is not a plain cell name"
+        }
+    }
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside} {
+            if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+                set inside 1
+                lappend lines [regsub -nocase "^(\\.subckt\\s+)$cell" $line "\\1$copy"]
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            lappend lines ".ends $copy"
+            return [join $lines \n]\n
+        }
+        if {[regexp -nocase {^\.subckt\s} $line]} {
+            error "subcircuit $cell holds another .subckt before its .ends"
+        }
+        lappend lines $line
+    }
+    error "found no whole subcircuit $cell"
+}
+
+# Give the project's extraction with resistance of a kit cell, renamed CELL_rc
+proc bench::kit_rc {folder cell} {
+    set path [file join $folder $cell.spice]
+    if {![file isfile $path]} {
+        error "no netlist with resistance at $path; run make extract"
+    }
+    return [bench::renamed [bench::slurp $path] $cell ${cell}_rc]
+}
+
 # Accept plain finite numbers only, so nan and inf fail
 proc bench::number {value} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
