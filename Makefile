@@ -114,7 +114,6 @@ report:
 	tclsh checks/fitcheck.tcl build/signoff/spine build/lib/spine_tt.lib
 	tclsh checks/pathcheck.tcl build/signoff/spine build/extracted
 	tclsh checks/chargecheck.tcl build/signoff/spine build/extracted
-	tclsh checks/tilecheck.tcl build/signoff/spine
 	tclsh study/sessions.tcl $(SESSIONS) build/signoff/spine build/logs/signoff.time
 
 study: fresh layout extract lib views

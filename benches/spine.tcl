@@ -13,6 +13,9 @@ namespace eval spine {
     variable reference sky130_fd_sc_hd__clkbuf_16
     variable kit {sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__buf_16}
     variable upstream spine_inv_unit
+
+    # the project's extractions of the kit cells with resistance
+    variable kit_rc build/kit
     variable copies 4
 
     # input edges and window, in ns
@@ -47,9 +50,12 @@ proc spine::tile {driver} {
     return [schematic::tile_name $driver]
 }
 
-# Give the sessions of one bench: spine holds the chosen driver, its tile
-# and clkbuf_16, rivals every other driver and tile with clkbuf_16 again
-# for the ratios
+# Give the sessions of one bench
+# spine holds the chosen driver, its tile and clkbuf_16. rivals holds every
+# driver and every tile, the chosen driver's included, because a tile is
+# judged against its own driver in the same bench, and clkbuf_16 again for
+# the ratios. Every kit cell runs twice, on signoff's netlist and on the
+# project's extraction with resistance (named CELL_rc).
 proc spine::sessions {bench top drivers} {
     variable reference
     variable kit
@@ -58,20 +64,16 @@ proc spine::sessions {bench top drivers} {
     }
     switch -- $bench {
         spine {
-            set cells [list $top $reference]
+            set cells [list $top]
+            set kits [list $reference]
             set tiles [list [spine::tile $top]]
         }
         rivals {
-            set cells {}
+            set cells $drivers
+            set kits [concat [lrange $kit 1 end] $reference]
             set tiles {}
             foreach driver $drivers {
-                if {$driver ne $top} {
-                    lappend cells $driver
-                }
-            }
-            lappend cells {*}[lrange $kit 1 end] $reference
-            foreach driver $drivers {
-                if {$driver ne $top && [spine::drawn_tile $driver]} {
+                if {[spine::drawn_tile $driver]} {
                     lappend tiles [spine::tile $driver]
                 }
             }
@@ -82,12 +84,24 @@ proc spine::sessions {bench top drivers} {
     }
     set sessions {}
     foreach cell $cells {
-        lappend sessions [dict create cell $cell kind [expr {$cell in $kit ? "kit" : "driver"}]]
+        lappend sessions [dict create name $cell cell $cell kind driver]
+    }
+    foreach cell $kits {
+        lappend sessions [dict create name $cell cell $cell kind kit netlist signoff] \
+            [dict create name ${cell}_rc cell $cell kind kit netlist rc]
     }
     foreach cell $tiles {
-        lappend sessions [dict create cell $cell kind tile]
+        lappend sessions [dict create name $cell cell $cell kind tile]
     }
     return $sessions
+}
+
+# Give the name under which a session's figures are kept
+proc spine::name {session} {
+    if {[dict exists $session name]} {
+        return [dict get $session name]
+    }
+    return [dict get $session cell]
 }
 
 # Tell whether a driver has a tile (the rivals do, spine_inv_large does not)
@@ -134,13 +148,20 @@ proc spine::deck {session corner header netlist probes} {
     set kind [dict get $session kind]
 
     set edges "0 0 ${rise_at}n 0 [expr {$rise_at + $ramp}]n {vdd} ${fall_at}n {vdd} [expr {$fall_at + $ramp}]n 0"
-    set lines [list "* $cell on $column at $corner" \
+    set lines [list "* [spine::name $session] on $column at $corner" \
         ".include \"$header\"" \
-        ".include \"$netlist\"" \
+        ".include \"$netlist\""]
+    if {[dict exists $session netlist] && [dict get $session netlist] eq "rc"} {
+        if {![dict exists $session include]} {
+            error "[spine::name $session] has no netlist with resistance to include"
+        }
+        lappend lines ".include \"[dict get $session include]\""
+    }
+    lappend lines \
         "Vin in 0 pwl($edges)" \
         "Vramp ramp 0 pwl($edges)" \
         "Vup up_vdd 0 {vdd}" \
-        "Vdrv drv_vdd 0 {vdd}"]
+        "Vdrv drv_vdd 0 {vdd}"
 
     # upstream stage, one instance a copy
     for {set copy 1} {$copy <= $copies} {incr copy} {
@@ -159,7 +180,7 @@ proc spine::deck {session corner header netlist probes} {
                 "Xcolumn spine col_vdd 0 $column"
         }
         kit {
-            lappend lines "Xdriver a 0 0 drv_vdd drv_vdd spine $cell" \
+            lappend lines "Xdriver a 0 0 drv_vdd drv_vdd spine [spine::name $session]" \
                 "Vcol col_vdd 0 {vdd}" \
                 "Xcolumn spine col_vdd 0 $column"
         }
@@ -373,14 +394,9 @@ proc spine::session_figures {name measured} {
     return $figures
 }
 
-# Judge one driver against the reference
-# The ratio is the worse of the two like edges of the spine on the upstream
-# path. Skew and far-end slew are the worst of both edges, both drives and
-# every netlist given (the joined one and the tile). The duty figure is the
-# difference of the upstream rise and fall arrivals over their mean, as an
-# absolute value.
-proc spine::judge {driver reference others} {
-    variable drives
+# Give the worse of the two like-edge ratios of the upstream-path arrivals
+# at row 63
+proc spine::ratio {driver reference} {
     set ratios {}
     foreach edge {rise fall} {
         set own [dict get $driver upstream $edge row63_ps]
@@ -390,6 +406,18 @@ proc spine::judge {driver reference others} {
         }
         lappend ratios [expr {double($own) / $kit}]
     }
+    return [tcl::mathfunc::max {*}$ratios]
+}
+
+# Judge one driver against the reference
+# The ratio is the worse of the two like edges of the spine on the upstream
+# path. Skew and far-end slew are the worst of both edges, both drives and
+# every netlist given (the joined one and the tile). The duty figure is the
+# difference of the upstream rise and fall arrivals over their mean, as an
+# absolute value.
+proc spine::judge {driver reference others} {
+    variable drives
+    set ratio [spine::ratio $driver $reference]
     set skews {}
     set slews {}
     foreach measured [concat [list $driver] $others] {
@@ -412,49 +440,104 @@ proc spine::judge {driver reference others} {
         }
     }
     return [dict create \
-        kit_ratio [tcl::mathfunc::max {*}$ratios] \
+        kit_ratio $ratio \
         skew_ps $skew \
         slew_far_ps [tcl::mathfunc::max {*}$slews] \
         duty_pct [expr {abs($rise - $fall) / (0.5 * ($rise + $fall)) * 100.0}]]
 }
 
+# Give each tile's ratio to its driver on the joined netlist, by spine edge
+# A tile is the driver and the column as drawn, so it must move the spine
+# the way its driver does.
+proc spine::tile_ratios {measured} {
+    set ratios {}
+    foreach tile [lsearch -all -inline -glob [dict keys $measured] spine_tile_*] {
+        set driver [regsub {^spine_tile_} $tile spine_]
+        if {![dict exists $measured $driver]} {
+            error "$tile has no measured driver $driver to compare with"
+        }
+        set own [dict get $measured $tile]
+        set joined [dict get $measured $driver]
+        if {[dict get $own inverting] != [dict get $joined inverting]} {
+            error "$tile [expr {[dict get $own inverting] ? "inverts" : "does not invert"}] but $driver [expr {[dict get $joined inverting] ? "does" : "does not"}]"
+        }
+        foreach edge {rise fall} {
+            set arrival [dict get $joined upstream $edge row63_ps]
+            if {!($arrival > 0)} {
+                error "$driver reaches row 63 on the spine's $edge edge in $arrival ps, not above zero"
+            }
+            dict set ratios $tile $edge [expr {double([dict get $own upstream $edge row63_ps]) / $arrival}]
+        }
+    }
+    return $ratios
+}
+
 # Give a bench's judged figures from its measured sessions
-# The spine bench fails when the chosen driver's polarity differs from the
-# reference's, and a rival that inverts is reported as inverting.
+# Drawn drivers are judged against clkbuf_16 on signoff's netlist
+# (kit_ratio) and on the project's extraction with resistance
+# (kit_ratio_rc), and a kit cell on each netlist against clkbuf_16 on the
+# same one. The spine bench fails when the chosen driver's polarity differs
+# from the reference's, and a rival that inverts is reported as inverting.
+# The rivals bench measures the chosen driver only for its tile.
 proc spine::verdicts {bench top measured} {
     variable reference
-    if {![dict exists $measured $reference]} {
-        error "the reference $reference was not measured"
+    foreach name [list $reference ${reference}_rc] {
+        if {![dict exists $measured $name]} {
+            error "the reference $name was not measured"
+        }
     }
     set kit [dict get $measured $reference]
+    set kit_rc [dict get $measured ${reference}_rc]
     set figures {}
     set drivers [lsearch -all -inline -not -glob [dict keys $measured] spine_tile_*]
-    foreach cell $drivers {
-        if {$cell eq $reference} {
+    foreach name $drivers {
+        if {$name in [list $reference ${reference}_rc] || ($bench eq "rivals" && $name eq $top)} {
             continue
         }
-        set others {}
-        if {[string match spine_* $cell] && [dict exists $measured [spine::tile $cell]]} {
-            lappend others [dict get $measured [spine::tile $cell]]
+        set driver [dict get $measured $name]
+
+        # A kit cell on the netlist with resistance gives its like-for-like ratio only.
+        if {[regexp {^(sky130_\w+)_rc$} $name -> cell]} {
+            lappend figures [spine::short $cell]_kit_ratio_rc [spine::ratio $driver $kit_rc]
+            continue
         }
-        set judged [spine::judge [dict get $measured $cell] $kit $others]
+
+        set others {}
+        if {[string match spine_* $name] && [dict exists $measured [spine::tile $name]]} {
+            lappend others [dict get $measured [spine::tile $name]]
+        }
+        set judged [spine::judge $driver $kit $others]
+        set quantities {kit_ratio skew_ps slew_far_ps duty_pct}
+        if {[string match spine_* $name]} {
+            dict set judged kit_ratio_rc [spine::ratio $driver $kit_rc]
+            set quantities [linsert $quantities 1 kit_ratio_rc]
+        }
         if {$bench eq "spine"} {
-            if {$cell ne $top} {
-                error "the spine bench measured $cell, not only $top"
+            if {$name ne $top} {
+                error "the spine bench measured $name, not only $top"
             }
-            if {[dict get $measured $cell inverting] != [dict get $kit inverting]} {
-                error "$top [expr {[dict get $measured $cell inverting] ? "inverts" : "does not invert"}] but $reference [expr {[dict get $kit inverting] ? "does" : "does not"}]"
+            if {[dict get $driver inverting] != [dict get $kit inverting]} {
+                error "$top [expr {[dict get $driver inverting] ? "inverts" : "does not invert"}] but $reference [expr {[dict get $kit inverting] ? "does" : "does not"}]"
             }
             if {[llength $others] != 1} {
                 error "the spine bench has no tile of $top"
             }
-            foreach name {kit_ratio skew_ps slew_far_ps duty_pct} {
-                lappend figures $name [dict get $judged $name]
+            foreach quantity $quantities {
+                lappend figures $quantity [dict get $judged $quantity]
             }
         } else {
-            set name [spine::short $cell]
-            foreach quantity {kit_ratio skew_ps slew_far_ps duty_pct} {
-                lappend figures ${name}_$quantity [dict get $judged $quantity]
+            set short [spine::short $name]
+            foreach quantity $quantities {
+                lappend figures ${short}_$quantity [dict get $judged $quantity]
+            }
+        }
+    }
+
+    # every tile against its driver, once for each edge
+    if {$bench eq "rivals"} {
+        dict for {tile ratios} [spine::tile_ratios $measured] {
+            dict for {edge ratio} $ratios {
+                lappend figures [spine::short $tile]_${edge}_ratio $ratio tile_ratio $ratio
             }
         }
     }
@@ -466,7 +549,7 @@ proc spine::format_figure {name value} {
     if {[string match *_inverting $name]} {
         return "$name = $value"
     }
-    if {[string match *_ratio $name] || [string match *_pC $name]} {
+    if {[string match *_ratio $name] || [string match *_ratio_rc $name] || [string match *_pC $name]} {
         return [format "%s = %.4f" $name $value]
     }
     return [format "%s = %.3f" $name $value]
@@ -486,15 +569,23 @@ proc spine::main {bench top} {
     set jobs {}
     set sessions {}
     foreach session [spine::sessions $bench $top $drivers] {
-        set cell [dict get $session cell]
-        set run [file join $folder [spine::short $cell]]
+        set short [spine::short [spine::name $session]]
+        set run [file join $folder $short]
         file mkdir $run
+        if {[dict get $session kind] eq "kit" && [dict get $session netlist] eq "rc"} {
+            variable kit_rc
+            set include [file join $run kit_rc.spice]
+            set channel [open $include w]
+            puts -nonewline $channel [bench::kit_rc $kit_rc [dict get $session cell]]
+            close $channel
+            dict set session include $include
+        }
         set probes [spine::probes $session $text]
         set deck [file join $run deck.spice]
         set channel [open $deck w]
         puts -nonewline $channel [spine::deck $session $corner $header $netlist $probes]
         close $channel
-        lappend jobs [dict create label $bench/$corner/[spine::short $cell] deck $deck]
+        lappend jobs [dict create label $bench/$corner/$short deck $deck]
         lappend sessions [dict merge $session [dict create run $run probes $probes]]
     }
 
@@ -512,23 +603,27 @@ proc spine::main {bench top} {
 }
 
 # Measure every session and give the printed lines
-# A failed measure fails the spine bench, the tile's included, but is only
-# noted for a rival, whose figures are then left out.
+# A failed measure fails the spine bench. In the rivals bench it fails the
+# bench for a tile and for a driver with a tile, so that no tile passes
+# unmeasured, and is only noted for any other rival, whose figures are then
+# left out.
 proc spine::report {bench top sessions vdd} {
     set measured {}
     set lines {}
     foreach session $sessions {
+        set name [spine::name $session]
         set cell [dict get $session cell]
         if {[catch {spine::measure [dict get $session run] $session [dict get $session probes] $vdd} result]} {
-            if {$bench eq "spine"} {
-                error "$cell: $result"
+            set kind [dict get $session kind]
+            if {$bench eq "spine" || $kind eq "tile" || ($kind eq "driver" && [spine::drawn_tile $cell])} {
+                error "$name: $result"
             }
-            lappend lines "note: $cell not measured: $result"
+            lappend lines "note: $name not measured: $result"
             continue
         }
-        dict set measured $cell $result
-        foreach {name value} [spine::session_figures [spine::short $cell] $result] {
-            lappend lines [spine::format_figure $name $value]
+        dict set measured $name $result
+        foreach {figure value} [spine::session_figures [spine::short $name] $result] {
+            lappend lines [spine::format_figure $figure $value]
         }
     }
     foreach {name value} [spine::verdicts $bench $top $measured] {

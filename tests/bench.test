@@ -306,4 +306,40 @@ test fails-plain {a value line passes} -body {
     bench::fails "vout = 9.000000e-01"
 } -result 0
 
+# Renamed subcircuits
+test renamed-copy {a subcircuit is copied whole under its new name, the other left out} -body {
+    set text [bench::renamed [read_case short_net.spice] cell_rc cell_rc_copy]
+    set lines [split [string trim $text] \n]
+    list [lindex $lines 0] [lindex $lines end] [llength $lines] [regexp {cell_other} $text]
+} -result {{.subckt cell_rc_copy A Y VDD VSS} {.ends cell_rc_copy} 10 0}
+
+test renamed-missing {a cell that the text does not hold fails} -body {
+    bench::renamed [read_case short_net.spice] cell_none cell_copy
+} -returnCodes error -result {found no whole subcircuit cell_none}
+
+test renamed-open {a subcircuit with no .ends fails} -body {
+    bench::renamed [read_case short_net_open.spice] cell_rc cell_copy
+} -returnCodes error -result {found no whole subcircuit cell_rc}
+
+test renamed-nested {a .subckt inside the copied one fails} -body {
+    bench::renamed ".subckt cell_rc A Y\n.subckt inner A\n.ends inner\n.ends cell_rc\n" cell_rc cell_copy
+} -returnCodes error -result {subcircuit cell_rc holds another .subckt before its .ends}
+
+test renamed-bad-name {a copy name that is not a plain word fails} -body {
+    bench::renamed [read_case short_net.spice] cell_rc {cell rc}
+} -returnCodes error -result {'cell rc' is not a plain cell name}
+
+test kit-rc-missing {a kit cell with no netlist with resistance fails} -body {
+    bench::kit_rc [file join $cases nowhere] sky130_fd_sc_hd__clkbuf_16
+} -returnCodes error -match glob -result {no netlist with resistance at *nowhere/sky130_fd_sc_hd__clkbuf_16.spice; run make extract}
+
+test kit-rc-renamed {the netlist with resistance is renamed CELL_rc} -setup {
+    set folder [makeDirectory kit_rc]
+    makeFile ".subckt cell_kit A X\nR1 A X 10\n.ends cell_kit\n" cell_kit.spice $folder
+} -body {
+    lindex [split [bench::kit_rc $folder cell_kit] \n] 0
+} -cleanup {
+    removeDirectory kit_rc
+} -result {.subckt cell_kit_rc A X}
+
 cleanupTests

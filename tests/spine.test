@@ -274,40 +274,48 @@ proc polar {inverting {rise 300} {fall 300}} {
     return $result
 }
 
+set references [dict create sky130_fd_sc_hd__clkbuf_16 [polar 0] sky130_fd_sc_hd__clkbuf_16_rc [polar 0]]
+
 test polarity-differs {the chosen driver inverting while the reference does not fails} -body {
-    spine::verdicts spine spine_chain3 [dict create spine_chain3 [polar 1] spine_tile_chain3 [polar 1] \
-        sky130_fd_sc_hd__clkbuf_16 [polar 0]]
+    spine::verdicts spine spine_chain3 [dict merge [dict create spine_chain3 [polar 1] spine_tile_chain3 [polar 1]] \
+        $references]
 } -returnCodes error -result {spine_chain3 inverts but sky130_fd_sc_hd__clkbuf_16 does not}
 
-test polarity-same {a non-inverting chosen driver gives the four judged figures} -body {
-    dict keys [spine::verdicts spine spine_chain4 [dict create spine_chain4 [polar 0] \
-        spine_tile_chain4 [polar 0] sky130_fd_sc_hd__clkbuf_16 [polar 0]]]
-} -result {kit_ratio skew_ps slew_far_ps duty_pct}
+test polarity-same {a non-inverting chosen driver gives the judged figures, both ratios among them} -body {
+    dict keys [spine::verdicts spine spine_chain4 [dict merge [dict create spine_chain4 [polar 0] \
+        spine_tile_chain4 [polar 0]] $references]]
+} -result {kit_ratio kit_ratio_rc skew_ps slew_far_ps duty_pct}
 
 test spine-without-tile {the spine bench without the chosen driver's tile fails} -body {
-    spine::verdicts spine spine_chain4 [dict create spine_chain4 [polar 0] sky130_fd_sc_hd__clkbuf_16 [polar 0]]
+    spine::verdicts spine spine_chain4 [dict merge [dict create spine_chain4 [polar 0]] $references]
 } -returnCodes error -result {the spine bench has no tile of spine_chain4}
 
 # 300/400 and 225/300 are 0.75 on like edges, where unlike ones would give
 # 300/300 = 1.0 and 225/400 = 0.5625.
 test rivals-inverting {an inverting rival is judged on like edges and reported as inverting} -body {
     set figures [spine::verdicts rivals spine_chain4 [dict create spine_chain3 [polar 1 300 225] \
-        sky130_fd_sc_hd__clkbuf_16 [polar 0 400 300]]]
+        sky130_fd_sc_hd__clkbuf_16 [polar 0 400 300] sky130_fd_sc_hd__clkbuf_16_rc [polar 0 400 300]]]
     list [dict get [spine::session_figures chain3 [dict merge [polar 1] {cin_fF {rise 8 fall 8}}]] chain3_inverting] \
         [dict get $figures chain3_kit_ratio]
 } -match glob -result {1 0.75*}
 
-test sessions-spine {the spine bench runs the chosen driver, clkbuf_16 and the tile, one session each} -body {
+test sessions-spine {the spine bench runs the chosen driver, clkbuf_16 on both netlists and the tile} -body {
     lmap session [spine::sessions spine spine_chain4 {spine_inv1 spine_chain2 spine_chain3 spine_chain4 spine_inv_large}] {
-        list [dict get $session cell] [dict get $session kind]
+        list [spine::name $session] [dict get $session kind]
     }
-} -result {{spine_chain4 driver} {sky130_fd_sc_hd__clkbuf_16 kit} {spine_tile_chain4 tile}}
+} -result {{spine_chain4 driver} {sky130_fd_sc_hd__clkbuf_16 kit} {sky130_fd_sc_hd__clkbuf_16_rc kit} {spine_tile_chain4 tile}}
 
-test sessions-rivals {the rivals bench runs every other driver, both kit cells and the other tiles} -body {
+test sessions-rivals {the rivals bench runs every driver, both kit cells on both netlists and every tile} -body {
     lmap session [spine::sessions rivals spine_chain4 {spine_inv1 spine_chain2 spine_chain3 spine_chain4 spine_inv_large}] {
-        dict get $session cell
+        spine::name $session
     }
-} -result {spine_inv1 spine_chain2 spine_chain3 spine_inv_large sky130_fd_sc_hd__buf_16 sky130_fd_sc_hd__clkbuf_16 spine_tile_inv1 spine_tile_chain2 spine_tile_chain3}
+} -result {spine_inv1 spine_chain2 spine_chain3 spine_chain4 spine_inv_large sky130_fd_sc_hd__buf_16 sky130_fd_sc_hd__buf_16_rc sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__clkbuf_16_rc spine_tile_inv1 spine_tile_chain2 spine_tile_chain3 spine_tile_chain4}
+
+test sessions-kit-netlists {each kit cell runs once on each netlist} -body {
+    lmap session [lrange [spine::sessions spine spine_chain4 {spine_chain4}] 1 2] {
+        list [dict get $session cell] [dict get $session netlist]
+    }
+} -result {{sky130_fd_sc_hd__clkbuf_16 signoff} {sky130_fd_sc_hd__clkbuf_16 rc}}
 
 test sessions-unknown-top {a chosen driver that is not drawn fails} -body {
     spine::sessions spine spine_chain5 {spine_inv1 spine_chain4}
@@ -331,6 +339,18 @@ test deck-kit {clkbuf_16 takes its own port order on the same column} -body {
     regexp -line {^Xdriver a 0 0 drv_vdd drv_vdd spine sky130_fd_sc_hd__clkbuf_16$} $text
 } -result 1
 
+test deck-kit-rc {the netlist with resistance is included and instantiated under its own name} -body {
+    set text [spine::deck {name sky130_fd_sc_hd__clkbuf_16_rc cell sky130_fd_sc_hd__clkbuf_16 kind kit netlist rc
+        include run/kit_rc.spice} tt header.spice cells.spice $probes]
+    list [regexp -line {^\.include "run/kit_rc.spice"$} $text] [regexp -line {^\.include "cells.spice"$} $text] \
+        [regexp -line {^Xdriver a 0 0 drv_vdd drv_vdd spine sky130_fd_sc_hd__clkbuf_16_rc$} $text]
+} -result {1 1 1}
+
+test deck-kit-rc-missing {a session on the netlist with resistance and no file to include fails} -body {
+    spine::deck {name sky130_fd_sc_hd__clkbuf_16_rc cell sky130_fd_sc_hd__clkbuf_16 kind kit netlist rc} \
+        tt header.spice cells.spice $probes
+} -returnCodes error -result {sky130_fd_sc_hd__clkbuf_16_rc has no netlist with resistance to include}
+
 test deck-tile {a tile is one instance on the driver's supply} -body {
     set text [spine::deck {cell spine_tile_chain4 kind tile} tt header.spice cells.spice $probes]
     list [regexp -line {^Xtile a drv_vdd 0 spine_tile_chain4$} $text] [regexp {Xcolumn} $text]
@@ -348,6 +368,8 @@ test report-tile-fails {a tile that cannot be measured fails the spine bench} -s
     spine::report spine spine_chain4 [list \
         [dict create cell spine_chain4 kind driver run $driver probes $probes] \
         [dict create cell sky130_fd_sc_hd__clkbuf_16 kind kit run $reference probes $probes] \
+        [dict create name sky130_fd_sc_hd__clkbuf_16_rc cell sky130_fd_sc_hd__clkbuf_16 kind kit run $reference \
+            probes $probes] \
         [dict create cell spine_tile_chain4 kind tile run $tile probes $probes]] $vdd
 } -cleanup {
     foreach name {report_driver report_kit report_tile} {
@@ -355,7 +377,7 @@ test report-tile-fails {a tile that cannot be measured fails the spine bench} -s
     }
 } -returnCodes error -match glob -result {spine_tile_chain4: no waveform file at *ramp.txt}
 
-test report-rival-noted {a rival that cannot be measured is noted and the others reported} -setup {
+test report-rival-noted {a rival without a tile that cannot be measured is noted and the others reported} -setup {
     set good [drive_columns fall 0 {{200 210} {300 330}} {{0.10 0.20} {0.15 0.15}}]
     set ramp [drive_columns rise 0 {{300 330} {200 210}} {{0.20 0.10} {0.15 0.15}}]
     set reference [session_folder report_kit $good $ramp]
@@ -363,15 +385,109 @@ test report-rival-noted {a rival that cannot be measured is noted and the others
     set broken [makeDirectory report_broken]
 } -body {
     set lines [spine::report rivals spine_chain4 [list \
-        [dict create cell spine_inv1 kind driver run $broken probes $probes] \
+        [dict create cell spine_inv_large kind driver run $broken probes $probes] \
         [dict create cell spine_chain2 kind driver run $rival probes $probes] \
-        [dict create cell sky130_fd_sc_hd__clkbuf_16 kind kit run $reference probes $probes]] $vdd]
-    list [llength [lsearch -all -glob $lines {note: spine_inv1 not measured: *}]] \
-        [lsearch -inline -glob $lines {chain2_kit_ratio = *}] [llength [lsearch -all -glob $lines inv1_*]]
+        [dict create cell sky130_fd_sc_hd__clkbuf_16 kind kit run $reference probes $probes] \
+        [dict create name sky130_fd_sc_hd__clkbuf_16_rc cell sky130_fd_sc_hd__clkbuf_16 kind kit run $reference \
+            probes $probes]] $vdd]
+    list [llength [lsearch -all -glob $lines {note: spine_inv_large not measured: *}]] \
+        [lsearch -inline -glob $lines {chain2_kit_ratio = *}] [lsearch -inline -glob $lines {chain2_kit_ratio_rc = *}] \
+        [llength [lsearch -all -glob $lines inv_large_*]]
 } -cleanup {
     foreach name {report_kit report_rival report_broken} {
         removeDirectory $name
     }
-} -result {1 {chain2_kit_ratio = 1.0000} 0}
+} -result {1 {chain2_kit_ratio = 1.0000} {chain2_kit_ratio_rc = 1.0000} 0}
+
+# The rivals bench with every tile
+# Each session folder holds both drives of one laid-out driver. The tile
+# reaches row 63 10 ps later than its driver on each edge: 220/210 and
+# 340/330. chain2 against clkbuf_16 with resistance is 330/420 on the rise
+# and 210/350 on the fall.
+proc rivals_sessions {{skip ""}} {
+    global probes
+    set sessions {}
+    foreach {name cell kind arrivals} {
+        spine_chain2 spine_chain2 driver {{200 210} {300 330}}
+        spine_chain4 spine_chain4 driver {{200 210} {300 330}}
+        sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__clkbuf_16 kit {{300 300} {400 400}}
+        sky130_fd_sc_hd__clkbuf_16_rc sky130_fd_sc_hd__clkbuf_16 kit {{300 350} {400 420}}
+        spine_tile_chain2 spine_tile_chain2 tile {{200 220} {300 340}}
+        spine_tile_chain4 spine_tile_chain4 tile {{200 220} {300 340}}
+    } {
+        if {$name eq $skip} {
+            set folder [makeDirectory rivals_$name]
+            write_wave [file join $folder upstream.txt] \
+                [drive_columns fall 0 $arrivals {{0.10 0.20} {0.15 0.15}}]
+        } else {
+            set reversed [list [lindex $arrivals 1] [lindex $arrivals 0]]
+            set folder [session_folder rivals_$name [drive_columns fall 0 $arrivals {{0.10 0.20} {0.15 0.15}}] \
+                [drive_columns rise 0 $reversed {{0.20 0.10} {0.15 0.15}}]]
+        }
+        lappend sessions [dict create name $name cell $cell kind $kind run $folder probes $probes]
+    }
+    return $sessions
+}
+
+proc rivals_cleanup {} {
+    foreach name {spine_chain2 spine_chain4 sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__clkbuf_16_rc
+            spine_tile_chain2 spine_tile_chain4} {
+        removeDirectory rivals_$name
+    }
+}
+
+test rivals-tile-ratio {every tile, the chosen driver's included, gets its ratio on each edge} -body {
+    set lines [spine::report rivals spine_chain4 [rivals_sessions] $vdd]
+    list [lsearch -all -inline -regexp $lines {^tile_(\w+_)?ratio}] [lsearch -all -inline -glob $lines chain4_kit_ratio*] \
+        [lsearch -inline -glob $lines {chain2_kit_ratio_rc = *}]
+} -cleanup {
+    rivals_cleanup
+} -result [list [list "tile_chain2_rise_ratio = 1.0303" "tile_ratio = 1.0303" \
+    "tile_chain2_fall_ratio = 1.0476" "tile_ratio = 1.0476" \
+    "tile_chain4_rise_ratio = 1.0303" "tile_ratio = 1.0303" \
+    "tile_chain4_fall_ratio = 1.0476" "tile_ratio = 1.0476"] {} {chain2_kit_ratio_rc = 0.7857}]
+
+test rivals-tile-log-missing {a tile whose log is missing fails the rivals bench} -body {
+    spine::report rivals spine_chain4 [rivals_sessions spine_tile_chain2] $vdd
+} -cleanup {
+    rivals_cleanup
+} -returnCodes error -match glob -result {spine_tile_chain2: no waveform file at *ramp.txt}
+
+test rivals-driver-log-missing {a tile's driver whose log is missing fails the rivals bench} -body {
+    spine::report rivals spine_chain4 [rivals_sessions spine_chain4] $vdd
+} -cleanup {
+    rivals_cleanup
+} -returnCodes error -match glob -result {spine_chain4: no waveform file at *ramp.txt}
+
+test rivals-reference-rc-missing {the rivals bench without clkbuf_16 on the netlist with resistance fails} -body {
+    spine::report rivals spine_chain4 [rivals_sessions sky130_fd_sc_hd__clkbuf_16_rc] $vdd
+} -cleanup {
+    rivals_cleanup
+} -returnCodes error -result {the reference sky130_fd_sc_hd__clkbuf_16_rc was not measured}
+
+# Tile ratios on their own
+test tile-ratio-edges {each edge's ratio is the tile's arrival over its driver's, in either order} -body {
+    set ratios [spine::tile_ratios [dict create spine_chain3 [polar 1 300 200] spine_tile_chain3 [polar 1 330 190]]]
+    set swapped [spine::tile_ratios [dict create spine_chain3 [polar 1 200 300] spine_tile_chain3 [polar 1 190 330]]]
+    list [dict get $ratios spine_tile_chain3 rise] [dict get $ratios spine_tile_chain3 fall] \
+        [dict get $swapped spine_tile_chain3 rise] [dict get $swapped spine_tile_chain3 fall]
+} -match near -result {1.1 0.95 0.95 1.1}
+
+test tile-ratio-polarity {a tile that moves the spine unlike its driver fails} -body {
+    spine::tile_ratios [dict create spine_chain3 [polar 1] spine_tile_chain3 [polar 0]]
+} -returnCodes error -result {spine_tile_chain3 does not invert but spine_chain3 does}
+
+test tile-ratio-no-driver {a tile whose driver was not measured fails} -body {
+    spine::tile_ratios [dict create spine_chain2 [polar 0] spine_tile_chain3 [polar 1]]
+} -returnCodes error -result {spine_tile_chain3 has no measured driver spine_chain3 to compare with}
+
+# 350/300 = 1.1667 on the fall against 420/400 = 1.05 on the rise, and the other way
+test judge-rc-worse-edge {a kit cell on the netlist with resistance is judged against clkbuf_16's own, the worse edge} -body {
+    set rise_worse [spine::verdicts rivals spine_chain4 [dict create sky130_fd_sc_hd__clkbuf_16 [polar 0 400 300] \
+        sky130_fd_sc_hd__clkbuf_16_rc [polar 0 400 300] sky130_fd_sc_hd__buf_16_rc [polar 0 480 330]]]
+    set fall_worse [spine::verdicts rivals spine_chain4 [dict create sky130_fd_sc_hd__clkbuf_16 [polar 0 400 300] \
+        sky130_fd_sc_hd__clkbuf_16_rc [polar 0 400 300] sky130_fd_sc_hd__buf_16_rc [polar 0 420 350]]]
+    list [dict keys $rise_worse] [dict get $rise_worse buf_16_kit_ratio_rc] [dict get $fall_worse buf_16_kit_ratio_rc]
+} -match glob -result {buf_16_kit_ratio_rc 1.2 1.1666*}
 
 cleanupTests

@@ -78,14 +78,14 @@ A tile places one rival (spine_inv1 to spine_chain4) and spine_column64 as drawn
 
 ## Spine benches
 
-The spine bench (benches/spine.tcl, bench `spine` in signoff/spine.toml) measures the chosen driver ([vars] top, spine_chain4) and clkbuf_16 on the column at tt, ss and ff, and the rivals bench (bench `rivals`) every other driver, spine_inv_large, sky130_fd_sc_hd__buf_16 and the other tiles. Each driver runs in an ngspice session of its own, in a pool of workers (a third of CHAR_WORKERS or of the cores, because signoff runs the three corners at once), on the netlists that `signoff extract` writes.
+The spine bench (benches/spine.tcl, bench `spine` in signoff/spine.toml) measures the chosen driver ([vars] top, spine_chain4), its tile and clkbuf_16 on the column at tt, ss and ff. The rivals bench (bench `rivals`) measures every driver, spine_inv_large, sky130_fd_sc_hd__buf_16 and every tile, the chosen driver's included. Each driver runs in an ngspice session of its own, in a pool of workers (a third of CHAR_WORKERS or of the cores, because signoff runs the three corners at once), on the netlists that `signoff extract` writes. Every kit cell runs twice, once on signoff's netlist and once on the project's own extraction with resistance (see below).
 
 | item | value |
 |---|---|
 | load | the extracted spine_column64, joined to the driver's output at A, on a supply of its own |
 | drive | an upstream stage of four spine_inv_unit instances, then the same 50 ps ramp (0 to 100 %) directly, in one session through two resistors swapped by `alter` |
 | window | 8 ns, input rising at 0.2 ns and falling at 4.2 ns |
-| tile | the chosen driver's tile in the spine bench and the other tiles in the rivals bench, each a session of its own on one supply |
+| tile | every tile in the rivals bench and the chosen driver's tile in the spine bench too, each a session of its own on one supply |
 | steps | `.options klu reltol=1e-4 trtol=1` under a 100 ps cap, within 0.2 % of a 1 ps step on chain4 at tt |
 
 Every figure is named by the edge of the spine itself, so an inverting driver is compared with clkbuf_16 on like edges. The receivers invert, so the row outputs move the other way.
@@ -99,17 +99,25 @@ Every figure is named by the edge of the spine itself, so an inverting driver is
 | S_cin_rise_fF, S_cin_fall_fF | charge over swing from the ramp, on the driver's input edges |
 | S_charge_rise_pC, S_charge_fall_pC, S_charge_pC | the driver's own supply charge in the half window of each spine edge, and over one cycle (upstream drive; the spine's charge is the driver's, the receivers' is not) |
 | S_inverting | 1 when the spine moves against the driver's input |
-| kit_ratio | the worse of the two like-edge ratios of the upstream-path arrivals at row 63 over clkbuf_16's |
+| kit_ratio | the worse of the two like-edge ratios of the upstream-path arrivals at row 63 over clkbuf_16's, on signoff's netlist of clkbuf_16 |
+| kit_ratio_rc | the same over clkbuf_16 extracted with resistance by the project (for a kit cell, the cell's own extraction with resistance over clkbuf_16's) |
 | skew_ps, slew_far_ps | the worst over both edges, both drives, and the joined netlist and the tile |
 | duty_pct | the difference of the upstream rise and fall arrivals at row 63 over their mean, as an absolute value |
+| tile_ratio, S_E_ratio | a tile's upstream-path arrival at row 63 over its driver's on the joined netlist, spine edge E, printed once for each tile and edge (rivals bench) |
 
-S is the cell's short name (chain4, clkbuf_16, tile_chain4). The spine bench prints kit_ratio, skew_ps, slew_far_ps and duty_pct for the chosen driver, and fails when its polarity differs from clkbuf_16's or when any measure fails, the tile's included. The rivals bench prints the same four figures with the rival's short name in front, and a rival whose measure fails is only noted.
+S is the cell's short name (chain4, clkbuf_16, tile_chain4, and clkbuf_16_rc for a kit cell on the netlist with resistance). The spine bench prints kit_ratio, kit_ratio_rc, skew_ps, slew_far_ps and duty_pct for the chosen driver, and fails when its polarity differs from clkbuf_16's or when any measure fails, the tile's included. The rivals bench prints the same figures with the rival's short name in front (only S_kit_ratio_rc for a kit cell on the netlist with resistance), and tile_ratio for every tile and edge. It fails when a tile or a driver that has a tile cannot be measured, and when a tile moves the spine unlike its driver, so that no tile passes unsimulated. Any other rival whose measure fails is only noted. The specification holds every tile_ratio within 0.9 to 1.1. The tile feeds the receivers through the column's rails from the driver's end, while the joined netlist gives the column a supply of its own, so the tiles come out 0 to 6 % slower.
 
 The gate of row 63's receiver has no name of its own, because the receiver's gate strap has resistance. benches/farend.tcl finds, in the extracted netlist, the devices with a diffusion terminal on row63_out (Magic does not tell drain from source) and gives the pieces of the one net that their gates lie on, and fails when there is no such device, when the gates lie on two nets, or when a line cannot be read.
 
-checks/tilecheck.tcl holds every tile's arrival at row 63 within 0.9 to 1.1 of its driver's on the joined netlist, on each edge at every corner, with the same polarity. The tile feeds the receivers through the column's rails from the driver's end, while the joined netlist gives the column a supply of its own, so the tiles come out 0 to 6 % slower.
-
 checks/pathcheck.tcl compares chain4's arrival at row 63 at tt with the path method's prediction from the 8-pair slice's fitted tau and p_inv (study/pathmethod.tcl), and checks/chargecheck.tcl compares chain4's supply charge on each spine edge with the column's load times the supply plus the capacitance of the driver's own nets that rise on that edge. `make study` writes the comparison to doc/results.rst and plots arrival against stage count, area and energy into build/study/.
+
+## The kit's cells with resistance
+
+`signoff extract` gives the kit's cells capacitance only, while every drawn cell is extracted with resistance, so a ratio against signoff's netlist of clkbuf_16 compares two different extractions. `make extract` therefore also extracts sky130_fd_sc_hd__clkbuf_16, __buf_16 and __dlclkp_4 from the kit's own Magic views (libs.ref/sky130_fd_sc_hd/mag) with the commands that signoff runs on the drawn cells (`extract all`, `extresist all` with threshold 0 and tolerance 1e-6, `ext2spice extresist on`), into build/kit/CELL.spice. layout/kit_rc.tcl does this and fails unless the subcircuit keeps the kit's port order. Magic stops with a segmentation fault when the same commands read the flattened GDS that signoff writes for a kit cell, so the script reads the .mag views. The benches include this netlist under the name CELL_rc beside signoff's.
+
+The specification's binding row against the kit, against_kit_rc, takes the ratio to this netlist (spine.kit_ratio_rc). The row on signoff's netlist, against_kit, stays binding and stands in signoff/pending with a 'tool:' reason, because signoff cannot give a kit cell its resistance.
+
+checks/kitcheck.tcl, in make check, holds each such netlist to the kit's own characterisation. It must hold the same devices, counted by model, w and l, as signoff's netlist of the cell. At one point of each corner's Liberty table of the kit (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), each output edge's delay on the netlist with resistance must lie within 0.8 to 1.2 of the table, and within 0.9 to 1.1 at tt, where swapped edges fall outside. signoff's netlist is simulated at the same point and printed beside it. At ss the netlist with resistance is 15 to 17 % faster than the kit's ss tables, and the results page says so.
 
 ## Views
 
