@@ -550,11 +550,24 @@ proc results::row {context cell corner {store ""}} {
     }
     lassign [results::worse {*}$ratios] ratio_edge ratio
 
+    # Judge it against clkbuf_16 extracted with resistance, a kit cell on its own such netlist
+    set reference_rc [results::cached sessions $run $bench [spine::short $kit_cell]_rc $corner]
+    set own_rc $own
+    if {[dict exists $kit_stages $cell]} {
+        set own_rc [results::cached sessions $run $bench ${short}_rc $corner]
+    }
+    set ratios {}
+    foreach edge {rise fall} {
+        lappend ratios [expr {double([dict get $own_rc upstream $edge row63_ps])
+            / [dict get $reference_rc upstream $edge row63_ps]}]
+    }
+    lassign [results::worse {*}$ratios] ratio_rc_edge ratio_rc
+
     # Hold the figures that the bench judged to the ones recomputed here
     if {$cell ne $kit_cell} {
         set prefix [expr {$cell eq $top ? "" : "${short}_"}]
-        foreach {name value unit} [list kit_ratio $ratio ratio skew_ps [dict get $judged skew_ps] ps \
-                slew_far_ps [dict get $judged slew_far_ps] ps] {
+        foreach {name value unit} [list kit_ratio $ratio ratio kit_ratio_rc $ratio_rc ratio \
+                skew_ps [dict get $judged skew_ps] ps slew_far_ps [dict get $judged slew_far_ps] ps] {
             set printed [figure::read $run $bench.$prefix$name $corner]
             if {abs($printed - $value) > [dict get $slack $unit]} {
                 error "$bench.$prefix$name at $corner is $printed, but the session figures give [format %.4f $value]"
@@ -592,7 +605,9 @@ proc results::row {context cell corner {store ""}} {
         arrival $arrival arrival_edge $arrival_edge tree $tree tree_edge $tree_edge \
         skew [dict get $judged skew_ps] skew_from $skew_from slew [dict get $judged slew_far_ps] \
         charge [figure::read $run $bench.${short}_charge_pC $corner] \
-        ratio $ratio ratio_edge $ratio_edge ramp $ramp predicted $predicted error $error]
+        ratio $ratio ratio_edge $ratio_edge ratio_rc $ratio_rc ratio_rc_edge $ratio_rc_edge \
+        rc_rise [dict get $own_rc upstream rise row63_ps] rc_fall [dict get $own_rc upstream fall row63_ps] \
+        ramp $ramp predicted $predicted error $error]
 }
 
 # Give every driver's row and the kit cells' at one corner
@@ -613,7 +628,8 @@ proc results::column_table {rows corner} {
         "     - area, kit's terms (um2)" "     - row 63, spine rising (ps)" \
         "     - row 63, spine falling (ps)" "     - from upstream input, worse edge (ps)" \
         "     - skew (ps)" "     - far-end slew (ps)" "     - charge per cycle (pC)" \
-        "     - ratio to clkbuf_16" "     - path method (ps)" "     - path method error (%)"
+        "     - ratio to clkbuf_16" "     - ratio to clkbuf_16 with resistance" \
+        "     - path method (ps)" "     - path method error (%)"
     foreach row $rows {
         dict with row {}
         lappend lines "   * - $cell" "     - $stages" \
@@ -623,6 +639,7 @@ proc results::column_table {rows corner} {
             "     - [format %.1f $tree] ($tree_edge)" "     - [format %.1f $skew]" \
             "     - [format %.1f $slew]" "     - [format %.3f $charge]" \
             "     - [format %.3f $ratio] ($ratio_edge)" \
+            "     - [format %.3f $ratio_rc] ($ratio_rc_edge)" \
             [string trimright "     - [fits::cell %.1f $predicted]"] \
             [string trimright "     - [fits::cell %+.1f $error]"]
     }
@@ -648,7 +665,10 @@ proc results::series {words} {
 }
 
 # State the study's answer from the rows at every corner
-proc results::answer {all bar top} {
+# Every driver is compared with clkbuf_16 extracted with resistance, as it
+# is itself, and bar is the binding row of that ratio. signoff's bar is the
+# row against its capacitance-only netlist of clkbuf_16.
+proc results::answer {all bar signoff_bar top} {
     variable corners
     variable kit_cell
 
@@ -660,7 +680,7 @@ proc results::answer {all bar top} {
             if {[dict get $row cell] ni [dict keys $sizing::rivals]} {
                 continue
             }
-            if {$best eq "" || [dict get $row ratio] < [dict get $best ratio]} {
+            if {$best eq "" || [dict get $row ratio_rc] < [dict get $best ratio_rc]} {
                 set best $row
             }
         }
@@ -672,25 +692,25 @@ proc results::answer {all bar top} {
     set names [lsort -unique [lmap corner $corners {dict get $winners $corner cell}]]
     if {[llength $names] == 1} {
         set first "Of the drivers within clkbuf_16's input budget, [lindex $names 0] has the lowest ratio\
-            to clkbuf_16 at every corner, so [dict get $winners tt stages] stages win on this column."
+            to clkbuf_16 with resistance at every corner, so [dict get $winners tt stages] stages win on this column."
     } else {
-        set first "Of the drivers within clkbuf_16's input budget, the lowest ratio to clkbuf_16 is\
+        set first "Of the drivers within clkbuf_16's input budget, the lowest ratio to clkbuf_16 with resistance is\
             [results::series [lmap corner $corners {format "%s's at %s" [dict get $winners $corner cell] $corner}]]."
     }
 
     # Set the tt winner beside clkbuf_16 on its worse edge
     set best [dict get $winners tt]
     set kit [results::find [dict get $all tt] $kit_cell]
-    set edge [dict get $best ratio_edge]
+    set edge [dict get $best ratio_rc_edge]
     set own [dict get $best $edge]
-    set theirs [dict get $kit $edge]
+    set theirs [dict get $kit rc_$edge]
     set gap [expr {$theirs - $own}]
     set spine_edge [expr {$edge eq "rise" ? "rising" : "falling"}]
     set second [format "At tt its worse edge is the spine's %s edge, where it reaches row 63 %.1f ps %s than\
-        clkbuf_16 (%.1f against %.1f ps, a ratio of %.3f), for %.1f times clkbuf_16's area on the kit's terms\
+        clkbuf_16 with resistance (%.1f against %.1f ps, a ratio of %.3f), for %.1f times clkbuf_16's area on the kit's terms\
         (%.1f against %.1f um2) and %.2f times its charge per cycle (%.3f against %.3f pC)." \
         $spine_edge [expr {abs($gap)}] [expr {$gap >= 0 ? "earlier" : "later"}] $own $theirs \
-        [dict get $best ratio] [expr {[dict get $best area] / [dict get $kit area]}] \
+        [dict get $best ratio_rc] [expr {[dict get $best area] / [dict get $kit area]}] \
         [dict get $best area] [dict get $kit area] [expr {[dict get $best charge] / [dict get $kit charge]}] \
         [dict get $best charge] [dict get $kit charge]]
 
@@ -700,7 +720,7 @@ proc results::answer {all bar top} {
         set alike ""
         foreach row [dict get $all tt] {
             if {[dict get $row cell] in [dict keys $sizing::rivals] && [dict get $row inverting] == [dict get $kit inverting]
-                    && ($alike eq "" || [dict get $row ratio] < [dict get $alike ratio])} {
+                    && ($alike eq "" || [dict get $row ratio_rc] < [dict get $alike ratio_rc])} {
                 set alike $row
             }
         }
@@ -708,7 +728,7 @@ proc results::answer {all bar top} {
             where the tree above can absorb the inversion."
         if {$alike ne ""} {
             append polarity [format " Of the drivers of clkbuf_16's polarity, %s has the lowest ratio at tt (%.3f)." \
-                [dict get $alike cell] [dict get $alike ratio]]
+                [dict get $alike cell] [dict get $alike ratio_rc]]
         }
     }
 
@@ -716,10 +736,10 @@ proc results::answer {all bar top} {
     set outside {}
     foreach row [dict get $all tt] {
         if {[string match spine_* [dict get $row cell]] && [dict get $row cell] ni [dict keys $sizing::rivals]
-                && [dict get $row ratio] < [dict get $best ratio]} {
+                && [dict get $row ratio_rc] < [dict get $best ratio_rc]} {
             lappend outside [format "%s has a lower ratio still (%.3f at tt), but its input of %.1f fF is %.1f\
                 times clkbuf_16's, outside the budget that the drivers were sized to." [dict get $row cell] \
-                [dict get $row ratio] [dict get $row cin] [expr {[dict get $row cin] / [dict get $kit cin]}]]
+                [dict get $row ratio_rc] [dict get $row cin] [expr {[dict get $row cin] / [dict get $kit cin]}]]
         }
     }
 
@@ -728,7 +748,7 @@ proc results::answer {all bar top} {
     set missed {}
     set quoted {}
     foreach corner [dict get $bar corners] {
-        set ratio [dict get [results::find [dict get $all $corner] $top] ratio]
+        set ratio [dict get [results::find [dict get $all $corner] $top] ratio_rc]
         lappend quoted [format "%.3f at %s" $ratio $corner]
         if {$ratio <= [dict get $bar max]} {
             lappend met $corner
@@ -743,10 +763,19 @@ proc results::answer {all bar top} {
     } else {
         set verdict "meets the bar at [results::series $met] and misses it at [results::series $missed]"
     }
-    set third "The specification's binding row [dict get $bar name] holds spine.kit_ratio at most\
+    set third "The specification's binding row [dict get $bar name] holds spine.kit_ratio_rc at most\
         [dict get $bar max] at [results::series [dict get $bar corners]]. The chosen driver $top has a ratio\
         of [results::series $quoted], so it $verdict."
-    return [list $first $second {*}$polarity {*}$outside $third]
+
+    # Quote the row against signoff's netlist, which stands open
+    set quoted [lmap corner [dict get $signoff_bar corners] {
+        format "%.3f at %s" [dict get [results::find [dict get $all $corner] $top] ratio] $corner
+    }]
+    set fourth "Against signoff's netlist of clkbuf_16, which has no wire resistance, the same arrivals give\
+        [results::series $quoted], held at most [dict get $signoff_bar max] by the binding row\
+        [dict get $signoff_bar name]. That row stands open in signoff/pending, because signoff cannot extract\
+        a kit cell with resistance, and the row above stands in for it."
+    return [list $first $second {*}$polarity {*}$outside $third $fourth]
 }
 
 # Write the drivers on the column, a table a corner, with the H = 64 example and the answer
@@ -756,7 +785,8 @@ proc results::column {run extracted} {
     variable limits
     set context [results::context $run $extracted]
     set top [dict get $context top]
-    set bar [results::bar $limits spine.kit_ratio]
+    set bar [results::bar $limits spine.kit_ratio_rc]
+    set signoff_bar [results::bar $limits spine.kit_ratio]
     set all {}
     foreach corner $corners {
         dict set all $corner [results::rows $context $corner]
@@ -770,8 +800,9 @@ proc results::column {run extracted} {
         charge is measured apart from the receivers'. The tile of each rival (the driver abutted to the column\
         as drawn) runs as a session of its own. Every figure is named by the edge of the spine, and because\
         the receivers invert, each row's output moves the other way. The spine bench runs %s, its tile and\
-        %s, and the rivals bench runs every other driver, the other tiles, sky130_fd_sc_hd__buf_16 and %s\
-        again, so every ratio is taken against the %s session of the same bench. The figures were made by %s." \
+        %s, and the rivals bench runs every driver, every tile, sky130_fd_sc_hd__buf_16 and %s again. Each\
+        kit cell runs twice, on signoff's netlist and on the project's extraction with resistance, so every\
+        ratio is taken against the %s sessions of the same bench. The figures were made by %s." \
         $spine::copies $spine::upstream [expr {$spine::ramp * 1e3}] $spine::window $top $kit_cell $kit_cell \
         $kit_cell [results::run_line $run]]
     set from_tile {}
@@ -803,7 +834,8 @@ proc results::column {run extracted} {
         "skew" "S_D_E_skew_ps (row 63 less row 0) of the largest size with its sign, over both edges, both drives and the tile, so a negative skew means that row 63 switches first"
         "far-end slew" "the largest S_D_E_slew_far_ps, 20 to 80 % at the gate of row 63's receiver, over the same sessions"
         "charge per cycle" "S_charge_pC, the charge of the driver's own supply over one rising and one falling edge, with the spine's charge and without the receivers'"
-        "ratio to clkbuf_16" "the larger of the two like-edge ratios of S_upstream_E_row63_ps to clkbuf_16's, with the edge that sets it"
+        "ratio to clkbuf_16" "the larger of the two like-edge ratios of S_upstream_E_row63_ps to clkbuf_16's on signoff's netlist, with the edge that sets it"
+        "ratio to clkbuf_16 with resistance" "the same to clkbuf_16 extracted with resistance (S_kit_ratio_rc), where a kit cell is taken on its own such netlist"
         "path method" "pathmethod::predict from the drawn pairs and the 8-pair slice's fitted tau and p_inv at that corner, every stage tau (h + p_inv) and row 63's receiver one stage more"
         "path method error" "the prediction over the mean of S_ramp_rise_row63_ps and S_ramp_fall_row63_ps, less 1"
     } {
@@ -846,7 +878,7 @@ proc results::column {run extracted} {
         }
     }
 
-    lappend lines "" [join [results::answer $all $bar $top]]
+    lappend lines "" [join [results::answer $all $bar $signoff_bar $top]]
     return $lines
 }
 

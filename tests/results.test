@@ -216,7 +216,7 @@ proc column_row {lines corner cell} {
         error "no table at $corner"
     }
     set row [lsearch -exact -start $table $lines "   * - $cell"]
-    lmap line [lrange $lines $row+1 $row+13] {string range $line 7 end}
+    lmap line [lrange $lines $row+1 $row+14] {string range $line 7 end}
 }
 
 # Write the section from a run laid out with changes and edits
@@ -232,7 +232,7 @@ cd $project
 set base [column_lines]
 cd $here
 
-test column-rows {every driver of sizes.tcl, clkbuf_16 and buf_16 get a row, under 14 columns} -body {
+test column-rows {every driver of sizes.tcl, clkbuf_16 and buf_16 get a row, under 15 columns} -body {
     cd $project
     set lines $::base
     set table [lsearch -exact $lines ".. list-table:: Drivers on the column at tt"]
@@ -242,13 +242,14 @@ test column-rows {every driver of sizes.tcl, clkbuf_16 and buf_16 get a row, und
         [llength [lsearch -all -inline [lrange $lines $table [lsearch -exact -start $table $lines "   * - spine_inv1"]] "     - *"]]
 } -cleanup {
     cd $here
-} -result {{cell spine_inv1 spine_chain2 spine_chain3 spine_chain4 spine_inv_large sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__buf_16} 13}
+} -result {{cell spine_inv1 spine_chain2 spine_chain3 spine_chain4 spine_inv_large sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__buf_16} 14}
 
 # chain4 at tt, from the spine bench's figures laid out above:
 #   C_in is the larger of 8.0 and 7.9 fF, and the area 25.24 um x 3 slices x 2.72 um
 #   from upstream input: 170 ps rising, 160 ps falling, so the rising edge
 #   skew: -2 ps of its own against 20 ps of its tile, so 20 ps
 #   ratio: 134 / 400 = 0.335 rising, 136 / 320 = 0.425 falling, so 0.425 (fall)
+#   with resistance: 134 / 480 = 0.279 rising, 136 / 380 = 0.358 falling, so 0.358 (fall)
 #   path method, pairs 3 9 26 73 with tau 10 ps, p_inv 0.5, c_unit 2.5 fF,
 #   load 547.5 fF and 0.75 fF on row63_out:
 #     efforts 9/3 = 3, 26/9 = 2.8889, 73/26 = 2.8077, 547.5 / (73 x 2.5) = 3
@@ -259,7 +260,7 @@ test column-chain4 {chain4's row holds its figures, the ratio and the error as w
     cd $project
     lassign [lef::size lef/spine_chain4.lef spine_chain4] width
     set want [list 4 non-inverting 8.00 [format %.3f [expr {$width * 3 * 2.72}]] 134.0 136.0 "170.0 (rise)" \
-        20.0 100.0 1.600 "0.425 (fall)" 143.0 +10.0]
+        20.0 100.0 1.600 "0.425 (fall)" "0.358 (fall)" 143.0 +10.0]
     set got [column_row $::base tt spine_chain4]
     expr {$got eq $want ? "same" : [list $got $want]}
 } -cleanup {
@@ -268,22 +269,41 @@ test column-chain4 {chain4's row holds its figures, the ratio and the error as w
 
 # chain3 at tt against the rivals bench's clkbuf_16:
 #   ratio: 300 / 400 = 0.75 rising, 330 / 320 = 1.03125 falling, so 1.031 (fall)
+#   with resistance: 300 / 480 = 0.625 rising, 330 / 380 = 0.868 falling, so 0.868 (fall)
 #   path method, pairs 3 13 52: efforts 13/3 = 4.3333, 52/13 = 4, 547.5 / (52 x 2.5) = 4.2115
 #     3 x 0.5 + 12.5449 + 0.1 + 0.5 = 14.6449 tau, so 146.45 ps
 #   error: the ramp's mean is (296 + 326) / 2 = 311 ps, and 146.45 / 311 - 1 = -52.91 %
 test column-rival-ratio {a rival's ratio and error are worked against the clkbuf_16 of its own bench} -body {
     cd $project
-    lmap index {10 11 12} {lindex [column_row $::base tt spine_chain3] $index}
+    lmap index {10 11 12 13} {lindex [column_row $::base tt spine_chain3] $index}
 } -cleanup {
     cd $here
-} -result {{1.031 (fall)} 146.4 -52.9}
+} -result {{1.031 (fall)} {0.868 (fall)} 146.4 -52.9}
+
+# buf_16 with resistance against clkbuf_16 with resistance: 420 / 480 = 0.875
+# rising and 300 / 380 = 0.789 falling, where signoff's netlists give
+# 360 / 400 = 0.9 and 250 / 320 = 0.781
+test column-kit-rc {a kit cell is judged on its own netlist with resistance} -body {
+    cd $project
+    lmap index {10 11} {lindex [column_row $::base tt sky130_fd_sc_hd__buf_16] $index}
+} -cleanup {
+    cd $here
+} -result {{0.900 (rise)} {0.875 (rise)}}
+
+# chain2 against clkbuf_16 with resistance is 480 / 480 rising and 320 / 380 falling
+test column-judged-rc-differs {a printed kit_ratio_rc that its sessions do not give fails} -body {
+    cd $project
+    column_lines {} {rivals tt chain2_kit_ratio_rc 0.5000}
+} -cleanup {
+    cd $here
+} -returnCodes error -result {rivals.chain2_kit_ratio_rc at tt is 0.5000, but the session figures give 1.0000}
 
 test column-kit {clkbuf_16's ratio is 1 and it has no prediction} -body {
     cd $project
     column_row $::base tt sky130_fd_sc_hd__clkbuf_16
 } -cleanup {
     cd $here
-} -result {2 non-inverting 8.20 25.024 400.0 320.0 {440.0 (rise)} -5.0 300.0 1.000 {1.000 (rise)} {} {}}
+} -result {2 non-inverting 8.20 25.024 400.0 320.0 {440.0 (rise)} -5.0 300.0 1.000 {1.000 (rise)} {1.000 (rise)} {} {}}
 
 test column-polarity {the polarity follows S_inverting, not the stage count} -body {
     cd $project
@@ -355,47 +375,51 @@ test column-example {the H = 64 example stands beside the measured chain3 and ch
     cd $here
 } -result {135.0 311.0 133.1 130.0}
 
-# chain4 is 136 against 320 ps on the falling edge, 184 ps earlier, at
-# 205.958 / 25.024 = 8.2 times the area and 1.6 / 1.0 times the charge
-test column-answer {the answer names the winner, its gap and cost, and the bar at every corner} -body {
+# chain4 is 136 against clkbuf_16's 380 ps with resistance on the falling
+# edge, 244 ps earlier, at 205.958 / 25.024 = 8.2 times the area and 1.6 /
+# 1.0 times the charge
+test column-answer {the answer names the winner, its gap and cost, and both bars at every corner} -body {
     cd $project
     set text [lindex $::base end]
-    list [string match "*spine_chain4 has the lowest ratio to clkbuf_16 at every corner, so 4 stages win*" $text] \
-        [string match "*184.0 ps earlier than clkbuf_16 (136.0 against 320.0 ps, a ratio of 0.425)*" $text] \
+    list [string match "*spine_chain4 has the lowest ratio to clkbuf_16 with resistance at every corner, so 4 stages win*" $text] \
+        [string match "*244.0 ps earlier than clkbuf_16 with resistance (136.0 against 380.0 ps, a ratio of 0.358)*" $text] \
         [string match "*8.2 times clkbuf_16's area*1.60 times its charge per cycle*" $text] \
-        [string match "*at most 0.85 at tt, ss and ff*so it meets the bar at every corner." $text]
+        [string match "*against_kit_rc holds spine.kit_ratio_rc at most 0.85 at tt, ss and ff*so it meets the bar at every corner.*" $text] \
+        [string match "*give 0.425 at tt, 0.425 at ss and 0.425 at ff, held at most 0.85 by the binding row against_kit.*" $text]
 } -cleanup {
     cd $here
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
-# At ss chain4's falling arrival of 300 ps gives 300 / 320 = 0.9375, above 0.85
+# At ss chain4's falling arrival of 340 ps gives 340 / 380 = 0.8947 against
+# clkbuf_16 with resistance, above 0.85
 test column-answer-missed {a corner above the bar is named} -body {
     cd $project
-    set text [lindex [column_lines {ss chain4 up_fall 300}] end]
-    string match "*0.425 at tt, 0.938 at ss and 0.425 at ff, so it meets the bar at tt and ff and misses it at ss." $text
+    set text [lindex [column_lines {ss chain4 up_fall 340}] end]
+    string match "*0.358 at tt, 0.895 at ss and 0.358 at ff, so it meets the bar at tt and ff and misses it at ss.*" $text
 } -cleanup {
     cd $here
 } -result 1
 
-# inv_large's ratio is max(230 / 400, 200 / 320) = 0.625 against chain4's
-# 0.425, so it is named only when made faster: 120 / 400 = 0.3 and 120 / 320
-# = 0.375 give 0.375, with an input of 65.0 / 8.2 = 7.9 times clkbuf_16's.
+# inv_large's ratio with resistance is max(230 / 480, 200 / 380) = 0.526
+# against chain4's 0.358, so it is named only when made faster: 120 / 480 =
+# 0.25 and 120 / 380 = 0.316 give 0.316, with an input of 65.0 / 8.2 = 7.9
+# times clkbuf_16's.
 test column-answer-outside {a faster driver outside the input budget is named with its input} -body {
     cd $project
     list [string match "*spine_inv_large*" [lindex $::base end]] \
-        [string match "*spine_inv_large has a lower ratio still (0.375 at tt), but its input of 65.0 fF is 7.9 times*" \
+        [string match "*spine_inv_large has a lower ratio still (0.316 at tt), but its input of 65.0 fF is 7.9 times*" \
             [lindex [column_lines {tt inv_large up_rise 120 tt inv_large up_fall 120}] end]]
 } -cleanup {
     cd $here
 } -result {0 1}
 
-# chain3 at 100 ps on both edges gives max(100 / 400, 100 / 320) = 0.3125 at
-# tt, under chain4's 0.425, but chain3 inverts and clkbuf_16 does not
+# chain3 at 100 ps on both edges gives max(100 / 480, 100 / 380) = 0.263 at
+# tt, under chain4's 0.358, but chain3 inverts and clkbuf_16 does not
 test column-answer-polarity {an inverting winner is named as such, beside the best of clkbuf_16's polarity} -body {
     cd $project
     set text [lindex [column_lines {tt chain3 up_rise 100 tt chain3 up_fall 100}] end]
     list [string match "*spine_chain3 inverts and clkbuf_16 does not, so it can take clkbuf_16's place only*" $text] \
-        [string match "*Of the drivers of clkbuf_16's polarity, spine_chain4 has the lowest ratio at tt (0.425).*" $text] \
+        [string match "*Of the drivers of clkbuf_16's polarity, spine_chain4 has the lowest ratio at tt (0.358).*" $text] \
         [string match "*inverts and clkbuf_16 does not*" [lindex $::base end]]
 } -cleanup {
     cd $here
@@ -430,6 +454,13 @@ test column-bar {the binding row of spine.kit_ratio is read from the limits, not
 } -cleanup {
     cd $here
 } -result {name against_kit max 0.85 corners {tt ss ff}}
+
+test column-bar-rc {the binding row of spine.kit_ratio_rc is read apart from its stretch goal} -body {
+    cd $project
+    results::bar signoff/spine.limits.toml spine.kit_ratio_rc
+} -cleanup {
+    cd $here
+} -result {name against_kit_rc max 0.85 corners {tt ss ff}}
 
 test column-top {the chosen driver is read from the sign-off configuration} -body {
     cd $project

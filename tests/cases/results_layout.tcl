@@ -7,6 +7,7 @@ namespace eval layout {
     # per cycle (empty for a tile)
     variable sessions {
         clkbuf_16   {0  400  320  440  350  390  310  -5  300  8.2  8.1  1.0}
+        clkbuf_16_rc {0 480  380  520  410  470  370  -5  310  8.2  8.1  1.0}
         chain4      {0  134  136  170  160  128  132  -2  100  8.0  7.9  1.6}
         tile_chain4 {0  140  142  176  166  134  138  20   98  8.0  7.9  {}}
         inv1        {1 1200  900 1230  930 1190  890  40 1500  8.0  7.9  0.9}
@@ -14,16 +15,18 @@ namespace eval layout {
         chain3      {1  300  330  340  360  296  326  -3  120  8.0  7.9  1.4}
         inv_large   {1  230  200  300  310  224  196  -4  230 65.0 64.0  1.0}
         buf_16      {0  360  250  400  290  350  245  -6  390 14.3 14.2  1.1}
+        buf_16_rc   {0  420  300  460  340  410  295  -6  400 14.3 14.2  1.1}
         tile_inv1   {1 1210  910 1240  940 1200  900  45 1490  8.0  7.9  {}}
         tile_chain2 {0  490  330  520  362  480  320  12  235  8.0  7.9  {}}
         tile_chain3 {1  310  340  350  370  306  336  15  118  8.0  7.9  {}}
     }
     variable keys {inverting up_rise up_fall tree_rise tree_fall ramp_rise ramp_fall skew slew cin_rise cin_fall charge}
 
-    # bench of each short name, and the drivers that the rivals bench judges
+    # bench of each short name, and the drivers that each bench judges
     variable benches {
-        spine {chain4 tile_chain4 clkbuf_16}
-        rivals {inv1 chain2 chain3 inv_large buf_16 clkbuf_16 tile_inv1 tile_chain2 tile_chain3}
+        spine {chain4 tile_chain4 clkbuf_16 clkbuf_16_rc}
+        rivals {inv1 chain2 chain3 chain4 inv_large buf_16 buf_16_rc clkbuf_16 clkbuf_16_rc
+            tile_inv1 tile_chain2 tile_chain3 tile_chain4}
     }
     variable judged {spine {chain4 {tile_chain4}} rivals {inv1 {tile_inv1} chain2 {tile_chain2}
         chain3 {tile_chain3} inv_large {} buf_16 {}}}
@@ -64,8 +67,12 @@ proc layout::session_lines {short values} {
 }
 
 # Give the judged lines of one driver, worked here apart from results.tcl
-proc layout::judged_lines {prefix own kit tiles} {
+# A drawn driver is judged against clkbuf_16 on both netlists, and a kit
+# cell's own netlist with resistance against clkbuf_16's.
+proc layout::judged_lines {prefix own kit tiles kit_rc own_rc} {
     set ratio [expr {max([lindex $own 1] / double([lindex $kit 1]), [lindex $own 2] / double([lindex $kit 2]))}]
+    set ratio_rc [expr {max([lindex $own_rc 1] / double([lindex $kit_rc 1]),
+        [lindex $own_rc 2] / double([lindex $kit_rc 2]))}]
     set skew [lindex $own 7]
     set slew [lindex $own 8]
     foreach tile $tiles {
@@ -74,8 +81,8 @@ proc layout::judged_lines {prefix own kit tiles} {
         }
         set slew [expr {max($slew, [lindex $tile 8])}]
     }
-    return [list [format "%skit_ratio = %.4f" $prefix $ratio] "${prefix}skew_ps = $skew" \
-        "${prefix}slew_far_ps = $slew"]
+    return [list [format "%skit_ratio = %.4f" $prefix $ratio] [format "%skit_ratio_rc = %.4f" $prefix $ratio_rc] \
+        "${prefix}skew_ps = $skew" "${prefix}slew_far_ps = $slew"]
 }
 
 # Lay out a run folder at every corner
@@ -117,8 +124,10 @@ proc layout::run {name {changes {}} {edits {}} {basics {}}} {
             }
             dict for {short tiles} [dict get $judged $bench] {
                 set prefix [expr {$bench eq "spine" ? "" : "${short}_"}]
+                set own_rc [dict get $values [expr {[dict exists $values ${short}_rc] ? "${short}_rc" : $short}]]
                 lappend lines {*}[layout::judged_lines $prefix [dict get $values $short] \
-                    [dict get $values clkbuf_16] [lmap tile $tiles {dict get $values $tile}]]
+                    [dict get $values clkbuf_16] [lmap tile $tiles {dict get $values $tile}] \
+                    [dict get $values clkbuf_16_rc] $own_rc]
             }
             dict set logs $bench $lines
         }
