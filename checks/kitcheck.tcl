@@ -631,7 +631,8 @@ proc kitcheck::run {limits extracted kit_rc out} {
     write_table $table_path $rows
     say "wrote $table_path"
     set folders [lmap job $jobs {file dirname [dict get $job deck]}]
-    say [format "%d sessions took %.1f CPU-s" [llength $jobs] [cpu $folders]]
+    say [format "%d ngspice session%s took %.1f CPU-s" [llength $jobs] \
+        [expr {[llength $jobs] == 1 ? "" : "s"}] [cpu $folders]]
     return $failed
 }
 
