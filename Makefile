@@ -114,6 +114,7 @@ report:
 	tclsh checks/fitcheck.tcl build/signoff/spine build/lib/spine_tt.lib
 	tclsh checks/pathcheck.tcl build/signoff/spine build/extracted
 	tclsh checks/chargecheck.tcl build/signoff/spine build/extracted
+	tclsh checks/kitcheck.tcl $(LIMITS) build/extracted build/kit build/kitcheck signoff/pending
 	tclsh study/sessions.tcl $(SESSIONS) build/signoff/spine build/logs/signoff.time
 
 study: fresh layout extract lib views

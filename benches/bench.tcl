@@ -9,10 +9,10 @@ namespace eval bench {
     # ngspice warns when it drops a bad deck line and then simulates the rest.
     # The text must be the whole trimmed line, exactly as ngspice prints it.
     #
-    # The four model warnings come from the kit's ff cards for the 0.15 um
-    # nfet_01v8 and pfet_01v8 (nshort_model.48 and pshort_model.32), which
-    # BSIM 4.5 checks at every setup. It clamps A2 and simulates on, and
-    # signoff's own runs load the same cards.
+    # The model warnings come from the kit's ss and ff cards for the 0.15 um
+    # nfet_01v8 and pfet_01v8 (the first four from nshort_model.48 and
+    # pshort_model.32), which BSIM 4.5 checks at every setup. It clamps A2
+    # and simulates on, and signoff's own runs load the same cards.
     variable harmless {
         {"Warning: A2 = 1.14362 is larger than 1. A2 is set to 1 and A1 is set to 0."
             "ff card pshort_model.32 of the kit's pfet_01v8, clamped by BSIM 4.5"}
@@ -22,6 +22,12 @@ namespace eval bench {
             "ff card pshort_model.32 of the kit's pfet_01v8"}
         {"Warning: Eta0 = -0.0777628 is negative."
             "ff card nshort_model.48 of the kit's nfet_01v8"}
+        {"Warning: Eta0 = -0.0286127 is negative."
+            "ss card of the kit's nfet_01v8 at w = 0.42 um, which only the kit's cells use"}
+        {"Warning: Eta0 = -0.0261666 is negative."
+            "ff card of the kit's nfet_01v8 at w = 0.42 um, which only the kit's cells use"}
+        {"Warning: Eta0 = -0.0328129 is negative."
+            "ff card of the kit's nfet_01v8 at w = 0.65 um, which only the kit's cells use"}
     }
 }
 

@@ -527,7 +527,7 @@ proc kitcheck::run {limits extracted kit_rc out} {
         }
         if {$status} {
             puts stderr "kitcheck: FAIL $cell devices: $result"
-            lappend failed "$cell devices"
+            lappend failed $cell/devices
         } else {
             say "$cell: the rc netlist holds the same $result devices as signoff's, by model, w and l"
         }
@@ -625,7 +625,7 @@ proc kitcheck::run {limits extracted kit_rc out} {
             $cell $corner $edge $transition_ps $load_fF $table_ps $rc_ps $signoff_ps $ratio \
             "$low to $high" $verdict]
         if {$verdict ne "pass"} {
-            lappend failed "$cell $corner $edge"
+            lappend failed $cell/$corner/$edge
         }
     }
     write_table $table_path $rows
@@ -636,18 +636,72 @@ proc kitcheck::run {limits extracted kit_rc out} {
     return $failed
 }
 
+# Give the items that the pending list holds open, as CELL/CORNER/EDGE or CELL/devices
+proc kitcheck::open_items {path} {
+    if {![file isfile $path]} {
+        error "no pending list at $path"
+    }
+    set items {}
+    foreach line [split [bench::slurp $path] \n] {
+        if {[regexp {^study:kitcheck:(\S+)\s+\S} $line -> item]} {
+            if {![regexp {^sky130_fd_sc_hd__\w+/(devices|(tt|ss|ff)/cell_(rise|fall))$} $item]} {
+                error "$path holds the row study:kitcheck:$item, which names no item of kitcheck"
+            }
+            lappend items $item
+        } elseif {[regexp {^study:kitcheck} $line]} {
+            error "$path has a kitcheck row with no item or no reason: '$line'"
+        }
+    }
+    return $items
+}
+
+# Split the failed items into those held open and those that fail the check
+# A row for an item that passes fails too, so that a mended item leaves the list.
+proc kitcheck::settle {failed open} {
+    set unlisted {}
+    set listed {}
+    foreach item $failed {
+        if {$item in $open} {
+            lappend listed $item
+        } else {
+            lappend unlisted $item
+        }
+    }
+    set stale {}
+    foreach item $open {
+        if {$item ni $failed} {
+            lappend stale $item
+        }
+    }
+    return [dict create open $listed failed $unlisted stale $stale]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 4} {
-        puts stderr "usage: tclsh checks/kitcheck.tcl LIMITS EXTRACTED KIT_RC OUT"
+    if {[llength $argv] != 5} {
+        puts stderr "usage: tclsh checks/kitcheck.tcl LIMITS EXTRACTED KIT_RC OUT PENDING"
         exit 2
     }
-    if {[catch {kitcheck::run {*}$argv} failed]} {
-        puts stderr "kitcheck: $failed"
+    if {[catch {
+        set open [kitcheck::open_items [lindex $argv 4]]
+        kitcheck::settle [kitcheck::run {*}[lrange $argv 0 3]] $open
+    } verdict]} {
+        puts stderr "kitcheck: $verdict"
         exit 1
     }
-    if {[llength $failed]} {
-        puts stderr "kitcheck: failed [join $failed {, }]"
+    foreach item [dict get $verdict open] {
+        kitcheck::say "open: $item misses its band and stands in the pending list"
+    }
+    set status 0
+    if {[llength [dict get $verdict failed]]} {
+        puts stderr "kitcheck: failed [join [dict get $verdict failed] {, }]"
+        set status 1
+    }
+    if {[llength [dict get $verdict stale]]} {
+        puts stderr "kitcheck: the pending list holds [join [dict get $verdict stale] {, }], which passed; remove the rows"
+        set status 1
+    }
+    if {$status} {
         exit 1
     }
-    kitcheck::say "every cell holds signoff's devices and lies within its band of the kit's tables"
+    kitcheck::say "every cell holds signoff's devices and lies within its band of the kit's tables, or stands in the pending list"
 }

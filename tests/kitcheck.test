@@ -508,19 +508,19 @@ test run-devices {a device of another size is reported and the sessions still ru
 
 # Run the command line
 test command-usage {a wrong argument count gives the usage line and exit code 2} -body {
-    list [run_script $script] [run_script $script a b c d e]
-} -result {{2 {usage: tclsh checks/kitcheck.tcl LIMITS EXTRACTED KIT_RC OUT}} {2 {usage: tclsh checks/kitcheck.tcl LIMITS EXTRACTED KIT_RC OUT}}}
+    list [run_script $script] [run_script $script a b c d]
+} -result {{2 {usage: tclsh checks/kitcheck.tcl LIMITS EXTRACTED KIT_RC OUT PENDING}} {2 {usage: tclsh checks/kitcheck.tcl LIMITS EXTRACTED KIT_RC OUT PENDING}}}
 
 test command-no-limits {a missing limits file gives exit code 1} -body {
     set out [file join [temporaryDirectory] kitcheck_command]
-    run_script $script [file join $cases kitcheck_no_limits.toml] $cases $cases $out
+    run_script $script [file join $cases kitcheck_no_limits.toml] $cases $cases $out [file join $cases kitcheck_pending]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] kitcheck_command]
 } -match glob -result {1 {kitcheck: no corner file at *kitcheck_no_limits.toml}}
 
 test command-no-netlist {a folder without the netlists gives exit code 1} -body {
     set out [file join [temporaryDirectory] kitcheck_command]
-    run_script $script $limits [file join $cases kitcheck_no_folder] $cases $out
+    run_script $script $limits [file join $cases kitcheck_no_folder] $cases $out [file join $cases kitcheck_pending]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] kitcheck_command]
 } -match glob -result {1 {kitcheck: no netlist at *kitcheck_no_folder/sky130_fd_sc_hd__clkbuf_16.spice}}
@@ -567,6 +567,44 @@ test real-capacitance-only {signoff's netlist offered as the rc one fails both e
     widen
     removeDirectory kitcheck_netlists
     removeDirectory kitcheck_scratch
-} -result {{{sky130_fd_sc_hd__clkbuf_16 tt cell_rise} {sky130_fd_sc_hd__clkbuf_16 tt cell_fall}} cell_rise 1 0.76 fail cell_fall 1 0.86 fail}
+} -result {{sky130_fd_sc_hd__clkbuf_16/tt/cell_rise sky130_fd_sc_hd__clkbuf_16/tt/cell_fall} cell_rise 1 0.76 fail cell_fall 1 0.86 fail}
+
+# Items held open by the pending list
+test open-items {the kitcheck rows of a pending list give their items, other rows are left alone} -body {
+    kitcheck::open_items [file join $cases kitcheck_pending]
+} -result {sky130_fd_sc_hd__buf_16/tt/cell_rise sky130_fd_sc_hd__dlclkp_4/devices}
+
+test open-items-missing {a missing pending list fails} -body {
+    kitcheck::open_items [file join $cases kitcheck_nowhere]
+} -returnCodes error -match glob -result {no pending list at *kitcheck_nowhere}
+
+test open-items-garbled {a kitcheck row that names no item fails} -setup {
+    set path [makeFile "study:kitcheck:sky130_fd_sc_hd__buf_16/tt/cell_up  missed: a reason\n" kitcheck_pending_garbled]
+} -body {
+    kitcheck::open_items $path
+} -cleanup {
+    removeFile kitcheck_pending_garbled
+} -returnCodes error -match glob -result {*holds the row study:kitcheck:sky130_fd_sc_hd__buf_16/tt/cell_up, which names no item of kitcheck}
+
+test open-items-no-reason {a kitcheck row with no reason fails} -setup {
+    set path [makeFile "study:kitcheck:sky130_fd_sc_hd__buf_16/tt/cell_rise\n" kitcheck_pending_bare]
+} -body {
+    kitcheck::open_items $path
+} -cleanup {
+    removeFile kitcheck_pending_bare
+} -returnCodes error -match glob -result {*has a kitcheck row with no item or no reason: 'study:kitcheck:sky130_fd_sc_hd__buf_16/tt/cell_rise'}
+
+test settle-listed {a failed item that the list holds is open, one that it does not hold fails} -body {
+    list [kitcheck::settle {a/tt/cell_rise b/ss/cell_fall} {a/tt/cell_rise}] \
+        [kitcheck::settle {b/ss/cell_fall a/tt/cell_rise} {a/tt/cell_rise}]
+} -result {{open a/tt/cell_rise failed b/ss/cell_fall stale {}} {open a/tt/cell_rise failed b/ss/cell_fall stale {}}}
+
+test settle-stale {a listed item that passed must leave the list} -body {
+    kitcheck::settle {a/tt/cell_rise} {a/tt/cell_rise a/tt/cell_fall}
+} -result {open a/tt/cell_rise failed {} stale a/tt/cell_fall}
+
+test settle-clean {nothing failed and nothing listed passes} -body {
+    kitcheck::settle {} {}
+} -result {open {} failed {} stale {}}
 
 cleanupTests
