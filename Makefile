@@ -120,6 +120,7 @@ report:
 study: fresh layout extract lib views
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory gatefeed
+	tclsh checks/kitcheck.tcl $(LIMITS) build/extracted build/kit build/kitcheck signoff/pending
 	tclsh study/results.tcl build/signoff/spine build/signoff/gatefeed.sim.gatefeed $(GATEFEED_BASE) doc/results.rst
 	tclsh study/fits.tcl build/signoff/spine build/signoff/spine build/study
 	tclsh study/plots.tcl build/signoff/spine build/extracted build/study

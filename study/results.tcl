@@ -24,6 +24,9 @@ namespace eval results {
     # kit cells on the column, and their stage counts
     variable kit_stages {sky130_fd_sc_hd__clkbuf_16 2 sky130_fd_sc_hd__buf_16 2}
 
+    # kitcheck's table, written by make check and make study
+    variable kitcheck_table build/kitcheck/kitcheck.tsv
+
     variable config signoff/spine.toml
     variable limits signoff/spine.limits.toml
 
@@ -778,6 +781,93 @@ proc results::answer {all bar signoff_bar top} {
     return [list $first $second {*}$polarity {*}$outside $third $fourth]
 }
 
+# Write clkbuf_16 three ways: the kit's table, signoff's netlist and the
+# netlist with resistance, at one point of each corner's table and on the column
+proc results::reference {run table_path} {
+    variable corners
+    variable kit_cell
+    if {![file isfile $table_path]} {
+        error "no kitcheck table at $table_path; run checks/kitcheck.tcl"
+    }
+    set lines [split [string trim [bench::slurp $table_path]] \n]
+    set header [split [lindex $lines 0] \t]
+    set points {}
+    set missed {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $header]} {
+            error "$table_path: the line '$line' does not have [llength $header] fields"
+        }
+        set row {}
+        foreach name $header value $fields {
+            dict set row $name $value
+        }
+        if {[dict get $row verdict] ne "pass"} {
+            lappend missed [format "%s's %s at %s (%.3f)" [dict get $row cell] [dict get $row edge] \
+                [dict get $row corner] [dict get $row ratio]]
+        }
+        if {[dict get $row cell] eq $kit_cell} {
+            foreach name {transition_ps load_fF table_ps rc_ps signoff_ps ratio} {
+                if {![bench::number [dict get $row $name]]} {
+                    error "$table_path: $name of $kit_cell is '[dict get $row $name]', not a number"
+                }
+            }
+            dict set points [dict get $row corner] [dict get $row edge] $row
+        }
+    }
+    foreach corner $corners {
+        foreach edge {cell_rise cell_fall} {
+            if {![dict exists $points $corner $edge]} {
+                error "$table_path has no $edge of $kit_cell at $corner"
+            }
+        }
+    }
+    set stamp [clock format [file mtime $table_path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+
+    set lines [list "" "clkbuf_16 three ways" "--------------------" ""]
+    lappend lines "signoff extracts the kit's cells with capacitance only, while every drawn cell is extracted\
+        with resistance. The project therefore extracts clkbuf_16 itself from the kit's Magic view with the\
+        commands that signoff runs on the drawn cells (layout/kit_rc.tcl), and the binding row against the\
+        kit takes that netlist. The table sets it beside signoff's netlist and the kit's own Liberty\
+        tables, at one point of each corner's table (checks/kitcheck.tcl, whose table was written at\
+        $stamp in the make run that wrote this page) and on the column (arrival at row 63 from the\
+        upstream stage, in the spine bench of the run named above). Rise and fall are the output's\
+        edges at the table point and the spine's on the column."
+    lappend lines "" ".. list-table:: clkbuf_16 at a table point and on the column" "   :header-rows: 1" ""
+    lappend lines "   * - corner" "     - netlist" "     - table point" "     - rise (ps)" "     - fall (ps)" \
+        "     - row 63, spine rising (ps)" "     - row 63, spine falling (ps)"
+    set gaps {}
+    foreach corner $corners {
+        set rise [dict get $points $corner cell_rise]
+        set fall [dict get $points $corner cell_fall]
+        set point [format "%.1f ps, %.1f fF" [dict get $rise transition_ps] [dict get $rise load_fF]]
+        foreach {netlist key short} [list "kit's Liberty table" table_ps "" "signoff's" signoff_ps clkbuf_16 \
+                "with resistance" rc_ps clkbuf_16_rc] {
+            lappend lines "   * - $corner" "     - $netlist" "     - $point" \
+                "     - [format %.1f [dict get $rise $key]]" "     - [format %.1f [dict get $fall $key]]"
+            if {$short eq ""} {
+                lappend lines "     -" "     -"
+            } else {
+                foreach edge {rise fall} {
+                    lappend lines "     - [format %.1f [figure::read $run spine.${short}_upstream_${edge}_row63_ps $corner]]"
+                }
+            }
+        }
+        dict set gaps $corner [list [dict get $rise ratio] [dict get $fall ratio]]
+    }
+    lassign [dict get $gaps ss] rise fall
+    lappend lines "" [format "At ss the netlist with resistance is %.0f %% and %.0f %% faster than the kit's ss\
+        table on the rising and falling output, a gap as large as the one for which signoff's netlist is set\
+        aside, so ratios at ss are kinder to clkbuf_16 than those at tt and ff. checks/kitcheck.tcl holds each\
+        edge within 0.9 to 1.1 of the table at tt and 0.8 to 1.2 at ss and ff." \
+        [expr {100.0 * (1.0 - $rise)}] [expr {100.0 * (1.0 - $fall)}]]
+    if {[llength $missed]} {
+        lappend lines "" "The same check holds buf_16 and dlclkp_4 to their own tables. Outside their bands lie\
+            [results::series $missed], each a row in signoff/pending."
+    }
+    return $lines
+}
+
 # Write the drivers on the column, a table a corner, with the H = 64 example and the answer
 proc results::column {run extracted} {
     variable corners
@@ -973,6 +1063,7 @@ proc results::write {run gatefeed_run base target} {
     lappend lines {*}[results::templates lib $run]
     lappend lines {*}[results::fits $run]
     lappend lines {*}[results::column $run build/extracted]
+    lappend lines {*}[results::reference $run $results::kitcheck_table]
     lappend lines {*}[results::gatefeed $gatefeed_run $base]
 
     # Report the simulation cost

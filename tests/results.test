@@ -470,4 +470,54 @@ test column-top {the chosen driver is read from the sign-off configuration} -bod
     cd $here
 } -result {spine_chain4 rivals spine}
 
+# clkbuf_16 three ways, from kitcheck's table of a real run and the laid-out column
+test reference-rows {clkbuf_16 gets the table, signoff's netlist and the netlist with resistance at every corner} -body {
+    cd $project
+    set run [layout::run results_reference_run]
+    set lines [results::reference $run [file join $cases results_kitcheck.tsv]]
+    set row [lsearch -exact $lines "   * - tt"]
+    set tt [lmap line [lrange $lines $row+1 $row+20] {string range $line 7 end}]
+    list [llength [lsearch -all -exact $lines "   * - ss"]] [lrange $tt 0 5] [lrange $tt 7 12] [lrange $tt 14 19]
+} -cleanup {
+    cd $here
+    removeDirectory results_reference_run
+} -result {3 {{kit's Liberty table} {122.5 ps, 401.9 fF} 421.5 359.6 {} {}} {signoff's {122.5 ps, 401.9 fF} 321.4 308.9 400.0 320.0} {{with resistance} {122.5 ps, 401.9 fF} 387.1 341.6 480.0 380.0}}
+
+# 1 - 0.8260 and 1 - 0.8460 at ss
+test reference-ss-gap {the page gives the ss gap and the points outside their bands} -body {
+    cd $project
+    set run [layout::run results_reference_run]
+    set lines [results::reference $run [file join $cases results_kitcheck.tsv]]
+    list [string match "At ss the netlist with resistance is 17 % and 15 % faster*" [lsearch -inline -glob $lines "At ss*"]] \
+        [string match "*sky130_fd_sc_hd__dlclkp_4's cell_rise at ff (1.273), each a row in signoff/pending." \
+            [lindex $lines end]]
+} -cleanup {
+    cd $here
+    removeDirectory results_reference_run
+} -result {1 1}
+
+test reference-missing {a missing kitcheck table fails} -body {
+    results::reference [file join $cases results_pass] [file join $cases nowhere.tsv]
+} -returnCodes error -match glob -result {no kitcheck table at *nowhere.tsv; run checks/kitcheck.tcl}
+
+test reference-garbled {a kitcheck line with a field missing fails} -setup {
+    set lines [split [string trim [bench::slurp [file join $cases results_kitcheck.tsv]]] \n]
+    set path [makeFile [join [lreplace $lines 2 2 [join [lrange [split [lindex $lines 2] \t] 0 end-1] \t]] \n] \
+        results_kitcheck_short.tsv]
+} -body {
+    results::reference [file join $cases results_pass] $path
+} -cleanup {
+    removeFile results_kitcheck_short.tsv
+} -returnCodes error -match glob -result {*does not have 10 fields}
+
+test reference-no-corner {a kitcheck table without clkbuf_16 at ff fails} -setup {
+    set lines [lsearch -all -inline -not -regexp [split [string trim [bench::slurp [file join $cases results_kitcheck.tsv]]] \n] \
+        {^sky130_fd_sc_hd__clkbuf_16\tff\t}]
+    set path [makeFile [join $lines \n] results_kitcheck_no_ff.tsv]
+} -body {
+    results::reference [file join $cases results_pass] $path
+} -cleanup {
+    removeFile results_kitcheck_no_ff.tsv
+} -returnCodes error -match glob -result {*has no cell_rise of sky130_fd_sc_hd__clkbuf_16 at ff}
+
 cleanupTests
