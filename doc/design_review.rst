@@ -39,7 +39,7 @@ First review
      - A binding bar of 0.80 against clkbuf_16 left almost no margin (chain3 at 0.78 to 0.80 at tt and 0.75 to 0.77 at ss and ff), and a goal of 0.60 was out of reach.
      - medium
      - The binding bar is 0.85 on the upstream-stage path and the stretch goal is 0.75, both in signoff/spine.limits.toml. They are set again once the first extracted rival is measured, and never loosened.
-     - The spine bench, which measures spine_chain4 at 0.983, 0.891 and 1.019 of clkbuf_16 at tt, ss and ff on the worse like edge, the spine's falling edge at every corner. The binding row is missed and stands in signoff/pending with these figures. The rivals bench reports every other driver's ratio as a stretch row.
+     - The spine bench, which measures spine_chain4 at 0.983, 0.891 and 1.019 of clkbuf_16 at tt, ss and ff on the worse like edge, the spine's falling edge at every corner. That row compares two extractions, because signoff gives clkbuf_16 no resistance, so it stands open in signoff/pending with a 'tool:' reason. The like-for-like row against clkbuf_16 extracted with resistance by the project gives 0.874, 0.822 and 0.878 and is missed too, on the same edge, and stands in signoff/pending with these figures. The rivals bench reports every other driver's two ratios as stretch rows.
    * - R6
      - Loading the kit's models costs ngspice about 4 s a session, so about 1,850 separate runs need about 149 CPU-minutes, beyond the CPU budget and beyond an hour of CI on 2 cores. The benches also ran twice, in make study and in signoff.
      - high
@@ -54,7 +54,7 @@ First review
      - With every driver in one bench, spine_inv1 reaches 80 % about 2 ns after its input at ss. A window sized for $top makes that measure fail, which voids the run and fails $top's binding rows although they are met.
      - medium
      - The binding spine bench holds only $top and clkbuf_16. Every other driver is in the stretch rivals bench, whose measures are listed in may_fail. The transient window is 8 ns.
-     - The spine and rivals benches at ss, where spine_inv1's far-end slew of about 2 ns is measured within the window. The rivals bench notes a rival that it cannot measure and leaves its figures out, which its may_fail list allows, and a test (tests/spine.test, report-rival-noted) holds it to that. signoff runs a command bench only when a row reads its figures, so every rival has stretch rows in signoff/spine.toml.
+     - The spine and rivals benches at ss, where spine_inv1's far-end slew of about 2 ns is measured within the window. The rivals bench notes a rival without a tile that it cannot measure (spine_inv_large or buf_16) and leaves its figures out, which its may_fail list allows, and a test (tests/spine.test, report-rival-noted) holds it to that. A tile, or a driver that has one, fails the bench instead (K1). signoff runs a command bench only when a row reads its figures, so every rival has stretch rows in signoff/spine.toml.
    * - R9
      - A tile carries its own 500 fF, so its delay ranges at tt, ss and ff (219, 307 and 172 ps for chain3) do not overlap, and a Verilog delay taken from the tt table lies outside the ss and ff tables.
      - medium
@@ -125,3 +125,48 @@ The stage floorplan changed after the first cells were drawn. Stacking every sta
      - low
      - The planted cut removes the via that joins stage 1's output strap to the shared stripe, so stage 2's gates float.
      - The cut_inner_node faults on chain2, chain3 and chain4, each caught by lvs on its own cell in signoff's faults check.
+
+Review of the kit reference and the skewed driver
+-------------------------------------------------
+
+chain4 missed the bar against clkbuf_16, and a second extraction showed that signoff gives the kit's cells no resistance. The plan then gained the kit's cells extracted with resistance, a like-for-like row, tile rows in the rivals bench and the skewed driver spine_skew4. One reviewer who had no part in these changes worked them through with the build's fits, the kit's Liberty tables and scratch decks. A row whose part is not built yet stands in signoff/pending until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - A tile's stand-in bench passes when its binding rows hold. If spine_tile_chain2's session, or spine_chain2's own measure, failed at ss, the rivals bench still printed the other tiles' figures and spine_tile_chain2 passed unsimulated. The chosen driver's tile stood in through the spine bench, whose against_kit row stays open.
+     - high
+     - Every tile, the chosen driver's included, runs in the rivals bench and names it as its stand-in. The rivals bench prints tile_ratio for every tile and edge, whose only binding row is the tile joint (0.9 to 1.1), and it exits non-zero when a tile or a driver that has a tile cannot be measured, or when a tile moves the spine unlike its driver. The other rivals' measures stay in may_fail. The spine bench keeps the chosen driver's tile for its skew and far-end slew.
+     - tests/spine.test: rivals-tile-log-missing fails the bench when one tile's waveforms are missing, rivals-driver-log-missing when the driver's are, tile-ratio-polarity and tile-ratio-no-driver on a tile unlike or without its driver, rivals-tile-ratio and tile-ratio-edges on the ratios, report-rival-noted on spine_inv_large, which is only noted. signoff logic passes on all four tiles through the rivals bench, whose tile ratios lie between 0.993 and 1.057 in make check on 51dd7e7.
+   * - K2
+     - With this build's fits the skew grid picks factors 0.9, 0.7, 1.1 and 0.6 (ratio 0.7557), and with clkbuf_16 1 ps faster on one edge it picks others (92/55 fingers in stage 4, ratio 0.7563), so a sizes check would fail after any 1 ps change. The fanout bench printed no slope for each edge.
+     - medium
+     - The chosen skew factors are committed with their predicted ratio, the finger counts are recomputed from them, and the factors stand while their ratio lies within 0.5 % of the grid's best. The fanout bench prints each edge's slope and intercept.
+     - spine_skew4 is not built yet and stands in signoff/pending (study:cell:skewed_driver).
+   * - K3
+     - The netlist with resistance was to be checked against the kit at tt only. At ss it is 15 to 17 % faster than the kit's ss tables, the size of gap for which signoff's netlist is set aside.
+     - medium
+     - checks/kitcheck.tcl compares every kit cell at one point of each corner's Liberty table, within 0.8 to 1.2 and within 0.9 to 1.1 at tt, and the results page states the ss gap.
+     - checks/kitcheck.tcl in make check at tt, ss and ff, with tests/kitcheck.test (a case just past each end of each band on each edge, swapped edges, a device missing or of another size, missing, empty and garbled netlists and Liberty files, and signoff's netlist offered in place of the other at tt, which fails). clkbuf_16 lies within its bands at every corner (0.826 and 0.846 at ss). buf_16 at tt and ss and dlclkp_4's rising GCLK at ff miss theirs and stand in signoff/pending as study:kitcheck rows, which kitcheck reads, so an unlisted miss or a listed pass fails make check.
+   * - K4
+     - The skew is bought with duty. The probe's skewed chain gives 21, 24 and 19 % duty at tt, ss and ff against chain4's 3.1 % at most, and capping duty at 10 % moves its predicted ratio from 0.756 to 0.804.
+     - medium
+     - The search keeps the predicted duty no larger than clkbuf_16's own with resistance (24 % at tt). The duty row stays, and the results page gives every driver's duty beside its ratio.
+     - spine_skew4 is not built yet and stands in signoff/pending (study:cell:skewed_driver).
+   * - K5
+     - The CPU budget left out the gating bench's second kit-pair netlist (nine sessions, about 10.5 CPU-minutes) and the gated driver's own characterisation, so the additions summed to 57.7 to 60.7 of 60 CPU-minutes.
+     - medium
+     - The kit pair runs on signoff's netlists at tt only in the gating bench, and the budget counts every addition.
+     - The gating bench is not built yet and its rows stand in signoff/pending. make check prints its sessions and CPU time, and each closing note gives them against the budget.
+   * - K6
+     - The skewed chain was sized with every stage's falling-output effort, but on the spine's falling edge stages 1 and 3 make a rising output. The result was not wrong, only the method's statement.
+     - low
+     - Stage i's effort is that of the output edge it makes on the path, in sizing and in prediction.
+     - spine_skew4 is not built yet and stands in signoff/pending (study:cell:skewed_driver).
