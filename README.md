@@ -48,6 +48,7 @@ After sign-off, make check runs the project's own comparisons in checks/ once at
 - checks/charcheck.tcl compares the unit inverter's Liberty pin capacitance and delay slopes with hand figures from its extracted netlist.
 - checks/ringcheck.tcl runs a ring of 11 spine_inv_unit, each driving only the next, and requires its stage delay to lie within 10 % of tau (1 + p_inv).
 - checks/fitcheck.tcl compares each case's pin capacitance with the Liberty file, its rising and falling delays at four load copies with the Liberty tables at the same input transition and load, and g and p of NAND2 and NOR2 with 4/3, 5/3 and 2 p_inv.
+- checks/kitcheck.tcl holds clkbuf_16, buf_16 and dlclkp_4 extracted with resistance to signoff's devices and to the kit's Liberty tables, as described under "The kit's cells with resistance".
 
 study/solver.tcl gives the best stage effort rho from p_inv + rho (1 - ln rho) = 0, the path effort at which N and N + 1 inverters are equally fast, and chains of 1 to 6 inverters for a given H. `make fits` runs the fanout and column benches alone through `signoff sim` and prints their figures.
 
@@ -118,6 +119,14 @@ checks/pathcheck.tcl compares chain4's arrival at row 63 at tt with the path met
 The specification's binding row against the kit, against_kit_rc, takes the ratio to this netlist (spine.kit_ratio_rc). The row on signoff's netlist, against_kit, stays binding and stands in signoff/pending with a 'tool:' reason, because signoff cannot give a kit cell its resistance.
 
 checks/kitcheck.tcl, in make check, holds each such netlist to the kit's own characterisation. It must hold the same devices, counted by model, w and l, as signoff's netlist of the cell. At one point of each corner's Liberty table of the kit (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), each output edge's delay on the netlist with resistance must lie within 0.8 to 1.2 of the table, and within 0.9 to 1.1 at tt, where swapped edges fall outside. signoff's netlist is simulated at the same point and printed beside it. At ss the netlist with resistance is 15 to 17 % faster than the kit's ss tables, and the results page says so.
+
+| cell | arc | table point (index_1, index_2 entries) at tt, ss, ff |
+|---|---|---|
+| sky130_fd_sc_hd__clkbuf_16 | A to X | (4, 6), (3, 5), (4, 6): 122.5 ps and 401.9 fF at tt |
+| sky130_fd_sc_hd__buf_16 | A to X | (4, 6), (3, 5), (4, 6) |
+| sky130_fd_sc_hd__dlclkp_4 | CLK to GCLK, GATE held high | (4, 6), (3, 5), (4, 6) |
+
+An edge that misses its band fails make check unless signoff/pending holds it as a row study:kitcheck:CELL/CORNER/EDGE, and such a row whose edge passes fails it too. buf_16 at tt and ss and the rising GCLK of dlclkp_4 at ff stand there today. kitcheck writes its figures to build/kitcheck/kitcheck.tsv, from which the results page takes its table of clkbuf_16 three ways.
 
 ## Views
 
