@@ -1,8 +1,8 @@
 # Command-line runner for tests
 
-# Run a Tcl script and give its exit status and output, stderr included
-proc run_script {script args} {
-    if {[catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]} {
+# Run a command and give its exit status and output, stderr included
+proc run_command {args} {
+    if {[catch {exec {*}$args 2>@1} output options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             return -options $options $output
@@ -12,4 +12,9 @@ proc run_script {script args} {
         return [list [lindex $code 2] [regsub {\n?child process exited abnormally$} $output ""]]
     }
     return [list 0 $output]
+}
+
+# Run a Tcl script and give its exit status and output, stderr included
+proc run_script {script args} {
+    run_command [info nameofexecutable] $script {*}$args
 }
