@@ -71,6 +71,18 @@ test read-missing-file {a file that does not exist fails} -body {
     read_case char_no_such.lib
 } -returnCodes error -match glob -result {no Liberty file at *char_no_such.lib}
 
+test read-two-libraries {a second library group fails} -body {
+    read_case char_two_libraries.lib
+} -returnCodes error -match glob -result {*char_two_libraries.lib: expected one library group and nothing else}
+
+test read-cell-on-top {a cell group in place of the library group fails} -body {
+    read_case char_cell_on_top.lib
+} -returnCodes error -match glob -result {*char_cell_on_top.lib: expected one library group and nothing else}
+
+test read-attribute-on-top {an attribute in place of the library group fails} -body {
+    read_case char_attribute_on_top.lib
+} -returnCodes error -match glob -result {*char_attribute_on_top.lib: expected one library group and nothing else}
+
 test read-unbalanced {a group that is never closed fails} -body {
     read_case char_unbalanced.lib
 } -returnCodes error -match glob -result {*char_unbalanced.lib:2: unbalanced brace*}
