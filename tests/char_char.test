@@ -176,6 +176,14 @@ test area-garbled {a SIZE with a word for its height fails} -body {
     char::area [file join $cases char_area_garbled.lef] spine_inv_unit
 } -returnCodes error -match glob -result {*char_area_garbled.lef gives no SIZE for spine_inv_unit}
 
+test area-zero-width {a SIZE of 0 um width fails} -body {
+    char::area [file join $cases char_area_zero_width.lef] spine_inv_unit
+} -returnCodes error -match glob -result {*char_area_zero_width.lef gives no SIZE for spine_inv_unit}
+
+test area-zero-height {a SIZE of 0 um height fails} -body {
+    char::area [file join $cases char_area_zero_height.lef] spine_inv_unit
+} -returnCodes error -match glob -result {*char_area_zero_height.lef gives no SIZE for spine_inv_unit}
+
 test area-other-cell {a LEF whose macro is another cell fails} -body {
     char::area [file join $cases char_area_other_cell.lef] spine_inv_unit
 } -returnCodes error -match glob -result {*char_area_other_cell.lef*spine_inv_unit*}
