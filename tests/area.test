@@ -120,6 +120,15 @@ test kit-half-width {a Liberty area twice the LEF's fails} -body {
     kit_case area_kit.lib area_kit.lef sky130_fd_sc_hd__clkbuf_8
 } -returnCodes error -match glob -result {the Liberty area of sky130_fd_sc_hd__clkbuf_8 is 25.024 um2, but its LEF gives 4.600 by 2.720 um}
 
+# The LEF gives 9.20 x 2.72 = 25.024 um2, and the tolerance is 0.1 % of the Liberty area
+test kit-under {a Liberty area 0.028 um2 under the LEF's fails} -body {
+    kit_case area_kit.lib area_kit.lef sky130_fd_sc_hd__clkbuf_16_under
+} -returnCodes error -result {the Liberty area of sky130_fd_sc_hd__clkbuf_16_under is 24.996 um2, but its LEF gives 9.200 by 2.720 um}
+
+test kit-near {a Liberty area 0.023 um2 under the LEF's passes} -body {
+    format %.3f [dict get [kit_case area_kit.lib area_kit.lef sky130_fd_sc_hd__clkbuf_16_near] kit_um2]
+} -result 25.001
+
 test kit-garbled {a Liberty area that is a word fails} -body {
     kit_case area_kit.lib area_kit.lef sky130_fd_sc_hd__clkbuf_16_garbled
 } -returnCodes error -match glob -result {the Liberty area of *garbled is 'wide', not a positive number}

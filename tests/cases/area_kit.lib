@@ -22,6 +22,12 @@ library (area_case) {
     cell (sky130_fd_sc_hd__clkbuf_16_tall) {
         area : 29.44;
     }
+    cell ("sky130_fd_sc_hd__clkbuf_16_under") {
+        area : 24.996;
+    }
+    cell ("sky130_fd_sc_hd__clkbuf_16_near") {
+        area : 25.001;
+    }
     cell ("sky130_fd_sc_hd__clkbuf_16_garbled") {
         area : wide;
     }
