@@ -223,6 +223,14 @@ test total-more-than-all {sessions inside signoff above all sessions' time fail}
     sessions::total {cpu_s 20.0} {cpu_s 20.5} {cpu_s 99.0}
 } -returnCodes error -result {the sessions inside signoff took 20.5 CPU-s, more than all sessions' 20.0}
 
+test total-just-over-all {sessions inside signoff 0.01 CPU-s over all sessions' time fail} -body {
+    sessions::total {cpu_s 20.74} {cpu_s 20.75} {cpu_s 99.0}
+} -returnCodes error -result {the sessions inside signoff took 20.8 CPU-s, more than all sessions' 20.7}
+
+test total-equal-all {sessions inside signoff equal to all sessions' time pass} -body {
+    sessions::total {cpu_s 20.75} {cpu_s 20.75} {cpu_s 99.0}
+} -result 99.0
+
 test script-no-argument {no argument gives the usage line} -body {
     run_sessions
 } -result [list 2 $usage]
