@@ -81,6 +81,23 @@ test fits-plot-no-gnuplot {plotting without gnuplot fails} -setup {
     removeDirectory fits_plots
 } -returnCodes error -result {gnuplot is not installed, so the fits cannot be plotted}
 
+test fits-plot-empty {a gnuplot that writes empty plots fails} -setup {
+    set folder [makeDirectory fits_plots]
+    set bin [makeDirectory fits_bin]
+    file copy -force [file join $here cases fits_empty_gnuplot.sh] [file join $bin gnuplot]
+    file attributes [file join $bin gnuplot] -permissions 0755
+    set saved $::env(PATH)
+    set ::env(PATH) $bin:$saved
+    auto_reset
+} -body {
+    fits::plot $run $folder
+} -cleanup {
+    set ::env(PATH) $saved
+    auto_reset
+    removeDirectory fits_bin
+    removeDirectory fits_plots
+} -returnCodes error -match glob -result {gnuplot wrote no plot at *fits_plots/fit_*.svg}
+
 test fits-plot-no-points {a corner without its points fails} -setup {
     set copy [copied_run]
     file delete [file join $copy spec fanout ss points.tsv]
