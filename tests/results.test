@@ -3,6 +3,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+source [file join [file dirname [file normalize [info script]]] script.tcl]
 configure -tmpdir [scratch_folder] -verbose {pass error} {*}$argv
 
 set here [file dirname [file normalize [info script]]]
@@ -438,5 +439,59 @@ test column-top {the chosen driver is read from the sign-off configuration} -bod
 } -cleanup {
     cd $here
 } -result {spine_chain4 rivals spine}
+
+# Parse the page's tables with docutils
+proc check_rst {name lines} {
+    set path [makeFile [join [list "Results" "=======" {*}$lines] \n] $name.rst]
+    run_command python3 [file join $::project study rstcheck.py] $path
+}
+
+# Lay out the fanout case run, whose command logs are kept as .txt because
+# the repository ignores *.log
+proc fits_run {} {
+    set folder [makeDirectory results_fits_run]
+    foreach path [glob [file join $::cases fits_run spec * * *]] {
+        set target [file join $folder spec {*}[lrange [file split $path] end-2 end]]
+        if {[file tail $path] eq "command.txt"} {
+            set target [file join [file dirname $target] command.log]
+        }
+        file mkdir [file dirname $target]
+        file copy -force $path $target
+    }
+    return $folder
+}
+
+test rst-area {the area section parses without warnings} -body {
+    cd $project
+    check_rst results_area [results::area [file join $cases results_pass] lef]
+} -cleanup {
+    cd $here
+} -match glob -result {0 {rstcheck: *results_area.rst parses without warnings}}
+
+test rst-drivers {the drivers section parses without warnings} -body {
+    cd $project
+    check_rst results_drivers [driver_lines]
+} -cleanup {
+    cd $here
+} -match glob -result {0 {rstcheck: *results_drivers.rst parses without warnings}}
+
+test rst-templates {the templates section parses without warnings} -body {
+    cd $project
+    check_rst results_templates [results::templates lib [file join $cases results_pass]]
+} -cleanup {
+    cd $here
+} -match glob -result {0 {rstcheck: *results_templates.rst parses without warnings}}
+
+test rst-fits {the fanout fits section parses without warnings} -setup {
+    set run [fits_run]
+} -body {
+    check_rst results_fits [results::fits $run]
+} -cleanup {
+    removeDirectory results_fits_run
+} -match glob -result {0 {rstcheck: *results_fits.rst parses without warnings}}
+
+test rst-column {the drivers on the column section parses without warnings} -body {
+    check_rst results_column $::base
+} -match glob -result {0 {rstcheck: *results_column.rst parses without warnings}}
 
 cleanupTests
