@@ -121,6 +121,7 @@ study: fresh layout extract lib views
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory gatefeed
 	tclsh study/results.tcl build/signoff/spine build/signoff/gatefeed.sim.gatefeed $(GATEFEED_BASE) doc/results.rst
+	python3 study/rstcheck.py doc/results.rst
 	tclsh study/fits.tcl build/signoff/spine build/signoff/spine build/study
 	tclsh study/plots.tcl build/signoff/spine build/extracted build/study
 	tclsh study/sessions.tcl $(SESSIONS)
