@@ -25,13 +25,14 @@ except UnicodeDecodeError as problem:
 # Parse it, collecting every message of level WARNING and above
 # docutils writes each message as FILE:LINE: (LEVEL/N) TEXT, so the stream is
 # the report. halt_level 5 lets it go on past an error and list them all.
+# Configuration files are ignored, because a docutils.conf could raise the
+# report level and hide messages.
 messages = io.StringIO()
 docutils.core.publish_doctree(text, source_path=path, settings_overrides={
+    "_disable_config": True,
     "report_level": 2,
     "halt_level": 5,
     "warning_stream": messages,
-    "file_insertion_enabled": False,
-    "raw_enabled": False,
 })
 
 # Report

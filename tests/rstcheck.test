@@ -34,6 +34,17 @@ test broken-table {a list-table row with a + bullet fails, naming the file and l
     check_case rstcheck_broken_table.rst
 } -match glob -result {1 {*rstcheck_broken_table.rst:4: (ERROR/3) Error parsing content block for the "list-table" directive*rstcheck: *has docutils messages of level WARNING or above}}
 
+test local-config {a docutils.conf in the working folder cannot hide a WARNING} -setup {
+    set folder [makeDirectory rstcheck_config]
+    file copy -force [file join $cases rstcheck_docutils.conf] [file join $folder docutils.conf]
+    cd $folder
+} -body {
+    check_case rstcheck_short_underline.rst
+} -cleanup {
+    cd $here
+    removeDirectory rstcheck_config
+} -match glob -result {1 {*(WARNING/2) Title underline too short.*}}
+
 test missing-file {a file that does not exist fails} -body {
     check_case rstcheck_no_such.rst
 } -match glob -result {1 {rstcheck: no file at *rstcheck_no_such.rst}}
