@@ -461,6 +461,8 @@ proc fits_run {} {
     return $folder
 }
 
+puts "results: parsing each section with study/rstcheck.py"
+
 test rst-area {the area section parses without warnings} -body {
     cd $project
     check_rst results_area [results::area [file join $cases results_pass] lef]
