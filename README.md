@@ -163,6 +163,7 @@ The project needs the installed command `signoff`, which extracts the cells, run
 - KLayout
 - Icarus Verilog (iverilog)
 - gnuplot, for the plots of `make study`
+- Python 3 with docutils, which checks that doc/results.rst parses without a warning
 - tclsh with tcllib and tcltest
 
 ## Running
