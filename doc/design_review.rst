@@ -144,7 +144,7 @@ chain4 missed the bar against clkbuf_16, and a second extraction showed that sig
      - A tile's stand-in bench passes when its binding rows hold. If spine_tile_chain2's session, or spine_chain2's own measure, failed at ss, the rivals bench still printed the other tiles' figures and spine_tile_chain2 passed unsimulated. The chosen driver's tile stood in through the spine bench, whose against_kit row stays open.
      - high
      - Every tile, the chosen driver's included, runs in the rivals bench and names it as its stand-in. The rivals bench prints tile_ratio for every tile and edge, whose only binding row is the tile joint (0.9 to 1.1), and it exits non-zero when a tile or a driver that has a tile cannot be measured, or when a tile moves the spine unlike its driver. The other rivals' measures stay in may_fail. The spine bench keeps the chosen driver's tile for its skew and far-end slew.
-     - tests/spine.test: rivals-tile-log-missing fails the bench when one tile's waveforms are missing, rivals-driver-log-missing when the driver's are, tile-ratio-polarity and tile-ratio-no-driver on a tile unlike or without its driver, rivals-tile-ratio and tile-ratio-edges on the ratios, report-rival-noted on spine_inv_large, which is only noted. signoff logic passes on all four tiles through the rivals bench, whose tile ratios lie between 0.993 and 1.057 in make check on 51dd7e7.
+     - tests/spine.test: rivals-tile-log-missing fails the bench when one tile's waveforms are missing, rivals-driver-log-missing when the driver's are, tile-ratio-polarity and tile-ratio-no-driver on a tile unlike or without its driver, rivals-tile-ratio and tile-ratio-edges on the ratios, report-rival-noted on spine_inv_large, which is only noted. signoff logic passes on all four tiles through the rivals bench, whose tile ratios lie between 0.993 and 1.057 in make study on 9efd62f.
    * - K2
      - With this build's fits the skew grid picks factors 0.9, 0.7, 1.1 and 0.6 (ratio 0.7557), and with clkbuf_16 1 ps faster on one edge it picks others (92/55 fingers in stage 4, ratio 0.7563), so a sizes check would fail after any 1 ps change. The fanout bench printed no slope for each edge.
      - medium
