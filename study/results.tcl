@@ -424,8 +424,9 @@ proc results::bar {path figure} {
 }
 
 # Give the bench that measured a cell
-# The spine bench holds the chosen driver, its tile and clkbuf_16, and the
-# rivals bench every other cell.
+# The chosen driver, its tile and clkbuf_16 are taken from the spine bench,
+# although the rivals bench runs them too, and every other cell from the
+# rivals bench.
 proc results::bench_of {cell top} {
     variable kit_cell
     if {$cell in [list $top [spine::tile $top] $kit_cell]} {
@@ -440,6 +441,16 @@ proc results::worse {rise fall} {
         return [list fall $fall]
     }
     return [list rise $rise]
+}
+
+# Give the worse like-edge ratio of two sessions' arrivals at row 63, with its edge
+proc results::ratio {own reference} {
+    set ratios {}
+    foreach edge {rise fall} {
+        lappend ratios [expr {double([dict get $own upstream $edge row63_ps])
+            / [dict get $reference upstream $edge row63_ps]}]
+    }
+    return [results::worse {*}$ratios]
 }
 
 # Read one session's figures in the shape that spine::judge takes
@@ -546,12 +557,7 @@ proc results::row {context cell corner {store ""}} {
     set judged [spine::judge $own $reference $others]
     set skew_from [expr {abs([dict get $judged skew_ps]) > abs([dict get [spine::judge $own $reference {}] skew_ps])
         ? "tile" : "joined"}]
-    set ratios {}
-    foreach edge {rise fall} {
-        lappend ratios [expr {double([dict get $own upstream $edge row63_ps])
-            / [dict get $reference upstream $edge row63_ps]}]
-    }
-    lassign [results::worse {*}$ratios] ratio_edge ratio
+    lassign [results::ratio $own $reference] ratio_edge ratio
 
     # Judge it against clkbuf_16 extracted with resistance, a kit cell on its own such netlist
     set reference_rc [results::cached sessions $run $bench [spine::short $kit_cell]_rc $corner]
@@ -559,12 +565,7 @@ proc results::row {context cell corner {store ""}} {
     if {[dict exists $kit_stages $cell]} {
         set own_rc [results::cached sessions $run $bench ${short}_rc $corner]
     }
-    set ratios {}
-    foreach edge {rise fall} {
-        lappend ratios [expr {double([dict get $own_rc upstream $edge row63_ps])
-            / [dict get $reference_rc upstream $edge row63_ps]}]
-    }
-    lassign [results::worse {*}$ratios] ratio_rc_edge ratio_rc
+    lassign [results::ratio $own_rc $reference_rc] ratio_rc_edge ratio_rc
 
     # Hold the figures that the bench judged to the ones recomputed here
     if {$cell ne $kit_cell} {
