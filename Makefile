@@ -61,7 +61,7 @@ fits: extract
 # Size the drivers from the last sign-off run and write their schematics
 # (never part of make check, which only compares)
 sizes:
-	tclsh study/sizing.tcl build/signoff/spine layout/sizes.tcl "the sign-off run on commit $$(git describe --always --dirty)"
+	tclsh study/sizing.tcl $(SEARCH) build/signoff/spine layout/sizes.tcl "the sign-off run on commit $$(git describe --always --dirty)"
 	tclsh study/schematic.tcl layout/sizes.tcl schematic
 
 # Characterise every cell with logic at every corner

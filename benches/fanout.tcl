@@ -273,6 +273,16 @@ proc fanout::figures {points} {
         dict set figures ${case}_tau_ps $slope
         dict set figures ${case}_p_inv [expr {[dict get $figures ${case}_intercept_ps] / $slope}]
     }
+
+    # Rising and falling lines of the 8-pair slice, for the skewed stages
+    foreach edge {rise fall} {
+        set line [dict get $fits slice ${edge}_ps]
+        if {[dict get $line slope] <= 0} {
+            error "the slice's $edge delay does not rise with h (slope [dict get $line slope] ps)"
+        }
+        dict set figures slice_tau_${edge}_ps [dict get $line slope]
+        dict set figures slice_intercept_${edge}_ps [dict get $line intercept]
+    }
     dict set figures c_unit_fF [expr {[dict get $figures slice_cin_fF] / $slice_pairs}]
 
     # NAND2 and NOR2, each pin and the mean of the two

@@ -6,8 +6,8 @@ namespace eval sizes_check {}
 # Recompute the sizes from a run and judge the committed ones
 # Fails when any stage differs. A stage that passes only by the rounding-edge
 # rule is listed, so that its size is seen to be one of two.
-proc sizes_check::run {run committed} {
-    set rows [sizing::compare [sizing::read $committed] [sizing::drivers [sizing::inputs $run]]]
+proc sizes_check::run {run path} {
+    set rows [sizing::compare [sizing::read $path] [sizing::drivers [sizing::inputs $run]]]
     set failed 0
     foreach row $rows {
         dict with row {
@@ -22,10 +22,64 @@ proc sizes_check::run {run committed} {
             }
         }
     }
+    incr failed [sizes_check::skewed $run $path]
     if {$failed} {
-        error "$failed committed stages differ from the sizes of the run; run make sizes"
+        error "$failed committed stages or skew factors differ from the sizes of the run; run make sizes"
     }
     return $rows
+}
+
+# Recompute the skewed drivers from their committed factors
+# Gives the number of failures. The factors stand while their predicted
+# ratio lies within the band of the grid's best in this run.
+proc sizes_check::skewed {run path} {
+    set inputs [sizing::skew_inputs $run]
+    set drawn [sizing::read_skewed $path]
+    set sizes {}
+    foreach {name count} $sizing::skewed {
+        if {![dict exists $drawn $name]} {
+            error "$path has no skewed driver $name"
+        }
+        dict set sizes $name [sizing::skew_candidate $inputs [dict get $drawn $name factors]]
+    }
+
+    # finger counts
+    set failed 0
+    foreach row [sizing::compare_skewed $drawn $sizes] {
+        dict with row {
+            set text [format "%s stage %d: real %.4f %ss, committed %d, recomputed %d" $driver $stage $real $kind $committed $recomputed]
+            switch -- $verdict {
+                same {puts "sizes: $text"}
+                edge {puts "sizes: $text, accepted within [set sizing::edge_band] fingers of a rounding edge"}
+                differs {
+                    puts "sizes: $text, DIFFERS"
+                    incr failed
+                }
+            }
+        }
+    }
+
+    # factors against the grid's best
+    dict for {name sized} $sizes {
+        set best [sizing::skew_search $inputs [dict get $sized N]]
+        set judged [sizing::skew_judge $sized $best]
+        set text [format "%s factors %s predict a ratio of %.4f (%.4f when committed), duty %.1f %% (limit %.1f %%); the grid's best is %.4f at %s, margin %+.2f %% (band %.1f %%)" \
+            $name [dict get $sized factors] [dict get $sized ratio] [dict get $drawn $name ratio] \
+            [dict get $sized duty_pct] [dict get $sized limit_pct] [dict get $best ratio] [dict get $best factors] \
+            [expr {100.0 * [dict get $judged margin]}] [expr {100.0 * $sizing::skew_band}]]
+        switch -- [dict get $judged verdict] {
+            within {puts "sizes: $text"}
+            outside {
+                puts "sizes: $text, OUTSIDE the band"
+                incr failed
+            }
+            duty {
+                puts "sizes: $text, DUTY over the limit"
+                incr failed
+            }
+        }
+    }
+    return $failed
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -8,6 +8,19 @@ namespace eval sizing {
 
     # a real size this close to a rounding edge accepts either neighbour
     variable edge_band 0.05
+
+    # skewed drivers and their stage counts
+    variable skewed {spine_skew4 4}
+
+    # Skew factors (pfet over nfet fingers) tried in each stage, in grid order
+    variable factors {0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0}
+
+    # committed factors stand while their ratio is this close to the grid's best
+    variable skew_band 0.005
+
+    # fingers of one kind in one slice, and the slices a later stage spans
+    variable fingers_max 30
+    variable slices 3
 }
 
 # Read the sizing figures at tt from a sign-off run
@@ -27,6 +40,28 @@ proc sizing::inputs {run {corner tt}} {
             error "$figure at $corner is $value, not a positive capacitance"
         }
         dict set result $key [expr {double($value)}]
+    }
+    return $result
+}
+
+# Read the skew sizing figures at tt from a sign-off run
+# The slice's rising and falling lines come from the fanout bench and
+# clkbuf_16's arrivals at row 63, extracted with resistance, from the spine
+# bench's upstream path.
+proc sizing::skew_inputs {run {corner tt}} {
+    set result [sizing::inputs $run $corner]
+    foreach {key figure} {
+        tau_rise_ps fanout.slice_tau_rise_ps tau_fall_ps fanout.slice_tau_fall_ps
+        kit_rise_ps spine.clkbuf_16_rc_upstream_rise_row63_ps kit_fall_ps spine.clkbuf_16_rc_upstream_fall_row63_ps
+    } {
+        set value [figure::read $run $figure $corner]
+        if {$value <= 0 || $value >= "Inf"} {
+            error "$figure at $corner is $value, not above zero"
+        }
+        dict set result $key [expr {double($value)}]
+    }
+    foreach {key figure} {intercept_rise_ps fanout.slice_intercept_rise_ps intercept_fall_ps fanout.slice_intercept_fall_ps} {
+        dict set result $key [expr {double([figure::read $run $figure $corner])}]
     }
     return $result
 }
@@ -107,8 +142,228 @@ proc sizing::drivers {inputs} {
     return $result
 }
 
+# Give a skewed stage's logical effort on each output edge
+# An nfet finger takes a third of a pair's gate capacitance and a pfet
+# finger two thirds, and each edge is driven by as many fingers as that
+# many balanced pairs would have.
+proc sizing::efforts {nfet pfet} {
+    set input [expr {($nfet + 2.0 * $pfet) / 3.0}]
+    return [dict create rise [expr {$input / $pfet}] fall [expr {$input / $nfet}]]
+}
+
+# Give the output edge that a stage makes on one spine edge
+# On the spine's falling edge, stages 1 and 3 pull up and stages 2 and 4
+# pull down.
+proc sizing::stage_edge {stage spine} {
+    set odd [expr {$stage % 2}]
+    switch -- $spine {
+        fall {return [expr {$odd ? "rise" : "fall"}]}
+        rise {return [expr {$odd ? "fall" : "rise"}]}
+        default {error "spine edge must be rise or fall, not '$spine'"}
+    }
+}
+
+# Predict both spine edges of a skewed chain of drawn finger counts
+# Every stage costs tau_e (g_e h) plus the intercept of its own output
+# edge, with h its load over its own input capacitance.
+proc sizing::skew_predict {inputs nfet pfet} {
+    dict with inputs {}
+    if {[llength $nfet] != [llength $pfet] || ![llength $nfet]} {
+        error "[llength $nfet] nfet counts against [llength $pfet] pfet counts"
+    }
+    foreach count [concat $nfet $pfet] {
+        if {![regexp {^[1-9][0-9]*$} $count]} {
+            error "a stage of '$count' fingers cannot be predicted"
+        }
+    }
+    set inputs_fF [lmap n $nfet p $pfet {expr {$c_unit_fF * ($n + 2.0 * $p) / 3.0}}]
+    set loads_fF [concat [lrange $inputs_fF 1 end] [list $load_fF]]
+    set result {}
+    foreach spine {rise fall} {
+        set delay 0.0
+        set stage 0
+        foreach n $nfet p $pfet input $inputs_fF load $loads_fF {
+            incr stage
+            set edge [sizing::stage_edge $stage $spine]
+            set effort [dict get [sizing::efforts $n $p] $edge]
+            set delay [expr {$delay + [set tau_${edge}_ps] * $effort * $load / $input + [set intercept_${edge}_ps]}]
+        }
+        dict set result ${spine}_ps $delay
+    }
+    dict with result {}
+    dict set result ratio [expr {max($rise_ps / $kit_rise_ps, $fall_ps / $kit_fall_ps)}]
+    dict set result duty_pct [sizing::duty $rise_ps $fall_ps]
+    dict set result limit_pct [sizing::duty $kit_rise_ps $kit_fall_ps]
+    return $result
+}
+
+# Give a duty: the two arrivals' difference over their mean, in percent
+proc sizing::duty {rise fall} {
+    return [expr {abs($rise - $fall) / (0.5 * ($rise + $fall)) * 100.0}]
+}
+
+# Size a skewed chain of given factors for the spine's falling edge
+# Each stage's capacitance is worked forward from the input, as for the
+# rivals, and split into fingers by its factor. Stage 1 rounds both kinds
+# down, so its input stays in budget, and the later stages round to the
+# nearest finger.
+proc sizing::skew_stages {inputs factors} {
+    dict with inputs {}
+    set count [llength $factors]
+    if {!$count} {
+        error "no skew factors to size"
+    }
+    foreach factor $factors {
+        if {![string is double -strict $factor] || $factor <= 0} {
+            error "skew factor '$factor' is not a positive number"
+        }
+    }
+    set product 1.0
+    set stage 0
+    foreach factor $factors {
+        incr stage
+        set edge [sizing::stage_edge $stage fall]
+        set product [expr {$product * [dict get [sizing::efforts 1.0 $factor] $edge]}]
+    }
+    set effort [expr {pow($product * $load_fF / $cin_fF, 1.0 / $count)}]
+
+    set capacitance $cin_fF
+    set result [dict create N $count f $effort factors $factors]
+    set stage 0
+    foreach factor $factors {
+        incr stage
+        set real_nfet [expr {3.0 * $capacitance / ($c_unit_fF * (1.0 + 2.0 * $factor))}]
+        set real_pfet [expr {$factor * $real_nfet}]
+        set rule [expr {$stage == 1 ? "down" : "nearest"}]
+        foreach kind {nfet pfet} {
+            set real [set real_$kind]
+            set drawn [sizing::round $real $rule]
+            if {$drawn < 1} {
+                error "stage $stage of factors $factors has [format %.3f $real] ${kind}s, which round to $drawn"
+            }
+            dict lappend result real_$kind $real
+            dict lappend result $kind $drawn
+            dict lappend result error_$kind [expr {$drawn - $real}]
+        }
+        dict lappend result rounding $rule
+        set edge [sizing::stage_edge $stage fall]
+        set capacitance [expr {$capacitance * $effort / [dict get [sizing::efforts 1.0 $factor] $edge]}]
+    }
+    return $result
+}
+
+# Tell whether a skewed chain fits its slices
+# A stage holds at most fingers_max of each kind in a slice, stage 1 in
+# one slice and every later one over all of them.
+proc sizing::skew_fits {sized} {
+    variable fingers_max
+    variable slices
+    set stage 0
+    foreach n [dict get $sized nfet] p [dict get $sized pfet] {
+        incr stage
+        set limit [expr {$stage == 1 ? $fingers_max : $fingers_max * $slices}]
+        if {$n > $limit || $p > $limit || ($stage > 1 && min($n, $p) < $slices)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Size and predict one combination of factors
+proc sizing::skew_candidate {inputs factors} {
+    set sized [sizing::skew_stages $inputs $factors]
+    return [dict merge $sized [sizing::skew_predict $inputs [dict get $sized nfet] [dict get $sized pfet]]]
+}
+
+# Choose among candidates in grid order
+# Of those whose duty lies within the limit, the one whose larger ratio
+# is least wins, the earlier on a tie.
+proc sizing::skew_choose {candidates} {
+    set best {}
+    foreach candidate $candidates {
+        foreach key {ratio duty_pct limit_pct} {
+            if {![dict exists $candidate $key] || ![string is double -strict [dict get $candidate $key]]} {
+                error "a candidate has no number for $key"
+            }
+        }
+        if {[dict get $candidate duty_pct] > [dict get $candidate limit_pct]} {
+            continue
+        }
+        if {$best eq "" || [dict get $candidate ratio] < [dict get $best ratio]} {
+            set best $candidate
+        }
+    }
+    if {$best eq ""} {
+        error "no combination of skew factors keeps its duty within clkbuf_16's"
+    }
+    return $best
+}
+
+# Search the grid of factors for a chain of count stages
+# Combinations that round a stage to nothing or overfill a slice are left
+# out, and their number is kept.
+proc sizing::skew_search {inputs count} {
+    variable factors
+    set combinations {{}}
+    for {set stage 1} {$stage <= $count} {incr stage} {
+        set longer {}
+        foreach combination $combinations {
+            foreach factor $factors {
+                lappend longer [concat $combination [list $factor]]
+            }
+        }
+        set combinations $longer
+    }
+    set candidates {}
+    set unfit 0
+    foreach combination $combinations {
+        if {[catch {sizing::skew_candidate $inputs $combination} candidate] || ![sizing::skew_fits $candidate]} {
+            incr unfit
+            continue
+        }
+        lappend candidates $candidate
+    }
+    set best [sizing::skew_choose $candidates]
+    dict set best unfit $unfit
+    dict set best tried [llength $combinations]
+    return $best
+}
+
+# Judge committed factors against the grid's best in the same run
+# The factors stand while their ratio lies within skew_band of the best,
+# and they must keep their own duty within the limit.
+proc sizing::skew_judge {committed best} {
+    variable skew_band
+    set margin [expr {[dict get $committed ratio] / [dict get $best ratio] - 1.0}]
+    set verdict [expr {abs($margin) <= $skew_band ? "within" : "outside"}]
+    if {[dict get $committed duty_pct] > [dict get $committed limit_pct]} {
+        set verdict duty
+    }
+    return [dict create margin $margin verdict $verdict]
+}
+
+# Size every skewed driver
+# Factors already committed are kept, and the grid is searched only for a
+# driver that has none or when a search is asked for.
+proc sizing::skewed {inputs {committed {}} {search 0}} {
+    variable skewed
+    set result {}
+    foreach {name count} $skewed {
+        if {!$search && [dict exists $committed $name factors]} {
+            set factors [dict get $committed $name factors]
+            if {[llength $factors] != $count} {
+                error "$name has [llength $factors] committed skew factors, not $count"
+            }
+        } else {
+            set factors [dict get [sizing::skew_search $inputs $count] factors]
+        }
+        dict set result $name [sizing::skew_candidate $inputs $factors]
+    }
+    return $result
+}
+
 # Write sizes.tcl
-proc sizing::text {inputs drivers source} {
+proc sizing::text {inputs drivers source {skewed {}}} {
     set lines [list \
         "# Driver sizes" \
         "# Generated by study/sizing.tcl from $source (make sizes)." \
@@ -130,16 +385,94 @@ proc sizing::text {inputs drivers source} {
             "            error \{[join [lmap value $error {format %+.4f $value}]]\}" \
             "        \}"
     }
-    lappend lines "    \}" "\}"
+    lappend lines "    \}"
+    if {[dict size $skewed]} {
+        lappend lines "" \
+            "    # stage count, stage effort, skew factors (pfet over nfet fingers), predicted" \
+            "    # arrivals in ps and larger ratio to clkbuf_16, and each stage's real and drawn" \
+            "    # finger counts and rounding errors" \
+            "    variable skewed \{"
+        dict for {name sized} $skewed {
+            dict with sized {}
+            lappend lines "        $name \{" \
+                [format "            N %d f %.4f" $N $f] \
+                "            factors \{[join $factors]\}" \
+                [format "            rise_ps %.1f fall_ps %.1f ratio %.4f duty_pct %.1f" $rise_ps $fall_ps $ratio $duty_pct]
+            foreach kind {nfet pfet} {
+                lappend lines \
+                    "            real_$kind \{[join [lmap value [set real_$kind] {format %.4f $value}]]\}" \
+                    "            $kind \{[join [set $kind]]\}" \
+                    "            error_$kind \{[join [lmap value [set error_$kind] {format %+.4f $value}]]\}"
+            }
+            lappend lines "        \}"
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}"
     return [join $lines \n]\n
 }
 
-proc sizing::write {run path {source ""}} {
+# Write the sizes of a run, keeping the committed skew factors unless a search is asked for
+proc sizing::write {run path {source ""} {search 0}} {
     set inputs [sizing::inputs $run]
+    set skew_inputs [sizing::skew_inputs $run]
+    set committed {}
+    if {!$search && [file exists $path]} {
+        set committed [sizing::read_skewed $path]
+    }
+    set skewed [sizing::skewed $skew_inputs $committed $search]
+    dict for {name sized} $skewed {
+        puts [format "sizing: %s factors %s, nfet %s, pfet %s, predicted %.1f / %.1f ps (rise / fall), ratio %.4f, duty %.1f %%" \
+            $name [dict get $sized factors] [dict get $sized nfet] [dict get $sized pfet] \
+            [dict get $sized rise_ps] [dict get $sized fall_ps] [dict get $sized ratio] [dict get $sized duty_pct]]
+    }
     set channel [open $path w]
-    puts -nonewline $channel [sizing::text $inputs [sizing::drivers $inputs] [expr {$source eq "" ? "the sign-off run in $run" : $source}]]
+    puts -nonewline $channel [sizing::text $inputs [sizing::drivers $inputs] [expr {$source eq "" ? "the sign-off run in $run" : $source}] $skewed]
     close $channel
     puts "sizing: wrote $path"
+}
+
+# Read a sizes.tcl file's skewed drivers, an empty dict when it has none
+proc sizing::read_skewed {path} {
+    if {![file exists $path]} {
+        error "no sizes file at $path"
+    }
+    set interpreter [interp create -safe]
+    set status [catch {
+        $interpreter eval [bench::slurp $path]
+        $interpreter eval {expr {[info exists sizes::skewed] ? $sizes::skewed : ""}}
+    } skewed]
+    interp delete $interpreter
+    if {$status} {
+        error "$path does not read as a sizes file: $skewed"
+    }
+    if {[catch {dict size $skewed}]} {
+        error "$path: the skewed drivers are not a dict"
+    }
+    dict for {name sized} $skewed {
+        foreach key {N factors nfet pfet ratio} {
+            if {[catch {dict get $sized $key}]} {
+                error "$path: skewed driver $name has no $key"
+            }
+        }
+        set count [dict get $sized N]
+        foreach key {factors nfet pfet} {
+            if {[llength [dict get $sized $key]] != $count} {
+                error "$path: skewed driver $name has [llength [dict get $sized $key]] $key, not $count"
+            }
+        }
+        foreach factor [dict get $sized factors] {
+            if {![string is double -strict $factor] || $factor <= 0} {
+                error "$path: skewed driver $name has a skew factor of '$factor'"
+            }
+        }
+        foreach value [concat [dict get $sized nfet] [dict get $sized pfet]] {
+            if {![regexp {^[1-9][0-9]*$} $value]} {
+                error "$path: skewed driver $name has a stage of '$value' fingers"
+            }
+        }
+    }
+    return $skewed
 }
 
 # Read a sizes.tcl file into a dict of drivers
@@ -214,26 +547,59 @@ proc sizing::compare {committed recomputed} {
         set stage 0
         foreach real [dict get $sized real] want [dict get $sized pairs] have $drawn rule [dict get $sized rounding] {
             incr stage
-            lassign [sizing::edge $real $rule] edge low high
-            if {$have == $want} {
-                set verdict same
-            } elseif {abs($real - $edge) <= $edge_band && $have in [list $low $high]} {
-                set verdict edge
-            } else {
-                set verdict differs
+            lappend rows [dict create driver $name stage $stage real $real committed $have recomputed $want rule $rule \
+                verdict [sizing::verdict $real $rule $have $want]]
+        }
+    }
+    return $rows
+}
+
+# Judge one committed count: same, edge or differs
+proc sizing::verdict {real rule have want} {
+    variable edge_band
+    lassign [sizing::edge $real $rule] edge low high
+    if {$have == $want} {
+        return same
+    } elseif {abs($real - $edge) <= $edge_band && $have in [list $low $high]} {
+        return edge
+    }
+    return differs
+}
+
+# Judge each committed finger count of the skewed drivers
+# Gives rows like sizing::compare's, with the kind of finger in each.
+proc sizing::compare_skewed {committed recomputed} {
+    set rows {}
+    dict for {name sized} $recomputed {
+        if {![dict exists $committed $name]} {
+            error "the committed sizes have no skewed driver $name"
+        }
+        foreach kind {nfet pfet} {
+            set drawn [dict get $committed $name $kind]
+            if {[llength $drawn] != [llength [dict get $sized $kind]]} {
+                error "$name has [llength $drawn] committed stages and [llength [dict get $sized $kind]] recomputed"
             }
-            lappend rows [dict create driver $name stage $stage real $real committed $have recomputed $want rule $rule verdict $verdict]
+            set stage 0
+            foreach real [dict get $sized real_$kind] want [dict get $sized $kind] have $drawn rule [dict get $sized rounding] {
+                incr stage
+                lappend rows [dict create driver $name stage $stage kind $kind real $real committed $have recomputed $want \
+                    rule $rule verdict [sizing::verdict $real $rule $have $want]]
+            }
         }
     }
     return $rows
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set search [expr {[lindex $argv 0] eq "--search"}]
+    if {$search} {
+        set argv [lrange $argv 1 end]
+    }
     if {[llength $argv] < 2 || [llength $argv] > 3} {
-        puts stderr "usage: tclsh study/sizing.tcl RUN_FOLDER SIZES_FILE \[SOURCE\]"
+        puts stderr "usage: tclsh study/sizing.tcl \[--search\] RUN_FOLDER SIZES_FILE \[SOURCE\]"
         exit 2
     }
-    if {[catch {sizing::write {*}$argv} message]} {
+    if {[catch {sizing::write {*}[lrange [concat $argv {{}}] 0 2] $search} message]} {
         puts stderr "sizing: $message"
         exit 1
     }

@@ -184,6 +184,43 @@ test fanout-figures-fo4 {the rising and falling FO4 delays are kept apart} -body
     lmap name {unit_fo4_rise_ps unit_fo4_fall_ps} {format %.3f [dict get $figures $name]}
 } -result {133.245 120.555}
 
+# Make every case's points at fanouts 1, 2 and 4, the slice from given delays
+proc three_points {rises falls} {
+    set fanout::fanouts {1 2 4}
+    set points [all_points]
+    set all {}
+    foreach h {1 2 4} rise $rises fall $falls {
+        set all [dict merge $all [values $h 1.8 20.0 20.0 $rise $fall]]
+    }
+    dict set points slice [fanout::points slice $all 1.8]
+    return $points
+}
+
+# By hand, about h = 7/3: rising 100, 130, 200 ps give a slope of
+# 156.667 / 4.6667 = 33.5714 ps and an intercept of 143.333 - 78.333 = 65.0 ps,
+# falling 80, 110, 160 ps give 123.333 / 4.6667 = 26.4286 ps and 55.0 ps.
+test fanout-figures-edges {the slice's rising and falling lines match a hand fit of three points} -body {
+    set figures [dict get [fanout::figures [three_points {100 130 200} {80 110 160}]] figures]
+    lmap name {slice_tau_rise_ps slice_intercept_rise_ps slice_tau_fall_ps slice_intercept_fall_ps} {
+        format %.4f [dict get $figures $name]
+    }
+} -cleanup {
+    set fanout::fanouts {1 2 3 4 6 8}
+} -result {33.5714 65.0000 26.4286 55.0000}
+
+test fanout-figures-edges-swapped {swapping the slice's edges swaps its lines} -body {
+    set figures [dict get [fanout::figures [three_points {80 110 160} {100 130 200}]] figures]
+    lmap name {slice_tau_rise_ps slice_tau_fall_ps} {format %.4f [dict get $figures $name]}
+} -cleanup {
+    set fanout::fanouts {1 2 3 4 6 8}
+} -result {26.4286 33.5714}
+
+test fanout-figures-edge-flat {a slice edge whose delay falls with h fails} -body {
+    fanout::figures [three_points {100 130 200} {160 150 140}]
+} -cleanup {
+    set fanout::fanouts {1 2 3 4 6 8}
+} -returnCodes error -match glob -result {the slice's fall delay does not rise with h*}
+
 # Bend one point of one case off its line, so that case's fit is the worst
 proc bent {case factor} {
     set points [all_points]
