@@ -373,6 +373,12 @@ proc sizing::text {inputs drivers source {skewed {}}} {
     foreach key {cin_fF load_fF c_unit_fF} {
         lappend lines [format "    variable %s %.4f" $key [dict get $inputs $key]]
     }
+    if {[dict exists $inputs kit_rise_ps]} {
+        lappend lines "" "    # the 8-pair slice's rising and falling lines and clkbuf_16's arrivals at row 63, at tt, in ps"
+        foreach key {tau_rise_ps intercept_rise_ps tau_fall_ps intercept_fall_ps kit_rise_ps kit_fall_ps} {
+            lappend lines [format "    variable %s %.4f" $key [dict get $inputs $key]]
+        }
+    }
     lappend lines "" \
         "    # stage count, stage effort, and each stage's real size, drawn size and rounding error in pairs" \
         "    variable drivers \{"
@@ -427,7 +433,7 @@ proc sizing::write {run path {source ""} {search 0}} {
             [dict get $sized rise_ps] [dict get $sized fall_ps] [dict get $sized ratio] [dict get $sized duty_pct]]
     }
     set channel [open $path w]
-    puts -nonewline $channel [sizing::text $inputs [sizing::drivers $inputs] [expr {$source eq "" ? "the sign-off run in $run" : $source}] $skewed]
+    puts -nonewline $channel [sizing::text $skew_inputs [sizing::drivers $inputs] [expr {$source eq "" ? "the sign-off run in $run" : $source}] $skewed]
     close $channel
     puts "sizing: wrote $path"
 }
