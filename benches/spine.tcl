@@ -565,7 +565,7 @@ proc spine::main {bench top} {
     set text [bench::slurp $netlist]
 
     # one deck a session
-    set drivers [concat [dict keys $sizing::rivals] spine_inv_large]
+    set drivers [concat [dict keys $sizing::rivals] spine_inv_large [dict keys $sizing::skewed]]
     set jobs {}
     set sessions {}
     foreach session [spine::sessions $bench $top $drivers] {

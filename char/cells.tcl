@@ -42,7 +42,9 @@ namespace eval cells {
 # An odd stage count inverts (Y) and an even one does not (X). Each settling
 # time is about 1.3 times the longest that the driver took to come within
 # 2 % of its rail at ss (9.6 ns for spine_inv1, 0.79 ns for chain4), since
-# a driver's sessions are the longest of the characterisation.
+# a driver's sessions are the longest of the characterisation. spine_skew4
+# pulls its output up with fewer pfet fingers than chain4 has pairs, so it
+# is given half as long again as chain4.
 namespace eval cells {
     foreach {cell output settle} {
         spine_inv1 Y 13
@@ -50,6 +52,7 @@ namespace eval cells {
         spine_chain3 Y 1.2
         spine_chain4 X 1.0
         spine_inv_large Y 1.6
+        spine_skew4 X 1.5
     } {
         dict set table $cell [dict create \
             function [expr {$output eq "Y" ? "!A" : "A"}] output $output \

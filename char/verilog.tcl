@@ -277,7 +277,7 @@ proc verilog::write_all {libdir outdir} {
     # Make every text before writing any, so a failure leaves no partial set
     set texts {}
     foreach cell [reader::cells $tt] {
-        if {[dict exists $::sizes::drivers $cell]} {
+        if {[dict exists $::sizes::drivers $cell] || ([info exists ::sizes::skewed] && [dict exists $::sizes::skewed $cell])} {
             dict set texts $cell [module $tt $ss $ff $cell 0.06 4 [expr {$::sizes::load_fF / 1000.0}]]
         } else {
             dict set texts $cell [module $tt $ss $ff $cell]

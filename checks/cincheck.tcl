@@ -54,7 +54,7 @@ proc cincheck::rows {liberty run} {
 
     # Compare each edge and the mean
     set rows {}
-    foreach driver [concat [dict keys $sizing::rivals] [dict keys $unjudged]] {
+    foreach driver [concat [dict keys $sizing::rivals] [dict keys $sizing::skewed] [dict keys $unjudged]] {
         foreach name $attributes {
             set driver_fF [charcheck::pin_fF $tree $driver $pin $name]
             if {[dict exists $unjudged $driver]} {

@@ -9,6 +9,11 @@ namespace eval pathcheck {
 
     # Accepted ratios of the measured arrival to the prediction
     variable band {0.8 1.25}
+
+    # the skewed driver, predicted edge by edge, and the benches that may measure it
+    variable skewed spine_skew4
+    variable skewed_band {0.85 1.15}
+    variable benches {spine rivals}
 }
 
 source [file join $pathcheck::root checks charcheck.tcl]
@@ -43,8 +48,7 @@ proc pathcheck::compare {run extracted} {
     # Read and judge both edges
     set rows {}
     foreach edge {rise fall} {
-        set name spine.[spine::short $driver]_ramp_${edge}_row63_ps
-        set measured [figure::read $run $name $corner]
+        lassign [pathcheck::measured $run [spine::short $driver]_ramp_${edge}_row63_ps $corner] name measured
         set status [catch {charcheck::compare $measured $predicted $band} result options]
         if {$status && [dict get $options -errorcode] ne {CHARCHECK BAND}} {
             return -options $options "$name: $result"
@@ -54,6 +58,70 @@ proc pathcheck::compare {run extracted} {
     }
     return [dict create prediction $prediction \
         pairs [dict get [sizing::read $sizes] $driver pairs] rows $rows]
+}
+
+# Read a driver's figure from whichever bench measured it
+# The chosen driver runs in the spine bench and the others in the rivals
+# bench, and a driver found in both is refused.
+proc pathcheck::measured {run name corner} {
+    variable benches
+    set found {}
+    foreach bench $benches {
+        if {![catch {figure::read $run $bench.$name $corner} value]} {
+            lappend found $bench.$name $value
+        } elseif {![string match "*has no figure*" $value] && ![string match "*has no output of bench*" $value]} {
+            error $value
+        }
+    }
+    if {[llength $found] != 2} {
+        error "[expr {[llength $found] ? "more than one bench" : "no bench"}] in $run printed $name at $corner"
+    }
+    return $found
+}
+
+# Judge each edge of the skewed driver against its own prediction
+proc pathcheck::compare_skewed {run extracted} {
+    variable corner
+    variable skewed
+    variable column
+    variable sizes
+    variable skewed_band
+    if {![file isdirectory $run]} {
+        error "no run folder at $run"
+    }
+    set netlist [file join $extracted $column.spice]
+    charcheck::netlist $netlist $column
+    set prediction [pathmethod::skew_predict $run $skewed $corner $sizes $netlist]
+    set rows {}
+    foreach edge {rise fall} {
+        lassign [pathcheck::measured $run [spine::short $skewed]_ramp_${edge}_row63_ps $corner] name measured
+        set predicted [dict get $prediction ${edge}_ps]
+        set status [catch {charcheck::compare $measured $predicted $skewed_band} result options]
+        if {$status && [dict get $options -errorcode] ne {CHARCHECK BAND}} {
+            return -options $options "$name: $result"
+        }
+        lappend rows [dict create edge $edge figure $name measured $measured predicted $predicted \
+            ratio [expr {double($measured) / $predicted}] verdict [expr {$status ? "fail" : "pass"}]]
+    }
+    return [dict create prediction $prediction rows $rows]
+}
+
+# Print the rows of one driver and give the edges that failed
+proc pathcheck::judged {driver rows band} {
+    set failed {}
+    foreach row $rows {
+        dict with row {
+            set text [format "%s %.3f ps measured, %.3f ps predicted, ratio %.3f, band %g to %g" \
+                $figure $measured $predicted $ratio {*}$band]
+            if {$verdict eq "pass"} {
+                say "$text, passes"
+            } else {
+                say "$text, FAILS"
+                lappend failed "$driver $edge"
+            }
+        }
+    }
+    return $failed
 }
 
 # Print the prediction and the rows, and give the edges that failed
@@ -74,24 +142,24 @@ proc pathcheck::run {run extracted} {
     say [format "predicted arrival %.3f tau, %.3f ps" $delay_tau $delay_ps]
 
     # Print each edge
-    set failed {}
-    foreach row [dict get $compared rows] {
-        dict with row {
-            set text [format "%s %.3f ps measured, %.3f ps predicted, ratio %.3f, band %g to %g" \
-                $figure $measured $predicted $ratio {*}$band]
-            if {$verdict eq "pass"} {
-                say "$text, passes"
-            } else {
-                say "$text, FAILS"
-                lappend failed $edge
-            }
-        }
-    }
+    set failed [pathcheck::judged $driver [dict get $compared rows] $band]
 
     # Say what a single prediction cannot tell
     lassign [lmap row [dict get $compared rows] {dict get $row measured}] rise fall
     say [format "the rise and fall arrivals lie %.1f %% apart and the prediction is one figure for both, so a swapped pair of edges cannot be told apart and only the band is applied" \
         [expr {abs($rise - $fall) / min($rise, $fall) * 100}]]
+
+    # Predict the skewed driver edge by edge
+    variable skewed
+    variable skewed_band
+    set compared [compare_skewed $run $extracted]
+    dict with compared prediction {}
+    say [format "%s with nfet %s and pfet %s, receiver effort %.3f" $skewed [join $nfet] [join $pfet] $receiver_effort]
+    foreach edge {rise fall} {
+        say [format "%s spine edge predicted %.3f ps, the stages %.3f ps and the receiver %.3f ps" $edge \
+            [set ${edge}_ps] [set ${edge}_stages_ps] [set ${edge}_receiver_ps]]
+    }
+    lappend failed {*}[pathcheck::judged $skewed [dict get $compared rows] $skewed_band]
     return $failed
 }
 
@@ -105,8 +173,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     if {[llength $failed]} {
-        puts stderr "pathcheck: outside [join $pathcheck::band { to }] of the path method: [join $failed {, }]"
+        puts stderr "pathcheck: outside the band of the path method: [join $failed {, }]"
         exit 1
     }
-    pathcheck::say "both edges of $pathcheck::driver lie within [join $pathcheck::band { to }] of the path method"
+    pathcheck::say "both edges of $pathcheck::driver lie within [join $pathcheck::band { to }] of the path method, and both of $pathcheck::skewed within [join $pathcheck::skewed_band { to }] of its own"
 }

@@ -53,3 +53,38 @@ proc pathmethod::predict {run driver corner sizes column_netlist} {
     return [dict create tau_ps $tau p_inv $p_inv efforts $efforts receiver_effort $receiver \
         delay_tau $delay delay_ps [expr {$delay * $tau}]]
 }
+
+# Predict a skewed driver's arrival at row63_out on each spine edge
+# The driver's stages are predicted as its sizing predicts them, from the
+# slice's rising and falling lines at the corner, and row 63's receiver
+# adds one balanced stage on the edge that it makes, which is the opposite
+# of the spine's.
+proc pathmethod::skew_predict {run driver corner sizes column_netlist} {
+    variable receiver_pairs
+    set skewed [sizing::read_skewed $sizes]
+    if {![dict exists $skewed $driver]} {
+        error "$sizes has no skewed driver $driver"
+    }
+    set sized [dict get $skewed $driver]
+    set inputs [dict create \
+        c_unit_fF [figure::read $run fanout.c_unit_fF $corner] \
+        load_fF [figure::read $run column.load_fF $corner] \
+        kit_rise_ps 1.0 kit_fall_ps 1.0]
+    foreach edge {rise fall} {
+        dict set inputs tau_${edge}_ps [figure::read $run fanout.slice_tau_${edge}_ps $corner]
+        dict set inputs intercept_${edge}_ps [figure::read $run fanout.slice_intercept_${edge}_ps $corner]
+    }
+    set stages [sizing::skew_predict $inputs [dict get $sized nfet] [dict get $sized pfet]]
+
+    set wiring [handcalc::wiring_fF [handcalc::read_netlist $column_netlist] row63_out]
+    set receiver [expr {$wiring / ($receiver_pairs * [dict get $inputs c_unit_fF])}]
+    set result [dict create nfet [dict get $sized nfet] pfet [dict get $sized pfet] receiver_effort $receiver]
+    foreach {spine edge} {rise fall fall rise} {
+        set stage_ps [dict get $stages ${spine}_ps]
+        set receiver_ps [expr {[dict get $inputs tau_${edge}_ps] * $receiver + [dict get $inputs intercept_${edge}_ps]}]
+        dict set result ${spine}_stages_ps $stage_ps
+        dict set result ${spine}_receiver_ps $receiver_ps
+        dict set result ${spine}_ps [expr {$stage_ps + $receiver_ps}]
+    }
+    return $result
+}
