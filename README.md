@@ -37,13 +37,14 @@ The rivals are sized by logical effort, whose parameters come from the fanout be
 | CASE_fit_residual_pct, fit_residual_pct | largest distance of a point from its line as a share of its delay, for each case and for all |
 | CASE_fo4_rise_ps, CASE_fo4_fall_ps | lines through the rising and the falling delays, read at h = 4 |
 | CASE_cin_fF, c_unit_fF | the driven pin's capacitance, and the 8-pair slice's over 8 |
+| slice_tau_rise_ps, slice_intercept_rise_ps, slice_tau_fall_ps, slice_intercept_fall_ps | slope and intercept of the 8-pair slice's lines through its rising and its falling output delays, which size the skewed driver |
 
 The specification holds fit_residual_pct at most 5 % at every corner. The bench also writes its points to points.tsv in its run folder. The 8-pair slice runs in four ngspice sessions and every other case in one, so a corner takes nine sessions.
 
 After sign-off, make check runs the project's own comparisons in checks/ once at tt, against hand calculations, other simulations and the lecture notes' formulas:
 
-- checks/sizes.tcl recomputes the drivers' sizes from the run and compares them with layout/sizes.tcl, as described under Drivers.
-- checks/cincheck.tcl requires the input capacitance of pin A of spine_inv1, chain2, chain3 and chain4 in the tt Liberty file, each edge on its own and their mean, to be no larger than clkbuf_16's cin_kit_fF. spine_inv_large is printed but not judged.
+- checks/sizes.tcl recomputes the drivers' sizes from the run and compares them with layout/sizes.tcl, as described under Drivers and Skewed driver.
+- checks/cincheck.tcl requires the input capacitance of pin A of spine_inv1, chain2, chain3, chain4 and spine_skew4 in the tt Liberty file, each edge on its own and their mean, to be no larger than clkbuf_16's cin_kit_fF. spine_inv_large is printed but not judged.
 - checks/crosscheck.tcl compares the column's load and clkbuf_16's input capacitance, each edge on its own and the larger of the two, with the gate and wiring capacitance that checks/handcalc.tcl sums over the extracted netlist, and requires each to lie within 0.7 to 1.3 times the hand figure.
 - checks/charcheck.tcl compares the unit inverter's Liberty pin capacitance and delay slopes with hand figures from its extracted netlist.
 - checks/ringcheck.tcl runs a ring of 11 spine_inv_unit, each driving only the next, and requires its stage delay to lie within 10 % of tau (1 + p_inv).
@@ -72,6 +73,25 @@ Two faults are planted in the drivers by `signoff run` as [[fault]] entries. Eac
 |---|---|---|
 | removed_finger_contact | all five | drops the n-diffusion contact of the first drain stripe of the last stage in the bottom slice |
 | cut_inner_node | chain2, chain3, chain4 | removes the via from stage 1's output strap to the stripe that it shares with stage 2, so stage 2's gates float |
+
+## Skewed driver
+
+clkbuf_16's pfets are pfet_01v8_hvt, so its spine rises 17 to 28 % later than it falls, while every balanced rival's two edges lie within 1 % of each other. spine_skew4 is a chain of four inverters (output X) whose stages each have their own nfet and pfet finger counts, skewed toward the spine's falling edge, the edge on which a balanced chain loses to clkbuf_16. On that edge stages 1 and 3 pull up and stages 2 and 4 pull down.
+
+A stage of n nfet fingers and p pfet fingers is one slice stage whose two diffusions hold different numbers of fingers, and the gate fingers beyond the shorter diffusion cross the longer one only. Its fingers spread over the three slices like any later stage, and stage 1 is one slice.
+
+The 8-pair slice's capacitance a pair (c_unit_fF) is split by gate area, a third to the nfet finger and two thirds to the pfet finger. A stage's logical effort is then C_in / (n c_unit) for a falling output and C_in / (p c_unit) for a rising one, and each edge's delay is the sum over the stages of the slice's slope for that output edge times g h, plus the intercept of that edge. For every combination of skew factors p / n from 0.5 to 2.0 in steps of 0.1 for each stage, study/sizing.tcl sizes the chain by the path method for the spine's falling edge and predicts both edges. Among the combinations whose predicted duty (the difference of the two arrivals over their mean) is no larger than clkbuf_16's own with resistance at tt, and whose stages fit their slices, the one whose larger ratio to clkbuf_16's arrivals with resistance is least wins, the earlier one on a tie.
+
+| stage | skew factor | nfet fingers | pfet fingers |
+|---|---|---|---|
+| 1 | 0.9 | 3 | 3 |
+| 2 | 0.7 | 10 | 7 |
+| 3 | 1.2 | 21 | 25 |
+| 4 | 0.6 | 84 | 50 |
+
+The optimum is flat. On the run that wrote layout/sizes.tcl, clkbuf_16's falling arrival 1 ps earlier moves the grid's winner to 1.1, 0.7, 1.2 and 0.6 (85/51 fingers in stage 4), whose predicted ratio is then 0.7569 against 0.7564. The chosen factors are therefore committed in layout/sizes.tcl with the ratio that they were predicted to reach (0.7564 in the run that wrote the file, 360.6 and 283.9 ps on the rising and falling spine, a duty of 23.8 % against clkbuf_16's 24.3 %). `make sizes` keeps the committed factors and writes the finger counts from them, and `make sizes SEARCH=--search` searches the grid again. checks/sizes.tcl recomputes the counts from the committed factors like any rival's, searches the grid in make check's own run, and accepts the factors while their predicted ratio lies within 0.5 % of the grid's best and their duty within the limit. It prints the margin.
+
+checks/pathcheck.tcl predicts spine_skew4's arrival at row 63 on each spine edge the same way, with row 63's receiver as one more balanced stage, and requires each edge's ramp-driven arrival at tt to lie within 0.85 to 1.15 of its prediction. Both planted faults apply to spine_skew4, the removed contact in stage 4's nfet diffusion and the cut via from stage 1's output strap, and its tile is spine_tile_skew4.
 
 ## Tiles
 
