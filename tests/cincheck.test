@@ -83,13 +83,13 @@ test cincheck-pass {every rival of the case library passes} -body {
     lmap row [cincheck::rows $spine [fake_run]] {dict get $row verdict}
 } -cleanup {
     removeDirectory cincheck_run
-} -result {pass pass pass pass pass pass pass pass pass pass pass pass unjudged unjudged unjudged}
+} -result {pass pass pass pass pass pass pass pass pass pass pass pass pass pass pass unjudged unjudged unjudged}
 
 test cincheck-order {rows come per driver, then per attribute} -body {
     lmap row [cincheck::rows $spine [fake_run]] {list [dict get $row driver] [dict get $row attribute]}
 } -cleanup {
     removeDirectory cincheck_run
-} -result {{spine_inv1 capacitance} {spine_inv1 rise_capacitance} {spine_inv1 fall_capacitance} {spine_chain2 capacitance} {spine_chain2 rise_capacitance} {spine_chain2 fall_capacitance} {spine_chain3 capacitance} {spine_chain3 rise_capacitance} {spine_chain3 fall_capacitance} {spine_chain4 capacitance} {spine_chain4 rise_capacitance} {spine_chain4 fall_capacitance} {spine_inv_large capacitance} {spine_inv_large rise_capacitance} {spine_inv_large fall_capacitance}}
+} -result {{spine_inv1 capacitance} {spine_inv1 rise_capacitance} {spine_inv1 fall_capacitance} {spine_chain2 capacitance} {spine_chain2 rise_capacitance} {spine_chain2 fall_capacitance} {spine_chain3 capacitance} {spine_chain3 rise_capacitance} {spine_chain3 fall_capacitance} {spine_chain4 capacitance} {spine_chain4 rise_capacitance} {spine_chain4 fall_capacitance} {spine_skew4 capacitance} {spine_skew4 rise_capacitance} {spine_skew4 fall_capacitance} {spine_inv_large capacitance} {spine_inv_large rise_capacitance} {spine_inv_large fall_capacitance}}
 
 test cincheck-large-unjudged {spine_inv_large at about 70 fF is read but not judged} -body {
     set rows [lrange [cincheck::rows $spine [fake_run]] end-2 end]
@@ -130,6 +130,27 @@ foreach {rival name} {spine_chain3 capacitance spine_inv1 rise_capacitance spine
     } -result [list [list $rival $name]]
 }
 
+# Judge the skewed driver at the limit like every rival
+foreach name $cincheck::attributes {
+    test cincheck-skew4-over-$name "spine_skew4 with $name 0.0001 fF over the kit fails on $name alone" -body {
+        failures [edited [list spine_skew4 $name 0.0081678]] [fake_run]
+    } -cleanup {
+        removeFile cincheck_edited.lib
+        removeDirectory cincheck_run
+    } -result [list [list spine_skew4 $name]]
+}
+
+test cincheck-skew4-under {spine_skew4 0.0001 fF under the kit on every attribute passes} -body {
+    set edits {}
+    foreach name $cincheck::attributes {
+        lappend edits spine_skew4 $name 0.0081676
+    }
+    failures [edited $edits] [fake_run]
+} -cleanup {
+    removeFile cincheck_edited.lib
+    removeDirectory cincheck_run
+} -result {}
+
 test cincheck-under {spine_chain2 0.0001 fF under the kit on every attribute passes} -body {
     set edits {}
     foreach name $cincheck::attributes {
@@ -155,7 +176,7 @@ test cincheck-equal {a figure equal to the kit's passes though scaling pF to fF 
 # Judge each edge on its own
 # The mean lies under the kit's figure in every case, so only the edge check
 # can catch the broken edge.
-foreach rival [dict keys $sizing::rivals] {
+foreach rival [concat [dict keys $sizing::rivals] [dict keys $sizing::skewed]] {
     test cincheck-rise-over-$rival "$rival with rise over and fall under fails on rise alone" -body {
         failures [edited [list $rival rise_capacitance 0.0081678 $rival fall_capacitance 0.008167 \
             $rival capacitance 0.0081674]] [fake_run]
@@ -244,6 +265,26 @@ test cincheck-no-rival {a library without spine_chain4 fails} -body {
     removeDirectory cincheck_run
 } -returnCodes error -match glob -result {no cell spine_chain4 in the library of *cincheck_no_chain4.lib}
 
+test cincheck-no-skew4 {a library without spine_skew4 fails} -body {
+    cincheck::rows [file join $cases cincheck_no_skew4.lib] [fake_run]
+} -cleanup {
+    removeDirectory cincheck_run
+} -returnCodes error -match glob -result {no cell spine_skew4 in the library of *cincheck_no_skew4.lib}
+
+test cincheck-skew4-no-capacitance {spine_skew4 without a capacitance fails} -body {
+    cincheck::rows [edited {spine_skew4 capacitance {}}] [fake_run]
+} -cleanup {
+    removeFile cincheck_edited.lib
+    removeDirectory cincheck_run
+} -returnCodes error -match glob -result {no capacitance on pin A of cell spine_skew4 in *}
+
+test cincheck-skew4-garbled {a spine_skew4 rise_capacitance of 7.6e-3pF fails} -body {
+    cincheck::rows [edited {spine_skew4 rise_capacitance 7.6e-3pF}] [fake_run]
+} -cleanup {
+    removeFile cincheck_edited.lib
+    removeDirectory cincheck_run
+} -returnCodes error -result {the rise_capacitance of spine_skew4 pin A is '7.6e-3pF', not a positive number}
+
 test cincheck-no-large {a library without spine_inv_large fails} -body {
     cincheck::rows [file join $cases cincheck_no_inv_large.lib] [fake_run]
 } -cleanup {
@@ -292,7 +333,7 @@ test cincheck-no-liberty {a Liberty file that does not exist fails} -body {
 } -returnCodes error -match glob -result {no Liberty file at *cincheck_no_such.lib}
 
 # Run the command line that make check uses
-test cincheck-script-pass {the command line prints fifteen rows and exits 0} -body {
+test cincheck-script-pass {the command line prints eighteen rows and exits 0} -body {
     lassign [run_script $script $spine [fake_run]] code output
     list $code \
         [regexp -all -line {^cincheck: spine_\w+ A \w+ [0-9.]+ fF, clkbuf_16 cin_kit_fF 8\.1677 fF, .* passes$} $output] \
@@ -300,7 +341,7 @@ test cincheck-script-pass {the command line prints fifteen rows and exits 0} -bo
         [regexp -line {^cincheck: spine_inv_large is not judged: one stage sized for the load} $output]
 } -cleanup {
     removeDirectory cincheck_run
-} -result {0 12 3 1}
+} -result {0 15 3 1}
 
 test cincheck-script-fail {the command line exits 1 on one broken edge and names it} -body {
     set liberty [edited {spine_chain2 fall_capacitance 0.0081678}]
@@ -312,6 +353,24 @@ test cincheck-script-fail {the command line exits 1 on one broken edge and names
     removeFile cincheck_edited.lib
     removeDirectory cincheck_run
 } -result {1 1 1}
+
+test cincheck-script-skew4 {the command line exits 1 on spine_skew4's broken mean and names it} -body {
+    set liberty [edited {spine_skew4 capacitance 0.0081678}]
+    lassign [run_script $script $liberty [fake_run]] code output
+    list $code \
+        [regexp -line {^cincheck: spine_skew4 A capacitance 8\.1678 fF, clkbuf_16 cin_kit_fF 8\.1677 fF, 0\.0001 fF larger, FAILS$} $output] \
+        [regexp -all -line {^cincheck: spine_skew4 A \w+_capacitance [0-9.]+ fF, .* passes$} $output] \
+        [regexp -line {^cincheck: larger than clkbuf_16: spine_skew4 capacitance$} $output]
+} -cleanup {
+    removeFile cincheck_edited.lib
+    removeDirectory cincheck_run
+} -result {1 1 2 1}
+
+test cincheck-script-no-skew4 {the command line exits 1 on a library without spine_skew4} -body {
+    run_script $script [file join $cases cincheck_no_skew4.lib] [fake_run]
+} -cleanup {
+    removeDirectory cincheck_run
+} -match glob -result {1 {*cincheck: no cell spine_skew4 in the library of *}}
 
 test cincheck-script-no-liberty {the command line exits 1 on a missing Liberty file} -body {
     run_script $script [file join $cases cincheck_no_such.lib] [fake_run]

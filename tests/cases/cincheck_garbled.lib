@@ -81,6 +81,18 @@ library (spine_tt) {
       function : "A";
     }
   }
+  cell (spine_skew4) {
+    pin (A) {
+      direction : input;
+      capacitance : 0.007595;
+      rise_capacitance : 0.007625;
+      fall_capacitance : 0.007565;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+    }
+  }
   cell (spine_inv_large) {
     pin (A) {
       direction : input;
