@@ -70,8 +70,15 @@ proc pathmethod::skew_predict {run driver corner sizes column_netlist} {
         c_unit_fF [figure::read $run fanout.c_unit_fF $corner] \
         load_fF [figure::read $run column.load_fF $corner] \
         kit_rise_ps 1.0 kit_fall_ps 1.0]
+    # Refuse a slope that does not rise
+    # Each edge's slope weights only some of the stages, so a flat or negative
+    # one can still leave a positive prediction to be judged.
     foreach edge {rise fall} {
-        dict set inputs tau_${edge}_ps [figure::read $run fanout.slice_tau_${edge}_ps $corner]
+        set tau [figure::read $run fanout.slice_tau_${edge}_ps $corner]
+        if {$tau <= 0} {
+            error "fanout.slice_tau_${edge}_ps at $corner is $tau, not above zero"
+        }
+        dict set inputs tau_${edge}_ps $tau
         dict set inputs intercept_${edge}_ps [figure::read $run fanout.slice_intercept_${edge}_ps $corner]
     }
     set stages [sizing::skew_predict $inputs [dict get $sized nfet] [dict get $sized pfet]]
