@@ -31,7 +31,9 @@ proc sizes_check::run {run path} {
 
 # Recompute the skewed drivers from their committed factors
 # Gives the number of failures. The factors stand while their predicted
-# ratio lies within the band of the grid's best in this run.
+# ratio lies within the band of the grid's best in this run. Factors kept
+# from an earlier run can overfill a slice in this one, and then they fail
+# whatever their ratio.
 proc sizes_check::skewed {run path} {
     set inputs [sizing::skew_inputs $run]
     set drawn [sizing::read_skewed $path]
@@ -77,6 +79,12 @@ proc sizes_check::skewed {run path} {
                 puts "sizes: $text, DUTY over the limit"
                 incr failed
             }
+        }
+        if {![sizing::skew_fits $sized]} {
+            puts [format "sizes: %s factors %s give nfet %s and pfet %s, which OVERFILL their slices (%d fingers of a kind in stage 1, %d in a later stage)" \
+                $name [dict get $sized factors] [dict get $sized nfet] [dict get $sized pfet] \
+                $sizing::fingers_max [expr {$sizing::fingers_max * $sizing::slices}]]
+            incr failed
         }
     }
     return $failed

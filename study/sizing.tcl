@@ -61,7 +61,11 @@ proc sizing::skew_inputs {run {corner tt}} {
         dict set result $key [expr {double($value)}]
     }
     foreach {key figure} {intercept_rise_ps fanout.slice_intercept_rise_ps intercept_fall_ps fanout.slice_intercept_fall_ps} {
-        dict set result $key [expr {double([figure::read $run $figure $corner])}]
+        set value [figure::read $run $figure $corner]
+        if {abs($value) >= "Inf"} {
+            error "$figure at $corner is $value, not a finite delay"
+        }
+        dict set result $key [expr {double($value)}]
     }
     return $result
 }
@@ -323,6 +327,9 @@ proc sizing::skew_search {inputs count} {
         }
         lappend candidates $candidate
     }
+    if {![llength $candidates]} {
+        error "none of the [llength $combinations] combinations of skew factors fits its slices"
+    }
     set best [sizing::skew_choose $candidates]
     dict set best unfit $unfit
     dict set best tried [llength $combinations]
@@ -472,6 +479,10 @@ proc sizing::read_skewed {path} {
                 error "$path: skewed driver $name has a skew factor of '$factor'"
             }
         }
+        set ratio [dict get $sized ratio]
+        if {![bench::number $ratio] || $ratio <= 0} {
+            error "$path: skewed driver $name has a ratio of '$ratio'"
+        }
         foreach value [concat [dict get $sized nfet] [dict get $sized pfet]] {
             if {![regexp {^[1-9][0-9]*$} $value]} {
                 error "$path: skewed driver $name has a stage of '$value' fingers"
@@ -575,6 +586,11 @@ proc sizing::verdict {real rule have want} {
 # Judge each committed finger count of the skewed drivers
 # Gives rows like sizing::compare's, with the kind of finger in each.
 proc sizing::compare_skewed {committed recomputed} {
+    foreach name [dict keys $committed] {
+        if {![dict exists $recomputed $name]} {
+            error "the committed sizes have skewed driver $name, which the run does not size"
+        }
+    }
     set rows {}
     dict for {name sized} $recomputed {
         if {![dict exists $committed $name]} {
