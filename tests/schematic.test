@@ -13,7 +13,42 @@ source [file join $project study schematic.tcl]
 
 set sizes [file join $project layout sizes.tcl]
 set drivers [sizing::read $sizes]
-puts "schematic tests: fingers of [llength [dict keys $drivers]] committed drivers against layout/sizes.tcl"
+set skewed [sizing::read_skewed $sizes]
+puts "schematic tests: fingers of [llength [dict keys $drivers]] committed rivals and [dict size $skewed] skewed drivers\
+against layout/sizes.tcl"
+
+# Stand in for the skewed block while layout/sizes.tcl has none
+# The stand-in is a copy of layout/sizes.tcl with spine_skew4 at its current
+# factors, written to layout/sizes.tcl under a scratch folder so that the
+# schematics name the same source as the committed ones.
+set stand_in [expr {![dict size $skewed]}]
+if {$stand_in} {
+    puts "schematic tests: layout/sizes.tcl has no skewed block, so a copy with spine_skew4 stands in for it"
+}
+
+# Give the folder that holds layout/sizes.tcl with the skewed driver
+proc sizes_root {} {
+    if {!$::stand_in} {
+        return $::project
+    }
+    set root [makeDirectory schematic_root]
+    set inputs {
+        cin_fF 8.1677 load_fF 521.849 c_unit_fF 2.5331
+        tau_rise_ps 25.0870 intercept_rise_ps 11.2583 tau_fall_ps 22.0695 intercept_fall_ps 13.2805
+        kit_rise_ps 479.091 kit_fall_ps 375.326
+    }
+    set sized [sizing::skewed $inputs {spine_skew4 {factors {0.9 0.7 1.2 0.6}}}]
+    file mkdir [file join $root layout]
+    set channel [open [file join $root layout sizes.tcl] w]
+    puts -nonewline $channel [sizing::text $inputs $::drivers layout/sizes.tcl $sized]
+    close $channel
+    return $root
+}
+
+# Give a skewed driver's stages as pairs of nfet and pfet counts
+proc counts {sized} {
+    lmap n [dict get $sized nfet] p [dict get $sized pfet] {list $n $p}
+}
 
 # List where a schematic's fingers part from a driver's pairs
 proc finger_differences {path pairs} {
@@ -46,6 +81,21 @@ foreach name [dict keys $drivers] {
 
     test text-$name "schematic/$name.spice is exactly what the sizes write" -body {
         expr {[schematic::text $name [dict get $drivers $name] layout/sizes.tcl] eq [bench::slurp [file join $project schematic $name.spice]]}
+    } -result 1
+}
+
+dict for {name sized} $skewed {
+    test fingers-$name "every stage of $name has its own nfet and pfet fingers" -body {
+        expr {[schematic::fingers [file join $project schematic $name.spice]] eq [counts $sized]}
+    } -result 1
+
+    test text-$name "schematic/$name.spice is exactly what the sizes write" -body {
+        expr {[schematic::text $name $sized layout/sizes.tcl] eq [bench::slurp [file join $project schematic $name.spice]]}
+    } -result 1
+
+    test tile-text-$name "the committed tile of $name is exactly what the sizes write" -body {
+        set tile [schematic::tile_name $name]
+        expr {[schematic::tile $name $sized layout/sizes.tcl] eq [bench::slurp [file join $project schematic $tile.spice]]}
     } -result 1
 }
 
@@ -103,21 +153,31 @@ foreach {name file result} {
 # Write the schematics
 # Write from the project's root, because the source line of every schematic is
 # the sizes file's path as make passes it.
+# A stand-in's skewed schematics are compared only where they are committed.
 test write-all {schematic::write gives every driver's schematic as committed} -setup {
     set folder [makeDirectory schematic_out]
     set before [pwd]
-    cd $project
+    cd [sizes_root]
 } -body {
     schematic::write layout/sizes.tcl $folder
     set written [lsort [glob -tails -directory $folder *.spice]]
-    list $written [lmap name $written {
-        expr {[bench::slurp [file join $folder $name]] eq [bench::slurp [file join $project schematic $name]]}
-    }]
+    set differ {}
+    foreach name $written {
+        set path [file join $project schematic $name]
+        if {$stand_in && [string match *skew4* $name] && ![file exists $path]} {
+            continue
+        }
+        if {![file exists $path] || [bench::slurp [file join $folder $name]] ne [bench::slurp $path]} {
+            lappend differ $name
+        }
+    }
+    list $written $differ
 } -cleanup {
     cd $before
     removeDirectory schematic_out
-} -match glob -output "schematic: wrote *spine_inv1.spice\n*schematic: wrote *spine_tile_chain4.spice\n" \
-    -result {{spine_chain2.spice spine_chain3.spice spine_chain4.spice spine_inv1.spice spine_inv_large.spice spine_tile_chain2.spice spine_tile_chain3.spice spine_tile_chain4.spice spine_tile_inv1.spice} {1 1 1 1 1 1 1 1 1}}
+    removeDirectory schematic_root
+} -match glob -output "schematic: wrote *spine_inv1.spice\n*schematic: wrote *spine_skew4.spice\n*schematic: wrote *spine_tile_skew4.spice\n" \
+    -result {{spine_chain2.spice spine_chain3.spice spine_chain4.spice spine_inv1.spice spine_inv_large.spice spine_skew4.spice spine_tile_chain2.spice spine_tile_chain3.spice spine_tile_chain4.spice spine_tile_inv1.spice spine_tile_skew4.spice} {}}
 
 # Tiles
 test tile-instances {a tile joins its driver's output to the column's A at the net spine} -body {
@@ -141,13 +201,87 @@ test tile-missing-rival {a sizes file without one rival writes no tile} -setup {
 } -cleanup {
     removeDirectory schematic_out
     removeFile schematic_no_chain3.tcl
-} -match glob -result {1 {*has no rival spine_chain3} {}}
+} -match glob -result {1 {*has no driver spine_chain3} {}}
+
+test tile-missing-skewed {a sizes file without the skewed driver writes nothing} -setup {
+    set folder [makeDirectory schematic_out]
+} -body {
+    list [catch {schematic::write [case sizing_no_skewed.tcl] $folder} message] $message [glob -nocomplain -directory $folder *]
+} -cleanup {
+    removeDirectory schematic_out
+} -match glob -result {1 {*sizing_no_skewed.tcl has no driver spine_skew4} {}}
+
+test tile-skewed {a skewed driver's tile names its nfet and pfet fingers} -body {
+    set text [schematic::tile spine_skew4 {nfet {3 10 21 84} pfet {3 7 25 50}} test]
+    lindex [split $text \n] 0
+} -result {* spine_tile_skew4: spine_skew4 (3/3, 10/7, 21/25, 84/50 nfet/pfet fingers) driving spine_column64}
+
+test tile-rival-form {a rival's tile reads as it did before the skewed drivers} -body {
+    schematic::tile spine_chain3 {pairs {3 13 52}} test
+} -result {* spine_tile_chain3: spine_chain3 (3, 13, 52 finger pairs) driving spine_column64
+* Generated by study/schematic.tcl from test (make sizes).
+.subckt spine_tile_chain3 A VDD VSS
+Xdriver A spine VDD VSS spine_chain3
+Xcolumn spine VDD VSS spine_column64
+.ends
+}
 
 test write-output-net {an odd chain drives Y and an even one X} -body {
     lmap name {spine_inv1 spine_chain2 spine_chain3 spine_chain4 spine_inv_large} {
         lindex [regexp -inline -line {^\.subckt \S+ A (\S+) VDD VSS$} [schematic::text $name [dict get $drivers $name] test]] 1
     }
 } -result {Y X Y X Y}
+
+test write-output-skewed {a four-stage skewed chain drives X} -body {
+    regexp -inline -line {^\.subckt .*$} [schematic::text spine_skew4 {nfet {3 10 21 84} pfet {3 7 25 50}} test]
+} -result {{.subckt spine_skew4 A X VDD VSS}}
+
+test write-rival-form {a rival's schematic reads as it did before the skewed drivers} -body {
+    schematic::text spine_test {pairs {2 7}} test
+} -result {* spine_test: 2 inverter stages of 2, 7 finger pairs
+* Generated by study/schematic.tcl from test (make sizes).
+.subckt spine_test A X VDD VSS
+XMN1 stage1 A VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=2
+XMP1 stage1 A VDD VDD sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 m=2
+XMN2 X stage1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=7
+XMP2 X stage1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 m=7
+.ends
+}
+
+test write-skewed-form {a skewed schematic gives each kind its own fingers} -body {
+    schematic::text spine_test {nfet {3 10} pfet {3 7}} test
+} -result {* spine_test: 2 inverter stages of 3/3, 10/7 nfet/pfet fingers
+* Generated by study/schematic.tcl from test (make sizes).
+.subckt spine_test A X VDD VSS
+XMN1 stage1 A VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=3
+XMP1 stage1 A VDD VDD sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 m=3
+XMN2 X stage1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=10
+XMP2 X stage1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 m=7
+.ends
+}
+
+test write-skewed-read-back {the skewed schematic and its tile carry the sizes file's nfet and pfet counts} -setup {
+    set folder [makeDirectory schematic_out]
+} -body {
+    schematic::write [case sizing_skewed.tcl] $folder
+    set sized [dict get [sizing::read_skewed [case sizing_skewed.tcl]] spine_skew4]
+    list [expr {[schematic::fingers [file join $folder spine_skew4.spice]] eq [counts $sized]}] \
+        [schematic::fingers [file join $folder spine_skew4.spice]] \
+        [lindex [split [bench::slurp [file join $folder spine_tile_skew4.spice]] \n] 0]
+} -cleanup {
+    removeDirectory schematic_out
+} -match glob -output * \
+    -result {1 {{3 3} {10 7} {21 25} {84 50}} {* spine_tile_skew4: spine_skew4 (3/3, 10/7, 21/25, 84/50 nfet/pfet fingers) driving spine_column64}}
+
+test write-garbled-skewed {a sizes file with a garbled skewed block writes nothing} -setup {
+    set folder [makeDirectory schematic_out]
+    set path [makeFile [string map {{pfet {3 7 25 50}} {pfet {3 7 25 0}}} [bench::slurp [case sizing_skewed.tcl]]] schematic_zero_pfet.tcl]
+} -body {
+    list [catch {schematic::write $path $folder} message] $message [glob -nocomplain -directory $folder *]
+} -cleanup {
+    removeDirectory schematic_out
+    removeFile schematic_zero_pfet.tcl
+} -match glob -result {1 {*schematic_zero_pfet.tcl: skewed driver spine_skew4 has a stage of '0' fingers} {}}
 
 test write-read-back {a written schematic reads back to its pairs} -body {
     set path [makeFile [schematic::text spine_test {pairs {2 7 40}} test] schematic_written.spice]
@@ -168,11 +302,12 @@ test write-garbled-sizes {a garbled sizes file writes nothing} -setup {
 test script-write {the command line writes every schematic and exits 0} -setup {
     set folder [makeDirectory schematic_out]
 } -body {
-    lassign [run_script [file join $project study schematic.tcl] $sizes $folder] code output
+    lassign [run_script [file join $project study schematic.tcl] [file join [sizes_root] layout sizes.tcl] $folder] code output
     list $code [llength [split $output \n]] [llength [glob -directory $folder *.spice]]
 } -cleanup {
     removeDirectory schematic_out
-} -result {0 9 9}
+    removeDirectory schematic_root
+} -result {0 11 11}
 
 test script-refuse {the command line exits 1 on a missing sizes file} -body {
     run_script [file join $project study schematic.tcl] [case sizing_no_such.tcl] [temporaryDirectory]
