@@ -100,11 +100,14 @@ proc cell::rails {slices width middles} {
 }
 
 # A driver of tapered inverter stages, S slices tall
-# Stage 1 takes one slice with fillers above it unless spread is set, and
-# every later stage spreads its pairs over all S slices. Each stage's
-# output stripe is the next stage's input stripe, so the stages overlap by
-# one stripe width. The left edge, width and pairs of each stage are kept
-# in cell::stages for the scripts that place the driver.
+# Each stage is one count of finger pairs, or a list of its nfet and pfet
+# finger counts, which spread over the slices apart. Stage 1 takes one
+# slice with fillers above it unless spread is set, and every later stage
+# spreads its fingers over all S slices. Each stage's output stripe is the
+# next stage's input stripe, so the stages overlap by one stripe width.
+# cell::stages keeps each stage's left edge, width, nfet_rows and
+# pfet_rows for the scripts that place the driver, and rows as well when
+# the stage is balanced.
 proc cell::driver {pairs output {spread 0}} {
     variable slices
     variable input_top
@@ -117,11 +120,18 @@ proc cell::driver {pairs output {spread 0}} {
     set x 0
     set index 0
     foreach count $pairs {
-        if {$index == 0 && !$spread} {
-            set rows [list $count]
+        lassign [slice::counts $count] nfets pfets
+        set stack [expr {$index == 0 && !$spread ? 1 : $slices}]
+        if {$nfets == $pfets} {
+            set nfet_rows [slice::split $nfets $stack]
+            set pfet_rows $nfet_rows
         } else {
-            set rows [slice::split $count $slices]
+            set nfet_rows [slice::split $nfets $stack "nfet fingers"]
+            set pfet_rows [slice::split $pfets $stack "pfet fingers"]
         }
+        set rows [lmap nfet $nfet_rows pfet $pfet_rows {
+            expr {$nfet == $pfet ? $nfet : [list $nfet $pfet]}
+        }]
         set width [tcl::mathfunc::max {*}[lmap row $rows {slice::width $row}]]
         for {set row 0} {$row < $slices} {incr row} {
             slice::at $x [expr {$row * $pitch}] [expr {$row % 2}]
@@ -138,7 +148,11 @@ proc cell::driver {pairs output {spread 0}} {
         }
         set right [expr {$x + $width}]
         slice::stripe [expr {$right - $stripe}] $right 0.30 [expr {$top - 0.30}]
-        lappend stages [dict create x $x width $width rows $rows]
+        set stage [dict create x $x width $width nfet_rows $nfet_rows pfet_rows $pfet_rows]
+        if {$nfets == $pfets} {
+            dict set stage rows $nfet_rows
+        }
+        lappend stages $stage
         set x [expr {$right - $stripe}]
         incr index
     }

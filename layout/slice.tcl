@@ -45,20 +45,22 @@ namespace eval slice {
 }
 
 # Spread F finger pairs over a stack of slices as evenly as they go
-proc slice::split {pairs slices} {
+# A skewed stage spreads its nfet and its pfet fingers apart, naming them
+# in what.
+proc slice::split {pairs slices {what "finger pairs"}} {
     variable pairs_max
-    foreach {name value} [list "finger pairs" $pairs slices $slices] {
+    foreach {name value} [list $what $pairs slices $slices] {
         if {![regexp {^[1-9][0-9]*$} $value]} {
             error "$name must be a whole number of at least 1, not '$value'"
         }
     }
     if {$pairs < $slices} {
-        error "$pairs finger pairs cannot fill $slices slices"
+        error "$pairs $what cannot fill $slices slices"
     }
     set base [expr {$pairs / $slices}]
     set extra [expr {$pairs % $slices}]
     if {$base + ($extra > 0) > $pairs_max} {
-        error "$pairs finger pairs over $slices slices put more than $pairs_max in one slice"
+        error "$pairs $what over $slices slices put more than $pairs_max in one slice"
     }
     set result {}
     for {set i 0} {$i < $slices} {incr i} {
@@ -67,11 +69,28 @@ proc slice::split {pairs slices} {
     return $result
 }
 
-# Width of a slice that holds F finger pairs
+# Read a stage's fingers as nfet and pfet counts
+# One count means balanced pairs, two are the nfet and the pfet fingers.
+proc slice::counts {counts} {
+    if {[llength $counts] == 1} {
+        set counts [list $counts $counts]
+    } elseif {[llength $counts] != 2} {
+        error "a stage takes one finger count or an nfet and a pfet count, not '$counts'"
+    }
+    foreach value $counts {
+        if {![regexp {^[1-9][0-9]*$} $value]} {
+            error "finger counts must be whole numbers of at least 1, not '$value'"
+        }
+    }
+    return $counts
+}
+
+# Width of a slice that holds F finger pairs, or n nfet and p pfet fingers
 proc slice::width {pairs} {
     variable diff_x
     variable finger_pitch
-    return [format %.3f [expr {2 * $diff_x + 0.29 + $finger_pitch * $pairs}]]
+    set fingers [tcl::mathfunc::max {*}[slice::counts $pairs]]
+    return [format %.3f [expr {2 * $diff_x + 0.29 + $finger_pitch * $fingers}]]
 }
 
 # Choose the slice that later calls draw in
@@ -154,9 +173,11 @@ proc slice::frame {width} {
     slice::paint viali $left [expr {$pitch - 0.085}] $right [expr {$pitch + 0.085}]
 }
 
-# Finger pairs of one inverter slice, gate fed along its length
-# A slice drawn wider than its pairs need carries its output strap on to
-# the stripe at its right edge.
+# Fingers of one inverter slice, gate fed along its length
+# A slice drawn wider than its fingers need carries its output strap on to
+# the stripe at its right edge. When the diffusions hold different counts,
+# the shorter one ends at its own last stripe, and the gates beyond it are
+# cut back to the poly bar so that they keep their spacing to its end.
 proc slice::fingers {pairs {width ""}} {
     variable pitch
     variable ndiff
@@ -173,23 +194,32 @@ proc slice::fingers {pairs {width ""}} {
     variable gate_length
     variable stripe_width
 
+    lassign [slice::counts $pairs] nfets pfets
+    set fingers [expr {max($nfets, $pfets)}]
     if {$width eq ""} {
         set width [slice::width $pairs]
     } elseif {$width < [slice::width $pairs]} {
-        error "a slice of $pairs pairs needs [slice::width $pairs] um, not $width um"
+        set what [expr {$nfets == $pfets ? "$nfets pairs" : "$nfets nfet and $pfets pfet fingers"}]
+        error "a slice of $what needs [slice::width $pairs] um, not $width um"
     }
-    set diff_right [expr {$diff_x + 0.29 + $finger_pitch * $pairs}]
 
-    # diffusion
-    slice::paint ndiff $diff_x [lindex $ndiff 0] $diff_right [lindex $ndiff 1]
-    slice::paint pdiff $diff_x [lindex $pdiff 0] $diff_right [lindex $pdiff 1]
+    # diffusion, each as long as its own fingers
+    slice::paint ndiff $diff_x [lindex $ndiff 0] [expr {$diff_x + 0.29 + $finger_pitch * $nfets}] [lindex $ndiff 1]
+    slice::paint pdiff $diff_x [lindex $pdiff 0] [expr {$diff_x + 0.29 + $finger_pitch * $pfets}] [lindex $pdiff 1]
 
     # gates and the poly bar between the diffusions
-    for {set i 0} {$i < $pairs} {incr i} {
+    for {set i 0} {$i < $fingers} {incr i} {
         set left [expr {$diff_x + 0.29 + $finger_pitch * $i}]
-        slice::paint poly $left [lindex $gate 0] [expr {$left + $gate_length}] [lindex $gate 1]
+        lassign $gate low high
+        if {$i >= $nfets} {
+            set low [lindex $bar 0]
+        }
+        if {$i >= $pfets} {
+            set high [lindex $bar 1]
+        }
+        slice::paint poly $left $low [expr {$left + $gate_length}] $high
     }
-    slice::paint poly [expr {$tap_x - 0.165}] [lindex $bar 0] [expr {$diff_x + 0.29 + $finger_pitch * ($pairs - 1) + $gate_length}] [lindex $bar 1]
+    slice::paint poly [expr {$tap_x - 0.165}] [lindex $bar 0] [expr {$diff_x + 0.29 + $finger_pitch * ($fingers - 1) + $gate_length}] [lindex $bar 1]
 
     # input stack under the left stripe
     set left [expr {$tap_x - 0.085}]
@@ -200,32 +230,44 @@ proc slice::fingers {pairs {width ""}} {
     slice::paint metal1 [expr {$tap_x - 0.16}] 0.90 [expr {$tap_x + 0.16}] 1.22
     slice::paint via1 [expr {$tap_x - 0.13}] 0.93 [expr {$tap_x + 0.13}] 1.19
 
-    # source and drain stripes, every one contacted along its width
+    # source and drain stripes, contacted along their width on every
+    # diffusion that they cross
     set first_drain {}
     set last_feed $tap_x
-    for {set j 0} {$j <= $pairs} {incr j} {
+    for {set j 0} {$j <= $fingers} {incr j} {
         set left [expr {$diff_x + 0.06 + $finger_pitch * $j}]
         set right [expr {$left + 0.17}]
-        slice::paint ndiffc $left [expr {[lindex $ndiff 0] + 0.06}] $right [expr {[lindex $ndiff 1] - 0.06}]
-        slice::paint pdiffc $left [expr {[lindex $pdiff 0] + 0.06}] $right [expr {[lindex $pdiff 1] - 0.06}]
+        set nfet [expr {$j <= $nfets}]
+        set pfet [expr {$j <= $pfets}]
+        if {$nfet} {
+            slice::paint ndiffc $left [expr {[lindex $ndiff 0] + 0.06}] $right [expr {[lindex $ndiff 1] - 0.06}]
+        }
+        if {$pfet} {
+            slice::paint pdiffc $left [expr {[lindex $pdiff 0] + 0.06}] $right [expr {[lindex $pdiff 1] - 0.06}]
+        }
         if {$j % 2} {
-            # drain joins both halves and the output strap
-            slice::paint locali $left [expr {[lindex $ndiff 0] - 0.02}] $right [expr {[lindex $pdiff 1] + 0.02}]
+            # drain joins its halves and the output strap
+            set bottom [expr {($nfet ? [lindex $ndiff 0] : [lindex $pdiff 0]) - 0.02}]
+            slice::paint locali $left $bottom $right [expr {[lindex $pdiff 1] + 0.02}]
             slice::paint viali $left [lindex $out_track 0] $right [lindex $out_track 1]
             if {$first_drain eq ""} {
                 set first_drain $left
             }
         } else {
             # source runs to its rail
-            slice::paint locali $left -0.085 $right [expr {[lindex $ndiff 1] + 0.02}]
-            slice::paint viali $left -0.085 $right 0.085
-            slice::paint locali $left [expr {[lindex $pdiff 0] - 0.02}] $right [expr {$pitch + 0.085}]
-            slice::paint viali $left [expr {$pitch - 0.085}] $right [expr {$pitch + 0.085}]
+            if {$nfet} {
+                slice::paint locali $left -0.085 $right [expr {[lindex $ndiff 1] + 0.02}]
+                slice::paint viali $left -0.085 $right 0.085
+            }
+            if {$pfet} {
+                slice::paint locali $left [expr {[lindex $pdiff 0] - 0.02}] $right [expr {$pitch + 0.085}]
+                slice::paint viali $left [expr {$pitch - 0.085}] $right [expr {$pitch + 0.085}]
+            }
 
             # Feed the bar from the gate strap in the gap that the source
             # leaves between its halves. The li pad is as tall as the contact,
             # so it keeps 0.17 um from the source li above and below.
-            if {$j < $pairs} {
+            if {$j < $fingers} {
                 slice::paint polycont $left [lindex $track 0] $right [lindex $track 1]
                 slice::paint locali [expr {$left - 0.085}] [lindex $track 0] [expr {$right + 0.085}] [lindex $track 1]
                 slice::paint viali $left [lindex $track 0] $right [lindex $track 1]
@@ -385,7 +427,7 @@ proc slice::gate2 {kind} {
     }
 }
 
-# A whole inverter slice of F finger pairs
+# A whole inverter slice of F finger pairs, or of n nfet and p pfet fingers
 proc slice::inverter {pairs {width ""}} {
     if {$width eq ""} {
         set width [slice::width $pairs]

@@ -13,7 +13,7 @@ proc approx {expected actual} {
 }
 customMatch approx approx
 
-puts "slice: spread and width of the spine slices"
+puts "slice: spread, width and finger counts of the spine slices"
 
 # Spread pairs over a stack of slices
 test split-chain4 {73 pairs over three slices are 25, 24 and 24} -body {
@@ -102,6 +102,47 @@ test width-8 {an eight-pair slice is 5.88 um wide} -body {
 test width-gate2 {a two-input template is as wide as a four-pair slice, 4.12 um} -body {
     slice::width 4
 } -match approx -result 4.12
+
+test width-skewed {a skewed slice is as wide as its larger count} -body {
+    list [slice::width {9 5}] [slice::width {5 9}] [slice::width 9]
+} -result {6.320 6.320 6.320}
+
+test width-skewed-stage4 {the last stage's widest slice of 28 nfet and 17 pfet fingers is 14.68 um wide} -body {
+    slice::width {28 17}
+} -match approx -result 14.68
+
+# Read a stage's counts
+test counts-one {one count is as many nfet as pfet fingers} -body {
+    slice::counts 7
+} -result {7 7}
+
+test counts-two {two counts are the nfet and the pfet fingers} -body {
+    slice::counts {11 7}
+} -result {11 7}
+
+test counts-zero {a count of zero is refused} -body {
+    slice::counts {0 7}
+} -returnCodes error -result {finger counts must be whole numbers of at least 1, not '0'}
+
+test counts-word {a count that is a word is refused} -body {
+    slice::counts {11 many}
+} -returnCodes error -result {finger counts must be whole numbers of at least 1, not 'many'}
+
+test counts-empty {an empty stage is refused} -body {
+    slice::counts {}
+} -returnCodes error -result {a stage takes one finger count or an nfet and a pfet count, not ''}
+
+test counts-three {three counts are refused} -body {
+    slice::counts {11 7 5}
+} -returnCodes error -result {a stage takes one finger count or an nfet and a pfet count, not '11 7 5'}
+
+test split-named {a skewed stage names its nfet or pfet fingers when it refuses them} -body {
+    list [catch {slice::split 91 3 "nfet fingers"} message] $message
+} -result {1 {91 nfet fingers over 3 slices put more than 30 in one slice}}
+
+test split-named-word {a pfet count that is a word is refused by name} -body {
+    slice::split x 3 "pfet fingers"
+} -returnCodes error -result {pfet fingers must be a whole number of at least 1, not 'x'}
 
 test gate2-kind {a gate kind other than nand or nor is refused before anything is painted} -body {
     slice::gate2 nokit
