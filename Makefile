@@ -3,9 +3,9 @@
 CONFIG := signoff/spine.toml
 LIMITS := signoff/spine.limits.toml
 TEMPLATES := spine_inv_unit spine_inv_slice spine_nand2_unit spine_nor2_unit
-DRIVERS := spine_inv1 spine_chain2 spine_chain3 spine_chain4 spine_inv_large
+DRIVERS := spine_inv1 spine_chain2 spine_chain3 spine_chain4 spine_inv_large spine_skew4
 LOGIC := $(TEMPLATES) $(DRIVERS)
-TILES := spine_tile_inv1 spine_tile_chain2 spine_tile_chain3 spine_tile_chain4
+TILES := spine_tile_inv1 spine_tile_chain2 spine_tile_chain3 spine_tile_chain4 spine_tile_skew4
 CELLS := $(LOGIC) spine_column64 $(TILES)
 KIT := sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__buf_16 sky130_fd_sc_hd__dlclkp_4
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -50,6 +50,7 @@ namespace eval cells {
         spine_chain3 Y 1.2
         spine_chain4 X 1.0
         spine_inv_large Y 1.6
+        spine_skew4 X 1.3
     } {
         dict set table $cell [dict create \
             function [expr {$output eq "Y" ? "!A" : "A"}] output $output \

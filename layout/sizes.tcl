@@ -40,4 +40,16 @@ namespace eval sizes {
             error {+0.2267}
         }
     }
+
+    # Placeholder skew sizing to draw from, until make sizes writes the
+    # real and rounded sizes of the committed factors
+    variable skewed {
+        spine_skew4 {
+            N 4 f 3.0000
+            factors {0.9 0.7 1.1 0.6}
+            ratio 0.7557
+            nfet {3 11 25 83}
+            pfet {3 7 27 50}
+        }
+    }
 }

@@ -92,7 +92,7 @@ proc labels_of {text} {
     }
 }
 
-puts "tile: placements of chain4 and spine_inv1 beside the column, in a stand-in for Magic"
+puts "tile: placements of chain4, spine_skew4 and spine_inv1 beside the column, in a stand-in for Magic"
 
 test tile-chain4-column {the column's spine lands on chain4's output stripe} -body {
     place spine_chain4 {0 -0.24 25.24 8.40}
@@ -103,6 +103,11 @@ test tile-inv1-column {the column follows spine_inv1's narrower width} -body {
     place spine_inv1 {0 -0.24 3.68 8.40}
     format %.2f [dict get [lindex $::magic::uses 1] x]
 } -result 3.08
+
+test tile-skew4-column {the column's spine lands on spine_skew4's output stripe} -body {
+    place spine_skew4 {0 -0.24 27.00 8.40}
+    lmap use $::magic::uses {list [dict get $use cell] [dict get $use id] [format %.2f [dict get $use x]]}
+} -result {{spine_skew4 driver 0.00} {spine_column64 column 26.40}}
 
 test tile-rows {row0_out and row63_out name the column's near and far output stripes} -body {
     place spine_chain4 {0 -0.24 25.24 8.40}

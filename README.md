@@ -18,7 +18,8 @@ Every cell is built from full-custom slices of 2.72 um pitch, one sky130_fd_sc_h
 | spine_chain3 | rival driver, three tapered inverters (output Y) | 3, 13, 52 | 17.32 um wide, three slices |
 | spine_chain4 | rival driver, four tapered inverters (output X), the chosen driver | 3, 9, 26, 73 | 25.24 um wide, three slices |
 | spine_inv_large | reference driver, one inverter of chain2's last stage (output Y) | 26 | 6.32 um wide, three slices |
-| spine_tile_inv1 .. spine_tile_chain4 | a rival and the column placed side by side as drawn, with ports A, VDD and VSS | | the driver's width plus 3.08 um, by 174.56 um |
+| spine_skew4 | skewed driver, four inverters with their own nfet and pfet finger counts (output X) | nfet and pfet counts of each stage in layout/sizes.tcl | three slices, as wide as its stages |
+| spine_tile_inv1 .. spine_tile_chain4, spine_tile_skew4 | a driver and the column placed side by side as drawn, with ports A, VDD and VSS | | the driver's width plus 3.08 um, by 174.56 um |
 
 In the two-input templates the series devices take four fingers in one diffusion and the parallel devices one finger each in the other. A is fed by a poly contact at stripe 1 and B at stripe 4 of the slice, each under its own met2 stripe, and Y is the met2 stripe at the right edge.
 
@@ -60,6 +61,8 @@ The drivers are sized by the path method from three figures of a sign-off run at
 
 Every driver is three slices tall, mirrored like the column's rows 0 to 2, so its rails and wells line up with the column and its output stripe abuts the column's spine along the bottom three rows. Stage 1 is one slice in the bottom row with filler slices (rails, well and taps) above it. Every later stage spreads its pairs over all three slices as evenly as they go (73 pairs as 25, 24 and 24), and a narrower slice carries its output strap on to the common output stripe. The output stripe of one stage is the input stripe of the next, so the stages abut with no other routing. A slice holds at most 30 pairs after its tap column, because no diffusion may lie 15 um or more from a tap of its well. The rail pieces are joined by met3 straps in the middle of every stage.
 
+spine_skew4 takes its stages from the variable skewed in layout/sizes.tcl, each with its own nfet and pfet finger counts, and cell::driver accepts such a stage as the list {n p}. The nfet and the pfet fingers are spread over the three slices separately, and each slice is as wide as its larger count. In a slice of unequal counts the shorter diffusion ends at its own last stripe. The gates beyond it cross the longer diffusion only and are cut back to the poly bar, so they keep their spacing to the shorter diffusion's end. A stripe beyond the shorter diffusion is contacted on the longer one only, where a source runs to its rail and a drain reaches the output strap through its li. Equal counts draw the same slice as one count of pairs.
+
 | port | direction | meaning |
 |---|---|---|
 | A | input | met2 stripe at the left edge of stage 1 (all three rows for spine_inv_large) |
@@ -75,7 +78,7 @@ Two faults are planted in the drivers by `signoff run` as [[fault]] entries. Eac
 
 ## Tiles
 
-A tile places one rival (spine_inv1 to spine_chain4) and spine_column64 as drawn, the column's spine stripe over the driver's output stripe, so the joint is checked by DRC and LVS and simulated after extraction. Both are instances of the signed-off cells, and the tile adds only its ports, painted over the driver's own metal: A on the lowest part of the input stripe, and VSS and VDD on the bottom slice's rails. Because the 64 receivers are alike, LVS of the flattened tile cannot tell their outputs apart, so the tile also names row0_out and row63_out on the column's output stripes of those rows, and the extracted netlist keeps the names. The schematics (schematic/spine_tile_*.spice) are written by study/schematic.tcl with the drivers' own, and instantiate the driver and the column. A tile has no output, so it has no logic view. The spine benches simulate it at every corner.
+A tile places one driver (spine_inv1 to spine_chain4, or spine_skew4) and spine_column64 as drawn, the column's spine stripe over the driver's output stripe, so the joint is checked by DRC and LVS and simulated after extraction. Both are instances of the signed-off cells, and the tile adds only its ports, painted over the driver's own metal: A on the lowest part of the input stripe, and VSS and VDD on the bottom slice's rails. Because the 64 receivers are alike, LVS of the flattened tile cannot tell their outputs apart, so the tile also names row0_out and row63_out on the column's output stripes of those rows, and the extracted netlist keeps the names. The schematics (schematic/spine_tile_*.spice) are written by study/schematic.tcl with the drivers' own, and instantiate the driver and the column. A tile has no output, so it has no logic view. The spine benches simulate it at every corner, except spine_tile_skew4, which is not in a bench yet.
 
 ## Spine benches
 
