@@ -73,8 +73,8 @@ Two faults are planted in the drivers by `signoff run` as [[fault]] entries. Eac
 
 | fault | drivers | what the patch does |
 |---|---|---|
-| removed_finger_contact | all five | drops the n-diffusion contact of the first drain stripe of the last stage in the bottom slice |
-| cut_inner_node | chain2, chain3, chain4 | removes the via from stage 1's output strap to the stripe that it shares with stage 2, so stage 2's gates float |
+| removed_finger_contact | all five rivals and spine_skew4 | drops the n-diffusion contact of the first drain stripe of the last stage in the bottom slice |
+| cut_inner_node | chain2, chain3, chain4, spine_skew4 | removes the via from stage 1's output strap to the stripe that it shares with stage 2, so stage 2's gates float |
 
 ## Tiles
 
