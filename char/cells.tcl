@@ -43,8 +43,8 @@ namespace eval cells {
 # time is about 1.3 times the longest that the driver took to come within
 # 2 % of its rail at ss (9.6 ns for spine_inv1, 0.79 ns for chain4), since
 # a driver's sessions are the longest of the characterisation. spine_skew4
-# pulls its output up with fewer pfet fingers than chain4 has pairs, so it
-# is given half as long again as chain4.
+# took about 1.0 ns at ss, because it pulls its output up with fewer pfet
+# fingers than chain4 has pairs, and is given 1.5 ns.
 namespace eval cells {
     foreach {cell output settle} {
         spine_inv1 Y 13
