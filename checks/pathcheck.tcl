@@ -10,10 +10,12 @@ namespace eval pathcheck {
     # Accepted ratios of the measured arrival to the prediction
     variable band {0.8 1.25}
 
-    # the skewed driver, predicted edge by edge, and the benches that may measure it
+    # the skewed driver, predicted edge by edge
     variable skewed spine_skew4
     variable skewed_band {0.85 1.15}
-    variable benches {spine rivals}
+
+    # the configuration whose [vars] top runs in the spine bench
+    variable config [file join $root signoff spine.toml]
 }
 
 source [file join $pathcheck::root checks charcheck.tcl]
@@ -48,7 +50,7 @@ proc pathcheck::compare {run extracted} {
     # Read and judge both edges
     set rows {}
     foreach edge {rise fall} {
-        lassign [pathcheck::measured $run [spine::short $driver]_ramp_${edge}_row63_ps $corner] name measured
+        lassign [pathcheck::measured $run [spine::short $driver]_ramp_${edge}_row63_ps $corner $driver] name measured
         set status [catch {charcheck::compare $measured $predicted $band} result options]
         if {$status && [dict get $options -errorcode] ne {CHARCHECK BAND}} {
             return -options $options "$name: $result"
@@ -60,23 +62,14 @@ proc pathcheck::compare {run extracted} {
         pairs [dict get [sizing::read $sizes] $driver pairs] rows $rows]
 }
 
-# Read a driver's figure from whichever bench measured it
-# The chosen driver runs in the spine bench and the others in the rivals
-# bench, and a driver found in both is refused.
-proc pathcheck::measured {run name corner} {
-    variable benches
-    set found {}
-    foreach bench $benches {
-        if {![catch {figure::read $run $bench.$name $corner} value]} {
-            lappend found $bench.$name $value
-        } elseif {![string match "*has no figure*" $value] && ![string match "*has no output of bench*" $value]} {
-            error $value
-        }
-    }
-    if {[llength $found] != 2} {
-        error "[expr {[llength $found] ? "more than one bench" : "no bench"}] in $run printed $name at $corner"
-    }
-    return $found
+# Read a driver's figure from the bench that judges it
+# The chosen driver is judged in the spine bench and every other driver in
+# the rivals bench. The rivals bench also runs the chosen driver for its
+# tile, so the same figure can stand in both logs.
+proc pathcheck::measured {run name corner driver} {
+    variable config
+    set bench [expr {$driver eq [figure::top $config] ? "spine" : "rivals"}]
+    return [list $bench.$name [figure::read $run $bench.$name $corner]]
 }
 
 # Judge each edge of the skewed driver against its own prediction
@@ -94,7 +87,7 @@ proc pathcheck::compare_skewed {run extracted} {
     set prediction [pathmethod::skew_predict $run $skewed $corner $sizes $netlist]
     set rows {}
     foreach edge {rise fall} {
-        lassign [pathcheck::measured $run [spine::short $skewed]_ramp_${edge}_row63_ps $corner] name measured
+        lassign [pathcheck::measured $run [spine::short $skewed]_ramp_${edge}_row63_ps $corner $skewed] name measured
         set predicted [dict get $prediction ${edge}_ps]
         set status [catch {charcheck::compare $measured $predicted $skewed_band} result options]
         if {$status && [dict get $options -errorcode] ne {CHARCHECK BAND}} {
@@ -164,11 +157,14 @@ proc pathcheck::run {run extracted} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh checks/pathcheck.tcl RUN_FOLDER EXTRACTED_FOLDER"
+    if {[llength $argv] < 2 || [llength $argv] > 3} {
+        puts stderr "usage: tclsh checks/pathcheck.tcl RUN_FOLDER EXTRACTED_FOLDER \[CONFIG\]"
         exit 2
     }
-    if {[catch {pathcheck::run {*}$argv} failed]} {
+    if {[llength $argv] == 3} {
+        set pathcheck::config [lindex $argv 2]
+    }
+    if {[catch {pathcheck::run {*}[lrange $argv 0 1]} failed]} {
         puts stderr "pathcheck: $failed"
         exit 1
     }

@@ -22,3 +22,22 @@ proc figure::read {run figure corner} {
     }
     return $value
 }
+
+# Read the chosen driver from a sign-off configuration's [vars] table
+proc figure::top {path} {
+    if {![file isfile $path]} {
+        error "no sign-off configuration at $path"
+    }
+    set inside 0
+    foreach line [split [bench::slurp $path] \n] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {[string index $line 0] eq "\["} {
+            set inside [expr {$line eq {[vars]}}]
+            continue
+        }
+        if {$inside && [regexp {^top\s*=\s*"([^"]+)"$} $line -> top]} {
+            return $top
+        }
+    }
+    error "$path gives no top in its \[vars\] table"
+}

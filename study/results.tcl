@@ -367,18 +367,7 @@ proc results::fits {run} {
 
 # Read the chosen driver from the sign-off configuration's [vars] table
 proc results::top {path} {
-    set inside 0
-    foreach line [split [bench::slurp $path] \n] {
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {[string index $line 0] eq "\["} {
-            set inside [expr {$line eq {[vars]}}]
-            continue
-        }
-        if {$inside && [regexp {^top\s*=\s*"([^"]+)"$} $line -> top]} {
-            return $top
-        }
-    }
-    error "$path gives no top in its \[vars\] table"
+    return [figure::top $path]
 }
 
 # Find the binding spec row of one figure in the limits file

@@ -14,6 +14,10 @@ source [file join $project checks pathcheck.tcl]
 set script [file join $project checks pathcheck.tcl]
 set committed_sizes $pathcheck::sizes
 set pathcheck::sizes [file join $cases pathcheck_sizes.tcl]
+set committed_config $pathcheck::config
+set chain4_top [file join $cases pathcheck_top_chain4.toml]
+set skew4_top [file join $cases pathcheck_top_skew4.toml]
+set pathcheck::config $chain4_top
 
 # Run the test on the real column only where a build has extracted it
 # A clean clone has no build/ folder, so that test is skipped there.
@@ -301,7 +305,7 @@ test pathcheck-no-fall {a run without the fall arrival fails} -body {
 } -cleanup {
     removeDirectory pathcheck_run
     removeDirectory pathcheck_extracted
-} -returnCodes error -match glob -result {no bench in * printed chain4_ramp_fall_row63_ps at tt}
+} -returnCodes error -match glob -result {*command.log has no figure chain4_ramp_fall_row63_ps}
 
 test pathcheck-rise-nan {a rise arrival of nan fails} -body {
     pathcheck::compare [fake_run {spine.chain4_ramp_rise_row63_ps nan}] [fake_extracted]
@@ -345,7 +349,7 @@ test pathcheck-no-spine {a run without the spine bench fails} -body {
 } -cleanup {
     removeDirectory pathcheck_run
     removeDirectory pathcheck_extracted
-} -returnCodes error -match glob -result {no bench in * printed chain4_ramp_rise_row63_ps at tt}
+} -returnCodes error -match glob -result {*has no output of bench spine at tt}
 
 test pathcheck-no-run {a run folder that does not exist fails} -body {
     pathcheck::compare [file join [temporaryDirectory] pathcheck_no_such_run] [fake_extracted]
@@ -378,7 +382,7 @@ foreach {edge garbled} {rise 455..7 fall 1.52e2ps} {
     } -cleanup {
         removeDirectory pathcheck_run
         removeDirectory pathcheck_extracted
-    } -returnCodes error -match glob -result "no bench in * printed skew4_ramp_${edge}_row63_ps at tt"
+    } -returnCodes error -match glob -result "*command.log has no figure skew4_ramp_${edge}_row63_ps"
 
     test pathcheck-skew4-garbled-$edge "a skew4 $edge arrival of $garbled fails" -body {
         pathcheck::compare_skewed [fake_run [list rivals.skew4_ramp_${edge}_row63_ps $garbled]] [fake_extracted]
@@ -407,40 +411,70 @@ foreach {figure value sign} {slice_tau_fall_ps 0.0 zero slice_tau_rise_ps -1.0 n
     } -returnCodes error -result "fanout.$figure at tt is $value, not above zero"
 }
 
-# Read the skew4 arrivals from whichever bench printed them
-test pathcheck-skew4-both-benches {skew4's rise printed by both benches fails} -body {
-    pathcheck::compare_skewed [fake_run {spine.skew4_ramp_rise_row63_ps 455.7}] [fake_extracted]
-} -cleanup {
-    removeDirectory pathcheck_run
-    removeDirectory pathcheck_extracted
-} -returnCodes error -match glob -result {more than one bench in * printed skew4_ramp_rise_row63_ps at tt}
-
-test pathcheck-chain4-both-benches {chain4's fall printed by both benches fails} -body {
-    pathcheck::compare [fake_run {rivals.chain4_ramp_fall_row63_ps 215.6}] [fake_extracted]
-} -cleanup {
-    removeDirectory pathcheck_run
-    removeDirectory pathcheck_extracted
-} -returnCodes error -match glob -result {more than one bench in * printed chain4_ramp_fall_row63_ps at tt}
-
-test pathcheck-skew4-rivals-only {skew4's arrivals in the rivals bench alone pass} -body {
-    set compared [pathcheck::compare_skewed [fake_run] [fake_extracted]]
+# Read each driver from the bench that judges it
+test pathcheck-skew4-other-bench {skew4 is read from the rivals bench while chain4 is chosen, whatever the spine bench prints} -body {
+    set compared [pathcheck::compare_skewed [fake_run {spine.skew4_ramp_rise_row63_ps 911.4}] [fake_extracted]]
     lmap row [dict get $compared rows] {list [dict get $row figure] [dict get $row verdict]}
 } -cleanup {
     removeDirectory pathcheck_run
     removeDirectory pathcheck_extracted
 } -result {{rivals.skew4_ramp_rise_row63_ps pass} {rivals.skew4_ramp_fall_row63_ps pass}}
 
-test pathcheck-skew4-spine-only {skew4's arrivals in the spine bench alone pass} -body {
-    set run [fake_run {
-        rivals.skew4_ramp_rise_row63_ps {} rivals.skew4_ramp_fall_row63_ps {}
-        spine.skew4_ramp_rise_row63_ps 455.7 spine.skew4_ramp_fall_row63_ps 152.0
-    }]
-    set compared [pathcheck::compare_skewed $run [fake_extracted]]
+test pathcheck-chain4-other-bench {chain4 is read from the spine bench while chosen, whatever the rivals bench prints for its tile} -body {
+    set compared [pathcheck::compare [fake_run {rivals.chain4_ramp_fall_row63_ps 431.2}] [fake_extracted]]
     lmap row [dict get $compared rows] {list [dict get $row figure] [dict get $row verdict]}
 } -cleanup {
     removeDirectory pathcheck_run
     removeDirectory pathcheck_extracted
-} -result {{spine.skew4_ramp_rise_row63_ps pass} {spine.skew4_ramp_fall_row63_ps pass}}
+} -result {{spine.chain4_ramp_rise_row63_ps pass} {spine.chain4_ramp_fall_row63_ps pass}}
+
+test pathcheck-skew4-chosen {skew4 is read from the spine bench and chain4 from the rivals bench once skew4 is chosen} -setup {
+    set pathcheck::config $skew4_top
+} -body {
+    set run [fake_run {
+        rivals.skew4_ramp_rise_row63_ps 911.4 rivals.skew4_ramp_fall_row63_ps 304.0
+        spine.skew4_ramp_rise_row63_ps 455.7 spine.skew4_ramp_fall_row63_ps 152.0
+        spine.chain4_ramp_rise_row63_ps 418.0 spine.chain4_ramp_fall_row63_ps 431.2
+        rivals.chain4_ramp_rise_row63_ps 209.0 rivals.chain4_ramp_fall_row63_ps 215.6
+    }]
+    concat \
+        [lmap row [dict get [pathcheck::compare_skewed $run [fake_extracted]] rows] {list [dict get $row figure] [dict get $row verdict]}] \
+        [lmap row [dict get [pathcheck::compare $run [fake_extracted]] rows] {list [dict get $row figure] [dict get $row verdict]}]
+} -cleanup {
+    set pathcheck::config $chain4_top
+    removeDirectory pathcheck_run
+    removeDirectory pathcheck_extracted
+} -result {{spine.skew4_ramp_rise_row63_ps pass} {spine.skew4_ramp_fall_row63_ps pass} {rivals.chain4_ramp_rise_row63_ps pass} {rivals.chain4_ramp_fall_row63_ps pass}}
+
+test pathcheck-skew4-chosen-missing {once skew4 is chosen, its arrivals in the rivals bench alone fail} -setup {
+    set pathcheck::config $skew4_top
+} -body {
+    pathcheck::compare_skewed [fake_run] [fake_extracted]
+} -cleanup {
+    set pathcheck::config $chain4_top
+    removeDirectory pathcheck_run
+    removeDirectory pathcheck_extracted
+} -returnCodes error -match glob -result {*command.log has no figure skew4_ramp_rise_row63_ps}
+
+test pathcheck-no-top {a configuration without a chosen driver fails} -setup {
+    set pathcheck::config [file join $cases pathcheck_no_top.toml]
+} -body {
+    pathcheck::compare_skewed [fake_run] [fake_extracted]
+} -cleanup {
+    set pathcheck::config $chain4_top
+    removeDirectory pathcheck_run
+    removeDirectory pathcheck_extracted
+} -returnCodes error -match glob -result {*pathcheck_no_top.toml gives no top in its \[vars\] table}
+
+test pathcheck-no-config {a missing configuration fails} -setup {
+    set pathcheck::config [file join $cases pathcheck_no_such.toml]
+} -body {
+    pathcheck::compare [fake_run] [fake_extracted]
+} -cleanup {
+    set pathcheck::config $chain4_top
+    removeDirectory pathcheck_run
+    removeDirectory pathcheck_extracted
+} -returnCodes error -match glob -result {no sign-off configuration at *pathcheck_no_such.toml}
 
 test pathcheck-skew4-no-rivals {a run without the rivals bench fails on skew4 and not on chain4} -body {
     set top [fake_run]
@@ -450,7 +484,7 @@ test pathcheck-skew4-no-rivals {a run without the rivals bench fails on skew4 an
 } -cleanup {
     removeDirectory pathcheck_run
     removeDirectory pathcheck_extracted
-} -match glob -result {{pass pass} 1 {no bench in * printed skew4_ramp_rise_row63_ps at tt}}
+} -match glob -result {{pass pass} 1 {*has no output of bench rivals at tt}}
 
 test pathcheck-skew4-no-sizes {a sizes file without spine_skew4 fails} -setup {
     set saved $pathcheck::sizes
@@ -515,6 +549,7 @@ test pathcheck-real-column {the extracted column gives a receiver effort of its 
 # toward the falling edge, and both edges must lie within their band.
 test pathcheck-real-skew4 {the real run's skew4 edges pass against the committed sizes} -constraints signed_off -setup {
     set pathcheck::sizes $committed_sizes
+    set pathcheck::config $committed_config
 } -body {
     set compared [pathcheck::compare_skewed $real_run [file dirname $real_column]]
     set sized [dict get [sizing::read_skewed $committed_sizes] spine_skew4]
@@ -526,6 +561,7 @@ test pathcheck-real-skew4 {the real run's skew4 edges pass against the committed
         [lmap row [dict get $compared rows] {list [dict get $row edge] [dict get $row verdict]}]
 } -cleanup {
     set pathcheck::sizes [file join $cases pathcheck_sizes.tcl]
+    set pathcheck::config $chain4_top
 } -result {1 1 1 {{rise pass} {fall pass}}}
 
 # Run the command line with the committed sizes
@@ -555,7 +591,7 @@ proc committed_arrivals {chain4_rise chain4_fall skew4_rise skew4_fall} {
 
 test pathcheck-script-pass {the command line prints the pieces and both drivers' edges and exits 0} -body {
     set run [fake_run [committed_arrivals 0.95 0.98 1.05 0.95]]
-    lassign [run_script $script $run [fake_extracted]] code output
+    lassign [run_script $script $run [fake_extracted] $chain4_top] code output
     set sized [dict get [sizing::read_skewed $committed_sizes] spine_skew4]
     list $code \
         [regexp -line {^pathcheck: tau 20\.000 ps and p_inv 0\.5000 from the fanout bench$} $output] \
@@ -573,7 +609,7 @@ test pathcheck-script-pass {the command line prints the pieces and both drivers'
 
 test pathcheck-script-fail {the command line exits 1 on a chain4 fall at twice the prediction and names it} -body {
     set run [fake_run [committed_arrivals 1.0 2.0 1.0 1.0]]
-    lassign [run_script $script $run [fake_extracted]] code output
+    lassign [run_script $script $run [fake_extracted] $chain4_top] code output
     list $code \
         [regexp -line {^pathcheck: spine\.chain4_ramp_fall_row63_ps .* ratio 2\.000, band 0\.8 to 1\.25, FAILS$} $output] \
         [lindex [split $output \n] end]
@@ -585,7 +621,7 @@ test pathcheck-script-fail {the command line exits 1 on a chain4 fall at twice t
 foreach {edge ratios ratio} {rise {1.151 1.0} 1.151 fall {1.0 0.849} 0.849} {
     test pathcheck-script-skew4-$edge "the command line exits 1 on a skew4 $edge at $ratio of its prediction and names it" -body {
         set run [fake_run [committed_arrivals 1.0 1.0 {*}$ratios]]
-        lassign [run_script $script $run [fake_extracted]] code output
+        lassign [run_script $script $run [fake_extracted] $chain4_top] code output
         list $code \
             [regexp -all -line {^pathcheck: .* passes$} $output] \
             [regexp -line "^pathcheck: rivals\\.skew4_ramp_${edge}_row63_ps .* ratio $ratio, band 0\\.85 to 1\\.15, FAILS\$" $output] \
@@ -598,37 +634,43 @@ foreach {edge ratios ratio} {rise {1.151 1.0} 1.151 fall {1.0 0.849} 0.849} {
 
 test pathcheck-script-both {the command line names a failing edge of each driver} -body {
     set run [fake_run [committed_arrivals 0.5 1.0 1.0 2.0]]
-    lassign [run_script $script $run [fake_extracted]] code output
+    lassign [run_script $script $run [fake_extracted] $chain4_top] code output
     list $code [lindex [split $output \n] end]
 } -cleanup {
     removeDirectory pathcheck_run
     removeDirectory pathcheck_extracted
 } -result {1 {pathcheck: outside the band of the path method: spine_chain4 rise, spine_skew4 fall}}
 
-test pathcheck-script-both-benches {the command line exits 1 on a skew4 arrival printed by both benches} -body {
+test pathcheck-script-chosen {the command line reads skew4 from the spine bench under a configuration that chooses it} -body {
     set figures [committed_arrivals 1.0 1.0 1.0 1.0]
-    dict set figures spine.skew4_ramp_fall_row63_ps [dict get $figures rivals.skew4_ramp_fall_row63_ps]
-    run_script $script [fake_run $figures] [fake_extracted]
+    set moved {}
+    dict for {name value} $figures {
+        regsub {^spine\.chain4} $name rivals.chain4 name
+        regsub {^rivals\.skew4} $name spine.skew4 name
+        dict set moved $name $value
+    }
+    lassign [run_script $script [fake_run $moved] [fake_extracted] $skew4_top] code output
+    list $code [regexp -all -line {^pathcheck: (spine\.skew4|rivals\.chain4)_ramp_\w+_row63_ps .* passes$} $output]
 } -cleanup {
     removeDirectory pathcheck_run
     removeDirectory pathcheck_extracted
-} -match glob -result {1 {*pathcheck: more than one bench in * printed skew4_ramp_fall_row63_ps at tt}}
+} -result {0 4}
 
 test pathcheck-script-no-figure {the command line exits 1 on a missing figure} -body {
-    run_script $script [fake_run {spine.chain4_ramp_rise_row63_ps {}}] [fake_extracted]
+    run_script $script [fake_run {spine.chain4_ramp_rise_row63_ps {}}] [fake_extracted] $chain4_top
 } -cleanup {
     removeDirectory pathcheck_run
     removeDirectory pathcheck_extracted
-} -match glob -result {1 {*pathcheck: no bench in * printed chain4_ramp_rise_row63_ps at tt}}
+} -match glob -result {1 {*pathcheck: *command.log has no figure chain4_ramp_rise_row63_ps}}
 
 test pathcheck-script-no-run {the command line exits 1 on a missing run folder} -body {
-    run_script $script [file join [temporaryDirectory] pathcheck_no_such_run] [fake_extracted]
+    run_script $script [file join [temporaryDirectory] pathcheck_no_such_run] [fake_extracted] $chain4_top
 } -cleanup {
     removeDirectory pathcheck_extracted
 } -match glob -result {1 {*pathcheck: no run folder at *pathcheck_no_such_run}}
 
-test pathcheck-script-usage {the command line wants exactly two arguments} -body {
-    list [run_script $script only_one] [lindex [run_script $script one two three] 0]
-} -result {{2 {usage: tclsh checks/pathcheck.tcl RUN_FOLDER EXTRACTED_FOLDER}} 2}
+test pathcheck-script-usage {the command line wants two or three arguments} -body {
+    list [run_script $script only_one] [lindex [run_script $script one two three four] 0]
+} -result {{2 {usage: tclsh checks/pathcheck.tcl RUN_FOLDER EXTRACTED_FOLDER [CONFIG]}} 2}
 
 cleanupTests

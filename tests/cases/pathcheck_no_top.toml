@@ -1,0 +1,3 @@
+# Case configuration without a chosen driver
+[vars]
+variant = "base"

@@ -1,0 +1,3 @@
+# Case configuration with spine_skew4 chosen
+[vars]
+top = "spine_skew4"

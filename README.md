@@ -18,7 +18,7 @@ Every cell is built from full-custom slices of 2.72 um pitch, one sky130_fd_sc_h
 | spine_chain3 | rival driver, three tapered inverters (output Y) | 3, 13, 52 | 17.32 um wide, three slices |
 | spine_chain4 | rival driver, four tapered inverters (output X), the chosen driver | 3, 9, 26, 73 | 25.24 um wide, three slices |
 | spine_inv_large | reference driver, one inverter of chain2's last stage (output Y) | 26 | 6.32 um wide, three slices |
-| spine_skew4 | skewed driver, four inverters with their own nfet and pfet finger counts (output X) | nfet and pfet counts of each stage in layout/sizes.tcl | three slices, as wide as its stages |
+| spine_skew4 | skewed driver, four inverters with their own nfet and pfet finger counts (output X) | nfet/pfet 3/3, 10/7, 21/25, 84/50 | 27.00 um wide, three slices |
 | spine_tile_inv1 .. spine_tile_chain4, spine_tile_skew4 | a driver and the column placed side by side as drawn, with ports A, VDD and VSS | | the driver's width plus 3.08 um, by 174.56 um |
 
 In the two-input templates the series devices take four fingers in one diffusion and the parallel devices one finger each in the other. A is fed by a poly contact at stripe 1 and B at stripe 4 of the slice, each under its own met2 stripe, and Y is the met2 stripe at the right edge.
