@@ -7,6 +7,9 @@ namespace eval chargecheck {
     variable sizes [file join $root layout sizes.tcl]
     variable limits [file join $root signoff spine.limits.toml]
 
+    # the configuration whose [vars] top runs in the spine bench
+    variable config [file join $root signoff spine.toml]
+
     # Accepted ratios of the bench's charge to the hand figure
     # The hand figure leaves out drain junctions and short-circuit charge, so
     # the rising edge, which carries the column, should sit near 1.1 to 1.25.
@@ -76,6 +79,7 @@ proc chargecheck::compare {run extracted} {
     variable driver
     variable sizes
     variable limits
+    variable config
     variable band
     if {![file isdirectory $run]} {
         error "no run folder at $run"
@@ -98,13 +102,13 @@ proc chargecheck::compare {run extracted} {
     set rows {}
     set measured {}
     foreach {what name} [list rise ${short}_charge_rise_pC fall ${short}_charge_fall_pC cycle ${short}_charge_pC] {
-        set value [figure::read $run spine.$name $corner]
+        lassign [figure::judged $run $name $corner $driver $config] figure value
         set reference [dict get $hand ${what}_pC]
         set status [catch {charcheck::compare $value $reference $band} result options]
         if {$status && [dict get $options -errorcode] ne {CHARCHECK BAND}} {
-            return -options $options "spine.$name: $result"
+            return -options $options "$figure: $result"
         }
-        lappend rows [dict create what $what figure spine.$name measured $value hand $reference \
+        lappend rows [dict create what $what figure $figure measured $value hand $reference \
             ratio [expr {double($value) / $reference}] verdict [expr {$status ? "fail" : "pass"}]]
         dict set measured $what $value
     }
@@ -167,11 +171,14 @@ proc chargecheck::run {run extracted} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh checks/chargecheck.tcl RUN_FOLDER EXTRACTED_FOLDER"
+    if {[llength $argv] < 2 || [llength $argv] > 3} {
+        puts stderr "usage: tclsh checks/chargecheck.tcl RUN_FOLDER EXTRACTED_FOLDER \[CONFIG\]"
         exit 2
     }
-    if {[catch {chargecheck::run {*}$argv} failed]} {
+    if {[llength $argv] == 3} {
+        set chargecheck::config [lindex $argv 2]
+    }
+    if {[catch {chargecheck::run {*}[lrange $argv 0 1]} failed]} {
         puts stderr "chargecheck: $failed"
         exit 1
     }

@@ -63,13 +63,9 @@ proc pathcheck::compare {run extracted} {
 }
 
 # Read a driver's figure from the bench that judges it
-# The chosen driver is judged in the spine bench and every other driver in
-# the rivals bench. The rivals bench also runs the chosen driver for its
-# tile, so the same figure can stand in both logs.
 proc pathcheck::measured {run name corner driver} {
     variable config
-    set bench [expr {$driver eq [figure::top $config] ? "spine" : "rivals"}]
-    return [list $bench.$name [figure::read $run $bench.$name $corner]]
+    return [figure::judged $run $name $corner $driver $config]
 }
 
 # Judge each edge of the skewed driver against its own prediction

@@ -41,3 +41,13 @@ proc figure::top {path} {
     }
     error "$path gives no top in its \[vars\] table"
 }
+
+# Read a driver's figure from the bench that judges it
+# The chosen driver is judged in the spine bench and every other driver in
+# the rivals bench. The rivals bench also runs the chosen driver for its
+# tile, so the same figure can stand in both logs. Gives the figure's full
+# name and its value.
+proc figure::judged {run name corner driver config} {
+    set bench [expr {$driver eq [figure::top $config] ? "spine" : "rivals"}]
+    return [list $bench.$name [figure::read $run $bench.$name $corner]]
+}

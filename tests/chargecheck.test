@@ -16,6 +16,9 @@ set committed_sizes $chargecheck::sizes
 set committed_limits $chargecheck::limits
 set chargecheck::sizes [file join $cases chargecheck_sizes.tcl]
 set chargecheck::limits [file join $cases chargecheck_limits.toml]
+set chain4_top [file join $cases top_chain4.toml]
+set skew4_top [file join $cases top_skew4.toml]
+set chargecheck::config $chain4_top
 
 # Run the test on the real driver only where a build has extracted it
 # A clean clone has no build/ folder, so that test is skipped there.
@@ -374,7 +377,7 @@ proc committed_hand {} {
 
 test chargecheck-script-pass {the command line prints the nets, both edges and the cycle and exits 0} -body {
     set run [fake_run [charges 1.1 0.9 "" [committed_hand]]]
-    lassign [run_script $script $run [fake_extracted]] code output
+    lassign [run_script $script $run [fake_extracted] $chain4_top] code output
     list $code \
         [regexp -all -line {^chargecheck: (stage\d|X) [0-9.]+ fF \(gate [0-9.]+, wiring [0-9.]+\) rises on the spine's (rise|fall) edge$} $output] \
         [regexp -line {^chargecheck: spine\.chain4_charge_rise_pC .* ratio 1\.100, band 0\.8 to 1\.3, passes$} $output] \
@@ -390,7 +393,7 @@ test chargecheck-script-pass {the command line prints the nets, both edges and t
 test chargecheck-script-swapped {the command line exits 1 on swapped edges and names both} -body {
     lassign [committed_hand] rise fall
     set run [fake_run [charges $fall $rise "" {1.0 1.0}]]
-    lassign [run_script $script $run [fake_extracted]] code output
+    lassign [run_script $script $run [fake_extracted] $chain4_top] code output
     list $code \
         [regexp -line {^chargecheck: with the edges swapped, rise would give 1\.000 and fall 1\.000$} $output] \
         [lindex [split $output \n] end]
@@ -400,21 +403,64 @@ test chargecheck-script-swapped {the command line exits 1 on swapped edges and n
 } -result {1 1 {chargecheck: outside 0.8 to 1.3 of C V: rise, fall}}
 
 test chargecheck-script-no-figure {the command line exits 1 on a missing figure} -body {
-    run_script $script [fake_run {spine.chain4_charge_rise_pC {}}] [fake_extracted]
+    run_script $script [fake_run {spine.chain4_charge_rise_pC {}}] [fake_extracted] $chain4_top
 } -cleanup {
     removeDirectory chargecheck_run
     removeDirectory chargecheck_extracted
 } -match glob -result {1 {*chargecheck: *command.log has no figure chain4_charge_rise_pC}}
 
 test chargecheck-script-no-netlist {the command line exits 1 on a missing netlist} -body {
-    run_script $script [fake_run] [makeDirectory chargecheck_extracted]
+    run_script $script [fake_run] [makeDirectory chargecheck_extracted] $chain4_top
 } -cleanup {
     removeDirectory chargecheck_run
     removeDirectory chargecheck_extracted
 } -match glob -result {1 {*chargecheck: no extracted netlist at *spine_chain4.spice}}
 
-test chargecheck-script-usage {the command line wants exactly two arguments} -body {
-    list [run_script $script only_one] [lindex [run_script $script one two three] 0]
-} -result {{2 {usage: tclsh checks/chargecheck.tcl RUN_FOLDER EXTRACTED_FOLDER}} 2}
+test chargecheck-script-usage {the command line wants two or three arguments} -body {
+    list [run_script $script only_one] [lindex [run_script $script one two three four] 0]
+} -result {{2 {usage: tclsh checks/chargecheck.tcl RUN_FOLDER EXTRACTED_FOLDER [CONFIG]}} 2}
+
+# Read chain4 from the rivals bench once another driver is chosen
+# The rivals bench also prints the chosen driver's figures for its tile, so
+# the spine bench's chain4 figures below must be left unread.
+proc moved_charges {changes {hand ""}} {
+    set moved {}
+    dict for {name value} [charges 1.1 0.9 "" $hand] {
+        dict set moved [regsub {^spine\.} $name rivals.] $value
+        dict set moved $name [expr {3.0 * $value}]
+    }
+    return [dict merge $moved $changes]
+}
+
+test chargecheck-rivals {chain4 is judged from the rivals bench when spine_skew4 is chosen} -setup {
+    set chargecheck::config $skew4_top
+} -body {
+    lmap row [dict get [chargecheck::compare [fake_run [moved_charges {}]] [fake_extracted]] rows] {
+        list [dict get $row figure] [format %.3f [dict get $row ratio]] [dict get $row verdict]
+    }
+} -cleanup {
+    set chargecheck::config $chain4_top
+    removeDirectory chargecheck_run
+    removeDirectory chargecheck_extracted
+} -result {{rivals.chain4_charge_rise_pC 1.100 pass} {rivals.chain4_charge_fall_pC 0.900 pass} {rivals.chain4_charge_pC 1.083 pass}}
+
+test chargecheck-rivals-missing {a chain4 figure missing from the rivals bench fails when spine_skew4 is chosen} -setup {
+    set chargecheck::config $skew4_top
+} -body {
+    chargecheck::compare [fake_run [moved_charges {rivals.chain4_charge_fall_pC {}}]] [fake_extracted]
+} -cleanup {
+    set chargecheck::config $chain4_top
+    removeDirectory chargecheck_run
+    removeDirectory chargecheck_extracted
+} -returnCodes error -match glob -result {*rivals*command.log has no figure chain4_charge_fall_pC}
+
+test chargecheck-script-rivals {the command line reads chain4 from the rivals bench under a configuration that chooses spine_skew4} -body {
+    set run [fake_run [moved_charges {} [committed_hand]]]
+    lassign [run_script $script $run [fake_extracted] $skew4_top] code output
+    list $code [regexp -all -line {^chargecheck: rivals\.chain4_charge_\w+ .* passes$} $output]
+} -cleanup {
+    removeDirectory chargecheck_run
+    removeDirectory chargecheck_extracted
+} -result {0 3}
 
 cleanupTests

@@ -15,8 +15,8 @@ set script [file join $project checks pathcheck.tcl]
 set committed_sizes $pathcheck::sizes
 set pathcheck::sizes [file join $cases pathcheck_sizes.tcl]
 set committed_config $pathcheck::config
-set chain4_top [file join $cases pathcheck_top_chain4.toml]
-set skew4_top [file join $cases pathcheck_top_skew4.toml]
+set chain4_top [file join $cases top_chain4.toml]
+set skew4_top [file join $cases top_skew4.toml]
 set pathcheck::config $chain4_top
 
 # Run the test on the real column only where a build has extracted it
@@ -457,14 +457,14 @@ test pathcheck-skew4-chosen-missing {once skew4 is chosen, its arrivals in the r
 } -returnCodes error -match glob -result {*command.log has no figure skew4_ramp_rise_row63_ps}
 
 test pathcheck-no-top {a configuration without a chosen driver fails} -setup {
-    set pathcheck::config [file join $cases pathcheck_no_top.toml]
+    set pathcheck::config [file join $cases top_missing.toml]
 } -body {
     pathcheck::compare_skewed [fake_run] [fake_extracted]
 } -cleanup {
     set pathcheck::config $chain4_top
     removeDirectory pathcheck_run
     removeDirectory pathcheck_extracted
-} -returnCodes error -match glob -result {*pathcheck_no_top.toml gives no top in its \[vars\] table}
+} -returnCodes error -match glob -result {*top_missing.toml gives no top in its \[vars\] table}
 
 test pathcheck-no-config {a missing configuration fails} -setup {
     set pathcheck::config [file join $cases pathcheck_no_such.toml]
