@@ -149,7 +149,7 @@ chain4 missed the bar against clkbuf_16, and a second extraction showed that sig
      - With this build's fits the skew grid picks factors 0.9, 0.7, 1.1 and 0.6 (ratio 0.7557), and with clkbuf_16 1 ps faster on one edge it picks others (92/55 fingers in stage 4, ratio 0.7563), so a sizes check would fail after any 1 ps change. The fanout bench printed no slope for each edge.
      - medium
      - The chosen skew factors are committed with their predicted ratio, the finger counts are recomputed from them, and the factors stand while their ratio lies within 0.5 % of the grid's best. The fanout bench prints each edge's slope and intercept.
-     - spine_skew4 is not built yet and stands in signoff/pending (study:cell:skewed_driver).
+     - checks/sizes.tcl in make check recomputes spine_skew4's finger counts from the committed factors and searches the grid in the same run, with cases in tests/sizing.test at 1.0049 and 1.0051 and at 0.9951 and 0.9949 of the grid's best (skew-judge), and in tests/sizes.test of factors far from the best on either side (skew-outside), a duty past the limit, a finger count that differs, committed factors that overfill a slice, and each new figure missing or garbled. tests/sizing.test also holds the search to a hand calculation of one skewed chain, to a brute force on a small grid, to a tie and to ratios unequal in both orders. tests/fanout.test holds slice_tau_rise_ps, slice_tau_fall_ps and their intercepts to a hand fit of three points. On the run that wrote layout/sizes.tcl the committed factors 0.9, 0.7, 1.2 and 0.6 are the grid's best (ratio 0.7564), and clkbuf_16's falling arrival 1 ps earlier moves the best to 1.1, 0.7, 1.2 and 0.6, which the band absorbs.
    * - K3
      - The netlist with resistance was to be checked against the kit at tt only. At ss it is 15 to 17 % faster than the kit's ss tables, the size of gap for which signoff's netlist is set aside.
      - medium
@@ -159,7 +159,7 @@ chain4 missed the bar against clkbuf_16, and a second extraction showed that sig
      - The skew is bought with duty. The probe's skewed chain gives 21, 24 and 19 % duty at tt, ss and ff against chain4's 3.1 % at most, and capping duty at 10 % moves its predicted ratio from 0.756 to 0.804.
      - medium
      - The search keeps the predicted duty no larger than clkbuf_16's own with resistance (24 % at tt). The duty row stays, and the results page gives every driver's duty beside its ratio.
-     - spine_skew4 is not built yet and stands in signoff/pending (study:cell:skewed_driver).
+     - tests/sizing.test (skew-choose and skew-search-limit) holds a candidate 1e-9 past the duty limit out of the search and one at the limit in. The spine bench prints spine_skew4's duty_pct, which misses the stretch row of 10 % at every corner (23.4, 24.8 and 21.7 % at tt, ss and ff in the sign-off run on commit 96aa034), and the results page gives every driver's duty beside its ratio.
    * - K5
      - The CPU budget left out the gating bench's second kit-pair netlist (nine sessions, about 10.5 CPU-minutes) and the gated driver's own characterisation, so the additions summed to 57.7 to 60.7 of 60 CPU-minutes.
      - medium
@@ -169,4 +169,4 @@ chain4 missed the bar against clkbuf_16, and a second extraction showed that sig
      - The skewed chain was sized with every stage's falling-output effort, but on the spine's falling edge stages 1 and 3 make a rising output. The result was not wrong, only the method's statement.
      - low
      - Stage i's effort is that of the output edge it makes on the path, in sizing and in prediction.
-     - spine_skew4 is not built yet and stands in signoff/pending (study:cell:skewed_driver).
+     - tests/sizing.test: stage_edge on both spine edges, a hand calculation of a two-stage skewed chain whose first stage makes a rising output on the spine's falling edge (skew-hand), and factors of 1.0 that give the balanced sizes. checks/pathcheck.tcl predicts each spine edge of spine_skew4 the same way and finds its ramp-driven arrivals at 0.961 and 0.973 of the prediction (rise, fall) at tt in the sign-off run on commit 96aa034.

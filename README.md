@@ -16,9 +16,9 @@ Every cell is built from full-custom slices of 2.72 um pitch, one sky130_fd_sc_h
 | spine_inv1 | rival driver, one inverter (output Y) | 3 | 3.68 um wide, three slices |
 | spine_chain2 | rival driver, two tapered inverters (output X) | 3, 26 | 9.40 um wide, three slices |
 | spine_chain3 | rival driver, three tapered inverters (output Y) | 3, 13, 52 | 17.32 um wide, three slices |
-| spine_chain4 | rival driver, four tapered inverters (output X), the chosen driver | 3, 9, 26, 73 | 25.24 um wide, three slices |
+| spine_chain4 | rival driver, four tapered inverters (output X) | 3, 9, 26, 73 | 25.24 um wide, three slices |
 | spine_inv_large | reference driver, one inverter of chain2's last stage (output Y) | 26 | 6.32 um wide, three slices |
-| spine_skew4 | skewed driver, four inverters with their own nfet and pfet finger counts (output X) | nfet/pfet 3/3, 10/7, 21/25, 84/50 | 27.00 um wide, three slices |
+| spine_skew4 | skewed driver, four inverters with their own nfet and pfet finger counts (output X), the chosen driver | nfet/pfet 3/3, 10/7, 21/25, 84/50 | 27.00 um wide, three slices |
 | spine_tile_inv1 .. spine_tile_chain4, spine_tile_skew4 | a driver and the column placed side by side as drawn, with ports A, VDD and VSS | | the driver's width plus 3.08 um, by 174.56 um |
 
 In the two-input templates the series devices take four fingers in one diffusion and the parallel devices one finger each in the other. A is fed by a poly contact at stripe 1 and B at stripe 4 of the slice, each under its own met2 stripe, and Y is the met2 stripe at the right edge.
@@ -102,7 +102,7 @@ A tile places one driver (spine_inv1 to spine_chain4, or spine_skew4) and spine_
 
 ## Spine benches
 
-The spine bench (benches/spine.tcl, bench `spine` in signoff/spine.toml) measures the chosen driver ([vars] top, spine_chain4), its tile and clkbuf_16 on the column at tt, ss and ff. The rivals bench (bench `rivals`) measures every driver, spine_inv_large, sky130_fd_sc_hd__buf_16 and every tile, the chosen driver's included. Each driver runs in an ngspice session of its own, in a pool of workers (a third of CHAR_WORKERS or of the cores, because signoff runs the three corners at once), on the netlists that `signoff extract` writes. Every kit cell runs twice, once on signoff's netlist and once on the project's own extraction with resistance (see below).
+The spine bench (benches/spine.tcl, bench `spine` in signoff/spine.toml) measures the chosen driver ([vars] top, spine_skew4), its tile and clkbuf_16 on the column at tt, ss and ff. The rivals bench (bench `rivals`) measures every driver, spine_inv_large, sky130_fd_sc_hd__buf_16 and every tile, the chosen driver's included. Each driver runs in an ngspice session of its own, in a pool of workers (a third of CHAR_WORKERS or of the cores, because signoff runs the three corners at once), on the netlists that `signoff extract` writes. Every kit cell runs twice, once on signoff's netlist and once on the project's own extraction with resistance (see below).
 
 | item | value |
 |---|---|
@@ -133,7 +133,7 @@ S is the cell's short name (chain4, clkbuf_16, tile_chain4, and clkbuf_16_rc for
 
 The gate of row 63's receiver has no name of its own, because the receiver's gate strap has resistance. benches/farend.tcl finds, in the extracted netlist, the devices with a diffusion terminal on row63_out (Magic does not tell drain from source) and gives the pieces of the one net that their gates lie on, and fails when there is no such device, when the gates lie on two nets, or when a line cannot be read.
 
-checks/pathcheck.tcl compares chain4's arrival at row 63 at tt with the path method's prediction from the 8-pair slice's fitted tau and p_inv (study/pathmethod.tcl), and checks/chargecheck.tcl compares chain4's supply charge on each spine edge with the column's load times the supply plus the capacitance of the driver's own nets that rise on that edge. `make study` writes the comparison to doc/results.rst and plots arrival against stage count, area and energy into build/study/.
+checks/pathcheck.tcl compares chain4's arrival at row 63 at tt with the path method's prediction from the 8-pair slice's fitted tau and p_inv (study/pathmethod.tcl), and checks/chargecheck.tcl compares chain4's supply charge on each spine edge with the column's load times the supply plus the capacitance of the driver's own nets that rise on that edge. `make study` writes the comparison to doc/results.rst and plots arrival against stage count, area and energy into build/study/. Both checks read a driver's figures from the spine bench when it is the chosen driver of signoff/spine.toml and from the rivals bench otherwise, because the rivals bench also runs the chosen driver for its tile. A third argument names another configuration.
 
 ## The kit's cells with resistance
 
