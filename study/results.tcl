@@ -32,7 +32,7 @@ namespace eval results {
 
     # Largest gap between a judged figure that a bench printed and the one
     # recomputed here from its rounded session figures
-    variable slack {ratio 2e-4 ps 2e-3}
+    variable slack {ratio 2e-4 ps 2e-3 pct 2e-3}
 }
 
 # Say which run made the figures
@@ -150,7 +150,7 @@ proc results::templates {libraries run} {
     foreach corner $corners {
         dict set trees $corner [reader::read [file join $libraries spine_$corner.lib]]
     }
-    set drivers [dict keys [sizing::read layout/sizes.tcl]]
+    set drivers [concat [dict keys [sizing::read layout/sizes.tcl]] [dict keys [sizing::read_skewed layout/sizes.tcl]]]
     foreach cell [reader::cells [dict get $trees tt]] {
         if {$cell in $drivers} {
             continue
@@ -180,6 +180,7 @@ proc results::drivers {run libraries extracted} {
     variable kit_cell
     variable hand_driver
     set sizes [sizing::read layout/sizes.tcl]
+    set skewed [sizing::read_skewed layout/sizes.tcl]
     set tree [reader::read [file join $libraries spine_tt.lib]]
     set report [sizing::report [file join $run report.json]]
 
@@ -192,11 +193,29 @@ proc results::drivers {run libraries extracted} {
         slices tall. The area is signoff's area_um2 of the run named above, with half rails, and on\
         the kit's terms (the width times 2.72 um a slice). The input capacitance is that of pin A in\
         lib/spine_tt.lib, charge over swing with the output loaded, averaged over the grid."
+    lappend lines "" "spine_skew4 gives each stage its own nfet and pfet finger counts, so its sizes are\
+        fingers, written n/p for each stage, where a rival's are finger pairs. Its stage effort is the\
+        f = (G H)^(1/4) of its sizing, in which G counts each stage's logical effort on the spine's\
+        falling edge."
     lappend lines "" ".. list-table:: Drivers at tt" "   :header-rows: 1" ""
     lappend lines "   * - driver" "     - N" "     - polarity" "     - stage effort" \
-        "     - real pairs" "     - drawn pairs" "     - area_um2 (um2)" "     - kit's terms (um2)" \
+        "     - real size (pairs, or n/p fingers)" "     - drawn size (pairs, or n/p fingers)" \
+        "     - area_um2 (um2)" "     - kit's terms (um2)" \
         "     - C_in rise (fF)" "     - C_in fall (fF)" "     - C_in (fF)"
+    set rows {}
     dict for {cell sized} $sizes {
+        lappend rows $cell [dict get $sized N] [dict get $sized h] \
+            [join [lmap value [dict get $sized real] {format %.2f $value}] {, }] [join [dict get $sized pairs] {, }]
+    }
+    dict for {cell sized} $skewed {
+        foreach key {f real_nfet real_pfet} {
+            results::skewed_key $sized $key $cell
+        }
+        lappend rows $cell [dict get $sized N] [dict get $sized f] \
+            [join [lmap n [dict get $sized real_nfet] p [dict get $sized real_pfet] {format %.2f/%.2f $n $p}] {, }] \
+            [join [lmap n [dict get $sized nfet] p [dict get $sized pfet] {string cat $n / $p}] {, }]
+    }
+    foreach {cell count effort real drawn_size} $rows {
         set name $cell.area_um2
         if {![dict exists $report figures $name]} {
             error "[file join $run report.json] gives no $name"
@@ -205,11 +224,9 @@ proc results::drivers {run libraries extracted} {
         set capacitance [lmap attribute {rise_capacitance fall_capacitance capacitance} {
             format %.3f [expr {1e3 * [reader::attribute $tree $cell A $attribute]}]
         }]
-        lappend lines "   * - $cell" "     - [dict get $sized N]" \
-            "     - [expr {[dict get $sized N] % 2 ? "inverting" : "non-inverting"}]" \
-            "     - [format %.3f [dict get $sized h]]" \
-            "     - [join [lmap value [dict get $sized real] {format %.2f $value}] {, }]" \
-            "     - [join [dict get $sized pairs] {, }]" \
+        lappend lines "   * - $cell" "     - $count" \
+            "     - [expr {$count % 2 ? "inverting" : "non-inverting"}]" \
+            "     - [format %.3f $effort]" "     - $real" "     - $drawn_size" \
             "     - [format %.3f [area::same [dict get $report figures $name] [dict get $drawn signoff_um2] $cell]]" \
             "     - [format %.3f [dict get $drawn kit_um2]]"
         foreach value $capacitance {
@@ -223,7 +240,7 @@ proc results::drivers {run libraries extracted} {
         lappend lines "     - [figure::read $run column.$name tt]"
     }
     lappend lines "" "clkbuf_16's input capacitance is that of the column bench, whose cin_kit_fF is the\
-        larger of its two edges. make check fails when any edge of spine_inv1, chain2, chain3 or chain4\
+        larger of its two edges. make check fails when any edge of [results::series [results::budget]]\
         exceeds it."
 
     # Hold one driver's input capacitance to the hand formula
@@ -236,6 +253,23 @@ proc results::drivers {run libraries extracted} {
         pass." $hand_driver [dict get $hand gate_fF] [dict get $hand wiring_fF] [dict get $hand total_fF] \
         $measured $ratio]
     return $lines
+}
+
+# Give one figure of a skewed driver's sizing, which must be there and be numbers
+proc results::skewed_key {sized key cell {path layout/sizes.tcl}} {
+    if {![dict exists $sized $key]} {
+        error "$path: skewed driver $cell has no $key"
+    }
+    set value [dict get $sized $key]
+    if {![llength $value]} {
+        error "$path: skewed driver $cell has an empty $key"
+    }
+    foreach number $value {
+        if {![bench::number $number]} {
+            error "$path: skewed driver $cell has $key '$value', not numbers"
+        }
+    }
+    return $value
 }
 
 # Write the fanout fits, the stage-count table and the H = 64 example
@@ -496,9 +530,10 @@ proc results::context {run extracted {sizes layout/sizes.tcl}} {
     variable config
     variable kit_stages
     set drivers [sizing::read $sizes]
+    set skewed [sizing::read_skewed $sizes]
     set report [sizing::report [file join $run report.json]]
     set areas {}
-    foreach cell [dict keys $drivers] {
+    foreach cell [concat [dict keys $drivers] [dict keys $skewed]] {
         set drawn [area::cell [file join lef $cell.lef] $cell]
         if {[dict exists $report figures $cell.area_um2]} {
             area::same [dict get $report figures $cell.area_um2] [dict get $drawn signoff_um2] $cell
@@ -509,7 +544,7 @@ proc results::context {run extracted {sizes layout/sizes.tcl}} {
         dict set areas $cell [results::kit_area $cell]
     }
     return [dict create run $run top [results::top $config] sizes_path $sizes sizes $drivers \
-        netlist [file join $extracted spine_column64.spice] areas $areas]
+        skewed $skewed netlist [file join $extracted spine_column64.spice] areas $areas]
 }
 
 # Give a kit cell's area on the kit's terms, read once a process
@@ -571,7 +606,8 @@ proc results::row {context cell corner {store ""}} {
     if {$cell ne $kit_cell} {
         set prefix [expr {$cell eq $top ? "" : "${short}_"}]
         foreach {name value unit} [list kit_ratio $ratio ratio kit_ratio_rc $ratio_rc ratio \
-                skew_ps [dict get $judged skew_ps] ps slew_far_ps [dict get $judged slew_far_ps] ps] {
+                skew_ps [dict get $judged skew_ps] ps slew_far_ps [dict get $judged slew_far_ps] ps \
+                duty_pct [dict get $judged duty_pct] pct] {
             set printed [figure::read $run $bench.$prefix$name $corner]
             if {abs($printed - $value) > [dict get $slack $unit]} {
                 error "$bench.$prefix$name at $corner is $printed, but the session figures give [format %.4f $value]"
@@ -582,19 +618,32 @@ proc results::row {context cell corner {store ""}} {
     # Count the stages
     if {[dict exists $sizes $cell]} {
         set stages [dict get $sizes $cell N]
+    } elseif {[dict exists $skewed $cell]} {
+        set stages [dict get $skewed $cell N]
     } elseif {[dict exists $kit_stages $cell]} {
         set stages [dict get $kit_stages $cell]
     } else {
         error "[dict get $context sizes_path] has no driver $cell"
     }
 
-    # Predict a drawn driver's arrival against the ramp drive's mean
+    # Predict a rival's arrival against the ramp drive's mean
     set ramp [expr {([dict get $own ramp rise row63_ps] + [dict get $own ramp fall row63_ps]) / 2.0}]
     set predicted ""
     set error ""
     if {[dict exists $sizes $cell]} {
         set predicted [dict get [pathmethod::predict $run $cell $corner $sizes_path $netlist] delay_ps]
         set error [expr {100.0 * ($predicted / $ramp - 1.0)}]
+    }
+
+    # Predict a skewed driver edge by edge against the ramp drive's own edge
+    set edges {}
+    if {[dict exists $skewed $cell]} {
+        set prediction [pathmethod::skew_predict $run $cell $corner $sizes_path $netlist]
+        foreach edge {rise fall} {
+            set value [dict get $prediction ${edge}_ps]
+            dict set edges $edge [dict create predicted $value \
+                error [expr {100.0 * ($value / [dict get $own ramp $edge row63_ps] - 1.0)}]]
+        }
     }
 
     lassign [results::worse [dict get $own upstream rise row63_ps] [dict get $own upstream fall row63_ps]] \
@@ -611,7 +660,7 @@ proc results::row {context cell corner {store ""}} {
         charge [figure::read $run $bench.${short}_charge_pC $corner] \
         ratio $ratio ratio_edge $ratio_edge ratio_rc $ratio_rc ratio_rc_edge $ratio_rc_edge \
         rc_rise [dict get $own_rc upstream rise row63_ps] rc_fall [dict get $own_rc upstream fall row63_ps] \
-        ramp $ramp predicted $predicted error $error]
+        duty [dict get $judged duty_pct] ramp $ramp predicted $predicted error $error edges $edges]
 }
 
 # Give every driver's row and the kit cells' at one corner
@@ -619,7 +668,8 @@ proc results::rows {context corner} {
     variable kit_stages
     set rows {}
     set sessions {}
-    foreach cell [concat [dict keys [dict get $context sizes]] [dict keys $kit_stages]] {
+    foreach cell [concat [dict keys [dict get $context sizes]] [dict keys [dict get $context skewed]] \
+            [dict keys $kit_stages]] {
         lappend rows [results::row $context $cell $corner sessions]
     }
     return $rows
@@ -632,7 +682,7 @@ proc results::column_table {rows corner} {
         "     - area, kit's terms (um2)" "     - row 63, spine rising (ps)" \
         "     - row 63, spine falling (ps)" "     - from upstream input, worse edge (ps)" \
         "     - skew (ps)" "     - far-end slew (ps)" "     - charge per cycle (pC)" \
-        "     - ratio to clkbuf_16" "     - ratio to clkbuf_16 with resistance" \
+        "     - ratio to clkbuf_16" "     - ratio to clkbuf_16 with resistance" "     - duty (%)" \
         "     - path method (ps)" "     - path method error (%)"
     foreach row $rows {
         dict with row {}
@@ -643,9 +693,14 @@ proc results::column_table {rows corner} {
             "     - [format %.1f $tree] ($tree_edge)" "     - [format %.1f $skew]" \
             "     - [format %.1f $slew]" "     - [format %.3f $charge]" \
             "     - [format %.3f $ratio] ($ratio_edge)" \
-            "     - [format %.3f $ratio_rc] ($ratio_rc_edge)" \
-            [string trimright "     - [fits::cell %.1f $predicted]"] \
-            [string trimright "     - [fits::cell %+.1f $error]"]
+            "     - [format %.3f $ratio_rc] ($ratio_rc_edge)" "     - [format %.1f $duty]"
+        if {[dict size $edges]} {
+            lappend lines [format "     - %.1f / %.1f" [dict get $edges rise predicted] [dict get $edges fall predicted]] \
+                [format "     - %+.1f / %+.1f" [dict get $edges rise error] [dict get $edges fall error]]
+        } else {
+            lappend lines [string trimright "     - [fits::cell %.1f $predicted]"] \
+                [string trimright "     - [fits::cell %+.1f $error]"]
+        }
     }
     return $lines
 }
@@ -668,6 +723,11 @@ proc results::series {words} {
     return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
 }
 
+# Give the drivers sized within clkbuf_16's input budget
+proc results::budget {} {
+    return [concat [dict keys $sizing::rivals] [dict keys $sizing::skewed]]
+}
+
 # State the study's answer from the rows at every corner
 # Every driver is compared with clkbuf_16 extracted with resistance, as it
 # is itself, and bar is the binding row of that ratio. signoff's bar is the
@@ -677,11 +737,12 @@ proc results::answer {all bar signoff_bar top} {
     variable kit_cell
 
     # Find the fastest driver within the input budget at each corner
+    set budget [results::budget]
     set winners {}
     foreach corner $corners {
         set best ""
         foreach row [dict get $all $corner] {
-            if {[dict get $row cell] ni [dict keys $sizing::rivals]} {
+            if {[dict get $row cell] ni $budget} {
                 continue
             }
             if {$best eq "" || [dict get $row ratio_rc] < [dict get $best ratio_rc]} {
@@ -689,14 +750,18 @@ proc results::answer {all bar signoff_bar top} {
             }
         }
         if {$best eq ""} {
-            error "no driver of [join [dict keys $sizing::rivals] {, }] was measured at $corner"
+            error "no driver of [join $budget {, }] was measured at $corner"
         }
         dict set winners $corner $best
     }
     set names [lsort -unique [lmap corner $corners {dict get $winners $corner cell}]]
     if {[llength $names] == 1} {
-        set first "Of the drivers within clkbuf_16's input budget, [lindex $names 0] has the lowest ratio\
-            to clkbuf_16 with resistance at every corner, so [dict get $winners tt stages] stages win on this column."
+        set winner [lindex $names 0]
+        set stages [dict get $winners tt stages]
+        set first "Of the drivers within clkbuf_16's input budget, $winner has the lowest ratio\
+            to clkbuf_16 with resistance at every corner, so [expr {$winner in [dict keys $sizing::skewed]
+                ? "a chain of $stages stages skewed toward the spine's falling edge wins"
+                : "$stages balanced stages win"}] on this column."
     } else {
         set first "Of the drivers within clkbuf_16's input budget, the lowest ratio to clkbuf_16 with resistance is\
             [results::series [lmap corner $corners {format "%s's at %s" [dict get $winners $corner cell] $corner}]]."
@@ -723,7 +788,7 @@ proc results::answer {all bar signoff_bar top} {
     if {[dict get $best inverting] != [dict get $kit inverting]} {
         set alike ""
         foreach row [dict get $all tt] {
-            if {[dict get $row cell] in [dict keys $sizing::rivals] && [dict get $row inverting] == [dict get $kit inverting]
+            if {[dict get $row cell] in $budget && [dict get $row inverting] == [dict get $kit inverting]
                     && ($alike eq "" || [dict get $row ratio_rc] < [dict get $alike ratio_rc])} {
                 set alike $row
             }
@@ -739,7 +804,7 @@ proc results::answer {all bar signoff_bar top} {
     # Note a driver outside the input budget that beats the winner at tt
     set outside {}
     foreach row [dict get $all tt] {
-        if {[string match spine_* [dict get $row cell]] && [dict get $row cell] ni [dict keys $sizing::rivals]
+        if {[string match spine_* [dict get $row cell]] && [dict get $row cell] ni $budget
                 && [dict get $row ratio_rc] < [dict get $best ratio_rc]} {
             lappend outside [format "%s has a lower ratio still (%.3f at tt), but its input of %.1f fF is %.1f\
                 times clkbuf_16's, outside the budget that the drivers were sized to." [dict get $row cell] \
@@ -869,19 +934,30 @@ proc results::reference {run table_path} {
     return $lines
 }
 
-# Write the drivers on the column, a table a corner, with the H = 64 example and the answer
-proc results::column {run extracted} {
+# Gather the context and every corner's rows once for the sections that share them
+proc results::gather {run extracted} {
     variable corners
-    variable kit_cell
-    variable limits
     set context [results::context $run $extracted]
-    set top [dict get $context top]
-    set bar [results::bar $limits spine.kit_ratio_rc]
-    set signoff_bar [results::bar $limits spine.kit_ratio]
     set all {}
     foreach corner $corners {
         dict set all $corner [results::rows $context $corner]
     }
+    return [dict create context $context all $all]
+}
+
+# Write the drivers on the column, a table a corner, with the H = 64 example and the answer
+proc results::column {run extracted {gathered {}}} {
+    variable corners
+    variable kit_cell
+    variable limits
+    if {![dict size $gathered]} {
+        set gathered [results::gather $run $extracted]
+    }
+    set context [dict get $gathered context]
+    set all [dict get $gathered all]
+    set top [dict get $context top]
+    set bar [results::bar $limits spine.kit_ratio_rc]
+    set signoff_bar [results::bar $limits spine.kit_ratio]
 
     set lines [list "" "Drivers on the column" "---------------------" ""]
     lappend lines [format "The spine and rivals benches run one driver in each ngspice session, joined at A to\
@@ -927,8 +1003,9 @@ proc results::column {run extracted} {
         "charge per cycle" "S_charge_pC, the charge of the driver's own supply over one rising and one falling edge, with the spine's charge and without the receivers'"
         "ratio to clkbuf_16" "the larger of the two like-edge ratios of S_upstream_E_row63_ps to clkbuf_16's on signoff's netlist, with the edge that sets it"
         "ratio to clkbuf_16 with resistance" "the same to clkbuf_16 extracted with resistance (S_kit_ratio_rc), where a kit cell is taken on its own such netlist"
-        "path method" "pathmethod::predict from the drawn pairs and the 8-pair slice's fitted tau and p_inv at that corner, every stage tau (h + p_inv) and row 63's receiver one stage more"
-        "path method error" "the prediction over the mean of S_ramp_rise_row63_ps and S_ramp_fall_row63_ps, less 1"
+        "duty" "S_duty_pct, the difference of S_upstream_rise_row63_ps and S_upstream_fall_row63_ps over their mean, as an absolute value in %"
+        "path method" "pathmethod::predict from the drawn pairs and the 8-pair slice's fitted tau and p_inv at that corner, every stage tau (h + p_inv) and row 63's receiver one stage more. For spine_skew4 it is pathmethod::skew_predict from the drawn nfet and pfet fingers and the slice's rising and falling lines at that corner, one figure for each spine edge, written rising / falling"
+        "path method error" "the prediction over the mean of S_ramp_rise_row63_ps and S_ramp_fall_row63_ps, less 1. For spine_skew4 each edge's prediction over S_ramp_E_row63_ps of the same edge, less 1, written rising / falling"
     } {
         lappend lines "   * - $column" "     - $meaning"
     }
@@ -971,6 +1048,164 @@ proc results::column {run extracted} {
 
     lappend lines "" [join [results::answer $all $bar $signoff_bar $top]]
     return $lines
+}
+
+# Name the run that a sizes file was written from, as its own header gives it
+proc results::sizes_source {path} {
+    if {[regexp -line {^# Generated by study/sizing\.tcl from (.+) \(make sizes\)\.$} [bench::slurp $path] -> source]} {
+        return $source
+    }
+    return "a run that $path does not name"
+}
+
+# Write what the skew costs against the balanced chain of the same stage count
+proc results::skew_cost {run extracted {gathered {}}} {
+    variable corners
+    variable kit_cell
+    if {![dict size $gathered]} {
+        set gathered [results::gather $run $extracted]
+    }
+    set context [dict get $gathered context]
+    set all [dict get $gathered all]
+    set skewed [dict get $context skewed]
+    set path [dict get $context sizes_path]
+    if {![dict size $skewed]} {
+        error "$path has no skewed driver, so the cost of the skew cannot be given"
+    }
+    set kit_bench [results::bench_of $kit_cell [dict get $context top]]
+    set kit_short [spine::short $kit_cell]_rc
+
+    # Take clkbuf_16's charge from its session with resistance when the bench printed one
+    set charges {}
+    set fallback {}
+    foreach corner $corners {
+        if {[catch {figure::read $run $kit_bench.${kit_short}_charge_pC $corner} charge]} {
+            if {![string match "*has no figure*" $charge]} {
+                error $charge
+            }
+            set charge [dict get [results::find [dict get $all $corner] $kit_cell] charge]
+            lappend fallback $corner
+        }
+        dict set charges $corner $charge
+    }
+
+    set lines [list "" "Cost of the skew" "----------------" ""]
+    dict for {cell sized} $skewed {
+        set count [dict get $sized N]
+        set balanced ""
+        foreach {rival stages} $sizing::rivals {
+            if {$stages == $count} {
+                set balanced $rival
+            }
+        }
+        if {$balanced eq ""} {
+            error "no balanced rival has the $count stages of $cell"
+        }
+        foreach key {factors real_nfet real_pfet rise_ps fall_ps duty_pct} {
+            results::skewed_key $sized $key $cell $path
+        }
+
+        lappend lines "The stages of $cell are skewed toward the spine's falling edge, the edge on which a\
+            balanced chain loses most to clkbuf_16, which trades duty for speed on that edge. The table sets\
+            its duty, its area on the kit's terms and its charge per cycle beside those of $balanced, the\
+            balanced chain of $count stages, and of clkbuf_16 extracted with resistance, at every corner. The\
+            duty and both ratios are those of the tables above, and clkbuf_16 is the reference of both\
+            ratios, so its row has none. The figures were made by [results::run_line $run]."
+        if {[llength $fallback]} {
+            lappend lines "" "The $kit_bench bench printed no charge for clkbuf_16 with resistance\
+                ([results::series $fallback]), so its charge there is that of its session on signoff's netlist\
+                (clkbuf_16_charge_pC)."
+        } else {
+            lappend lines "" "clkbuf_16's charge is that of its session with resistance in the $kit_bench bench\
+                (clkbuf_16_rc_charge_pC)."
+        }
+        lappend lines "" ".. list-table:: $cell against $balanced and clkbuf_16 with resistance" "   :header-rows: 1" ""
+        lappend lines "   * - corner" "     - cell" "     - duty (%)" "     - area, kit's terms (um2)" \
+            "     - charge per cycle (pC)" "     - ratio to clkbuf_16" "     - ratio to clkbuf_16 with resistance"
+        foreach corner $corners {
+            set rows [dict get $all $corner]
+            foreach name [list $cell $balanced] {
+                set row [results::find $rows $name]
+                lappend lines "   * - $corner" "     - $name" "     - [format %.1f [dict get $row duty]]" \
+                    "     - [format %.3f [dict get $row area]]" "     - [format %.3f [dict get $row charge]]" \
+                    "     - [format %.3f [dict get $row ratio]] ([dict get $row ratio_edge])" \
+                    "     - [format %.3f [dict get $row ratio_rc]] ([dict get $row ratio_rc_edge])"
+            }
+            set kit [results::find $rows $kit_cell]
+            lappend lines "   * - $corner" "     - $kit_cell with resistance" \
+                "     - [format %.1f [sizing::duty [dict get $kit rc_rise] [dict get $kit rc_fall]]]" \
+                "     - [format %.3f [dict get $kit area]]" "     - [format %.3f [dict get $charges $corner]]" \
+                "     -" "     -"
+        }
+
+        # Sum up at tt
+        set own [results::find [dict get $all tt] $cell]
+        set other [results::find [dict get $all tt] $balanced]
+        set kit [results::find [dict get $all tt] $kit_cell]
+        lappend lines "" [format "At tt %s gives you a ratio to clkbuf_16 with resistance of %.3f against %.3f for\
+            %s, and a ratio to signoff's netlist of %.3f against %.3f. For that it has a duty of %.1f %% against\
+            %.1f %% (%.1f %% for clkbuf_16 with resistance), %.2f times the area of %s and %.2f times its charge\
+            per cycle." $cell [dict get $own ratio_rc] [dict get $other ratio_rc] $balanced [dict get $own ratio] \
+            [dict get $other ratio] [dict get $own duty] [dict get $other duty] \
+            [sizing::duty [dict get $kit rc_rise] [dict get $kit rc_fall]] \
+            [expr {[dict get $own area] / [dict get $other area]}] $balanced \
+            [expr {[dict get $own charge] / [dict get $other charge]}]]
+
+        # Set the committed sizing beside the run
+        lappend lines "" "The skew factors (pfet over nfet fingers of each stage) are a design decision and are\
+            committed in $path, which study/sizing.tcl wrote from [results::sizes_source $path]. `make sizes`\
+            writes the finger counts from the committed factors, so if you change a factor, run it and redraw\
+            the driver. Stage 1 rounds both counts down, to keep the input within clkbuf_16's, and the later\
+            stages round to the nearest finger."
+        lappend lines "" ".. list-table:: $cell in $path" "   :header-rows: 1" ""
+        lappend lines "   * - stage" "     - skew factor" "     - nfet fingers, real" "     - nfet fingers, drawn" \
+            "     - pfet fingers, real" "     - pfet fingers, drawn"
+        set stage 0
+        foreach factor [dict get $sized factors] real_n [dict get $sized real_nfet] n [dict get $sized nfet] \
+                real_p [dict get $sized real_pfet] p [dict get $sized pfet] {
+            incr stage
+            lappend lines "   * - $stage" "     - $factor" "     - [format %.2f $real_n]" "     - $n" \
+                "     - [format %.2f $real_p]" "     - $p"
+        }
+        lappend lines "" "The sizing predicts the driver's own stages up to the spine from the 8-pair slice's\
+            rising and falling lines at tt, so its arrivals leave out the upstream stage's edge and row 63's\
+            receiver, which the measured arrivals hold. It takes its ratio and duty from those arrivals against\
+            the clkbuf_16 arrivals that it was given, and the measured ratio is that of the upstream arrivals at\
+            row 63 against clkbuf_16 with resistance in this run."
+        lappend lines "" ".. list-table:: $cell as sized against this run at tt" "   :header-rows: 1" ""
+        lappend lines "   * - figure" "     - $path" "     - this run"
+        set figures [list \
+            "arrival, spine rising (ps)" [format %.1f [dict get $sized rise_ps]] [format %.1f [dict get $own rise]] \
+            "arrival, spine falling (ps)" [format %.1f [dict get $sized fall_ps]] [format %.1f [dict get $own fall]]]
+        foreach {edge name} {rise rising fall falling} {
+            lappend figures "clkbuf_16 with resistance, spine $name (ps)" \
+                [format %.1f [results::sizes_value $path kit_${edge}_ps]] [format %.1f [dict get $kit rc_$edge]]
+        }
+        lappend figures "larger ratio to clkbuf_16 with resistance" [format %.4f [dict get $sized ratio]] \
+                [format %.4f [dict get $own ratio_rc]] \
+            "duty (%)" [format %.1f [dict get $sized duty_pct]] [format %.1f [dict get $own duty]]
+        foreach {name predicted measured} $figures {
+            lappend lines "   * - $name" "     - $predicted" "     - $measured"
+        }
+    }
+    return $lines
+}
+
+# Read one variable of a sizes file's namespace
+proc results::sizes_value {path name} {
+    set interpreter [interp create -safe]
+    set status [catch {
+        $interpreter eval [bench::slurp $path]
+        $interpreter eval [list set sizes::$name]
+    } value]
+    interp delete $interpreter
+    if {$status} {
+        error "$path gives no $name: $value"
+    }
+    if {![bench::number $value]} {
+        error "$path gives $name as '$value', not a number"
+    }
+    return $value
 }
 
 # Write the gate feed comparison
@@ -1063,7 +1298,9 @@ proc results::write {run gatefeed_run base target} {
     lappend lines {*}[results::drivers $run lib build/extracted]
     lappend lines {*}[results::templates lib $run]
     lappend lines {*}[results::fits $run]
-    lappend lines {*}[results::column $run build/extracted]
+    set gathered [results::gather $run build/extracted]
+    lappend lines {*}[results::column $run build/extracted $gathered]
+    lappend lines {*}[results::skew_cost $run build/extracted $gathered]
     lappend lines {*}[results::reference $run $results::kitcheck_table]
     lappend lines {*}[results::gatefeed $gatefeed_run $base]
 

@@ -19,20 +19,43 @@ namespace eval layout {
         tile_inv1   {1 1210  910 1240  940 1200  900  45 1490  8.0  7.9  {}}
         tile_chain2 {0  490  330  520  362  480  320  12  235  8.0  7.9  {}}
         tile_chain3 {1  310  340  350  370  306  336  15  118  8.0  7.9  {}}
+        skew4       {0  180  140  215  175  170  136  -3   95  7.9  7.8  1.7}
+        tile_skew4  {0  186  146  221  181  176  142  18   93  7.9  7.8  {}}
     }
     variable keys {inverting up_rise up_fall tree_rise tree_fall ramp_rise ramp_fall skew slew cin_rise cin_fall charge}
 
-    # bench of each short name, and the drivers that each bench judges
-    variable benches {
-        spine {chain4 tile_chain4 clkbuf_16 clkbuf_16_rc}
-        rivals {inv1 chain2 chain3 chain4 inv_large buf_16 buf_16_rc clkbuf_16 clkbuf_16_rc
-            tile_inv1 tile_chain2 tile_chain3 tile_chain4}
-    }
-    variable judged {spine {chain4 {tile_chain4}} rivals {inv1 {tile_inv1} chain2 {tile_chain2}
-        chain3 {tile_chain3} inv_large {} buf_16 {}}}
+    # drivers with a tile, the other cells of the rivals bench, and the reference
+    variable drawn {inv1 chain2 chain3 chain4 skew4}
+    variable others {inv_large buf_16 buf_16_rc}
+    variable kit {clkbuf_16 clkbuf_16_rc}
 
     # column and fanout figures
-    variable basics {column {load_fF 547.5 cin_kit_fF 7.5} fanout {slice_tau_ps 10 slice_p_inv 0.5 c_unit_fF 2.5}}
+    variable basics {
+        column {load_fF 547.5 cin_kit_fF 7.5}
+        fanout {slice_tau_ps 10 slice_p_inv 0.5 c_unit_fF 2.5
+            slice_tau_rise_ps 12 slice_intercept_rise_ps 6 slice_tau_fall_ps 10 slice_intercept_fall_ps 5}
+    }
+}
+
+# Give the cells of each bench and the drivers that it judges, with their tiles
+# The spine bench holds the chosen driver, its tile and clkbuf_16, and the
+# rivals bench every cell but judges every driver except the chosen one.
+proc layout::benches {top} {
+    variable drawn
+    variable others
+    variable kit
+    set tiles [lmap short $drawn {string cat tile_ $short}]
+    set benches [dict create spine [list $top tile_$top {*}$kit] \
+        rivals [concat $drawn $others $kit $tiles]]
+    set judged [dict create spine [list $top [list tile_$top]] rivals {}]
+    foreach short $drawn {
+        if {$short ne $top} {
+            dict set judged rivals $short [list tile_$short]
+        }
+    }
+    dict set judged rivals inv_large {}
+    dict set judged rivals buf_16 {}
+    return [list $benches $judged]
 }
 
 # Give one session's printed lines
@@ -81,8 +104,11 @@ proc layout::judged_lines {prefix own kit tiles kit_rc own_rc} {
         }
         set slew [expr {max($slew, [lindex $tile 8])}]
     }
+    set rise [lindex $own 1]
+    set fall [lindex $own 2]
+    set duty [expr {abs($rise - $fall) / (0.5 * ($rise + $fall)) * 100.0}]
     return [list [format "%skit_ratio = %.4f" $prefix $ratio] [format "%skit_ratio_rc = %.4f" $prefix $ratio_rc] \
-        "${prefix}skew_ps = $skew" "${prefix}slew_far_ps = $slew"]
+        "${prefix}skew_ps = $skew" "${prefix}slew_far_ps = $slew" [format "%sduty_pct = %.3f" $prefix $duty]]
 }
 
 # Lay out a run folder at every corner
@@ -90,11 +116,11 @@ proc layout::judged_lines {prefix own kit tiles kit_rc own_rc} {
 # figures are worked. edits: bench, corner, printed name and new text, applied
 # to the printed lines afterwards, an empty text dropping the line.
 # basics: bench, name and value of column and fanout figures to replace.
-proc layout::run {name {changes {}} {edits {}} {basics {}}} {
+# top: the short name of the chosen driver, which the spine bench runs.
+proc layout::run {name {changes {}} {edits {}} {basics {}} {top chain4}} {
     variable sessions
     variable keys
-    variable benches
-    variable judged
+    lassign [layout::benches $top] benches judged
     set run [makeDirectory $name]
     set channel [open [file join $run report.json] w]
     puts $channel {{"version": "1.6c", "name": "spine", "verdict": "OPEN", "figures": {}}}
