@@ -54,6 +54,49 @@ proc plots::curve {run corner netlist {counts ""}} {
     return $points
 }
 
+# Give the side of each point's label, 1 above and -1 below
+# Each label goes on the side away from the point's nearest neighbour, with
+# both axes scaled to their largest value, so that two points close
+# together are labelled apart.
+proc plots::sides {points} {
+    set largest {0.0 0.0}
+    foreach point $points {
+        foreach axis {0 1} {
+            lset largest $axis [expr {max([lindex $largest $axis], abs([lindex $point $axis]))}]
+        }
+    }
+    lassign $largest x_scale y_scale
+    set x_scale [expr {$x_scale > 0 ? $x_scale : 1.0}]
+    set y_scale [expr {$y_scale > 0 ? $y_scale : 1.0}]
+    set sides {}
+    set index 0
+    foreach point $points {
+        lassign $point x y
+        set nearest ""
+        set best Inf
+        set other 0
+        foreach neighbour $points {
+            if {$other != $index} {
+                lassign $neighbour u v
+                set distance [expr {(($x - $u) / $x_scale) ** 2 + (($y - $v) / $y_scale) ** 2}]
+                if {$distance < $best} {
+                    set best $distance
+                    set nearest [list $other $v]
+                }
+            }
+            incr other
+        }
+        if {$nearest eq ""} {
+            lappend sides 1
+        } else {
+            lassign $nearest other v
+            lappend sides [expr {$v > $y || ($v == $y && $other > $index) ? -1 : 1}]
+        }
+        incr index
+    }
+    return $sides
+}
+
 # Write one data file of rows, each a list of columns
 proc plots::data {path rows} {
     set channel [open $path w]
@@ -99,8 +142,13 @@ proc plots::write {run extracted folder} {
         foreach {count delay} [plots::curve $run $name $netlist] {
             lappend curve [list $count [format %.3f $delay]]
         }
+        set skewed {}
+        foreach cell [dict keys [dict get $context skewed]] {
+            set row [results::find [dict get $all $name] $cell]
+            lappend skewed [list [dict get $row stages] [format %.3f [dict get $row arrival]] [dict get $row short]]
+        }
         set colour [dict get $colours $name]
-        foreach {kind rows} [list measured $measured drawn $drawn curve $curve] {
+        foreach {kind rows} [list measured $measured drawn $drawn curve $curve skewed $skewed] {
             lappend written [plots::data [file join $folder stages_${kind}_$name.dat] $rows]
         }
         lappend series "'[file join $folder stages_curve_$name.dat]' using 1:2 title 'path method, ideal sizes, $name'\
@@ -108,7 +156,11 @@ proc plots::write {run extracted folder} {
             "'[file join $folder stages_drawn_$name.dat]' using 1:2 title 'path method, drawn sizes, $name'\
                 with points pt 4 ps 1.2 lc rgb '$colour'" \
             "'[file join $folder stages_measured_$name.dat]' using 1:2 title 'measured, $name'\
-                with points pt 7 ps 1.2 lc rgb '$colour'"
+                with points pt 7 ps 1.2 lc rgb '$colour'" \
+            "'[file join $folder stages_skewed_$name.dat]' using 1:2 title 'measured, skewed, $name'\
+                with points pt 9 ps 1.4 lc rgb '$colour'" \
+            "'[file join $folder stages_skewed_$name.dat]' using 1:2:3 notitle\
+                with labels offset char 1.2,0 left tc rgb '$colour'"
     }
     set image [file join $folder arrival_stages.svg]
     lappend script "set output '$image'" \
@@ -119,24 +171,29 @@ proc plots::write {run extracted folder} {
     lappend written $image
 
     # Plot the arrival against area and against energy at one corner
-    # Alternate rows are labelled above and below their points, because
-    # clkbuf_16 and buf_16 lie close together.
-    set rows [dict get $all $corner]
-    lappend written [plots::data [file join $folder cost_$corner.dat] [lmap row $rows {
+    # Columns 5 and 6 give the side of each label on the area and the energy
+    # plot, because clkbuf_16 and buf_16 lie close together, and so do chain4
+    # and skew4.
+    set rows [lmap row [dict get $all $corner] {
         list [format %.3f [dict get $row area]] [format %.4f [expr {[dict get $row charge] * $vdd}]] \
             [format %.3f [dict get $row arrival]] [dict get $row short]
+    }]
+    set area_sides [plots::sides [lmap row $rows {list [lindex $row 0] [lindex $row 2]}]]
+    set energy_sides [plots::sides [lmap row $rows {list [lindex $row 1] [lindex $row 2]}]]
+    lappend written [plots::data [file join $folder cost_$corner.dat] [lmap row $rows area $area_sides energy $energy_sides {
+        concat $row $area $energy
     }]]
     set data [file join $folder cost_$corner.dat]
-    foreach {name column label} [list area 1 "area on the kit's terms (um2)" \
-            energy 2 "energy per cycle, charge x [format %.2f $vdd] V (pJ)"] {
+    foreach {name column side label} [list area 1 5 "area on the kit's terms (um2)" \
+            energy 2 6 "energy per cycle, charge x [format %.2f $vdd] V (pJ)"] {
         set image [file join $folder arrival_$name.svg]
         lappend script "set output '$image'" \
             "set title 'Arrival at row 63 against $name at $corner, upstream drive, worse edge'" \
             "set xlabel \"$label\"" "set ylabel 'arrival at row 63 (ps)'" \
             "set autoscale x" "set xtics autofreq" "set xrange \[0:*\]" "set yrange \[0:*\]" \
             "plot '$data' using $column:3 notitle with points pt 7 ps 1.2 lc rgb '[dict get $colours $corner]',\
-                '$data' every 2::1 using $column:3:4 notitle with labels offset char 0.8,0.7 left,\
-                '$data' every 2 using $column:3:4 notitle with labels offset char 0.8,-0.7 left"
+                '$data' using $column:(\$$side > 0 ? \$3 : NaN):4 notitle with labels offset char 0.8,0.7 left,\
+                '$data' using $column:(\$$side < 0 ? \$3 : NaN):4 notitle with labels offset char 0.8,-0.7 left"
         lappend written $image
     }
 

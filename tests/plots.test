@@ -94,6 +94,89 @@ test script-writes {a whole run gives three plots, each file printed} -setup {
     removeDirectory plots_out
 } -result {0 {arrival_area.svg arrival_energy.svg arrival_stages.svg} 3}
 
+# Read one data file's rows
+proc data_rows {path} {
+    set channel [open $path]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    return $rows
+}
+
+# spine_skew4's worse edge at every corner is its rising 180 ps, and its
+# charge of 1.7 pC at 1.8 V is 3.06 pJ
+test script-skew4 {spine_skew4's point stands at 4 stages and on the area and energy plots, labelled} -setup {
+    set folder [makeDirectory plots_out]
+} -body {
+    cd $project
+    set run [layout::run plots_whole]
+    lassign [plot_with_path $run $folder] status
+    lassign [lef::size lef/spine_skew4.lef spine_skew4] width
+    set commands [bench::slurp [file join $folder plots.gp]]
+    list $status [lmap corner {tt ss ff} {string trim [bench::slurp [file join $folder stages_skewed_$corner.dat]]}] \
+        [expr {[lrange [lsearch -inline -glob [data_rows [file join $folder cost_tt.dat]] "* skew4 *"] 0 3]
+            eq [format "%.3f 3.0600 180.000 skew4" [expr {$width * 3 * 2.72}]]}] \
+        [regexp {stages_skewed_tt\.dat' using 1:2:3 notitle\s+with labels} $commands] \
+        [llength [regexp -all -inline {cost_tt\.dat' using \d:\(\$\d [<>] 0 \? \$3 : NaN\):4 notitle with labels} $commands]]
+} -cleanup {
+    cd $here
+    removeDirectory plots_whole
+    removeDirectory plots_out
+} -result {0 {{4 180.000 skew4} {4 180.000 skew4} {4 180.000 skew4}} 1 1 4}
+
+# With both axes scaled to 50 and 300, the first two points are each
+# other's nearest, and the third lies nearer the second (0.968) than the
+# first (1.084). Equal arrivals are split by their order.
+test sides-hand {each label goes on the side away from its nearest neighbour} -body {
+    list [plots::sides {{10 100} {11 120} {50 300}}] [plots::sides {{1 5} {2 5}}] [plots::sides {{1 1}}]
+} -result {{-1 1 1} {-1 1} 1}
+
+# At tt chain4 (205.958 um2, 136 ps) and skew4 (220.320 um2, 180 ps) are
+# each other's nearest, and so are clkbuf_16 (25.024 um2, 400 ps) and
+# buf_16 (27.526 um2, 360 ps), so each pair is labelled apart on both plots
+test script-label-sides {close points are labelled on opposite sides in the cost data} -setup {
+    set folder [makeDirectory plots_out]
+} -body {
+    cd $project
+    set run [layout::run plots_whole]
+    plot_with_path $run $folder
+    set rows [data_rows [file join $folder cost_tt.dat]]
+    lmap short {chain4 skew4 clkbuf_16 buf_16} {
+        lrange [lsearch -inline -glob $rows "* $short *"] 4 5
+    }
+} -cleanup {
+    cd $here
+    removeDirectory plots_whole
+    removeDirectory plots_out
+} -result {{-1 -1} {1 1} {1 1} {-1 -1}}
+
+test script-top-skew4 {the plots are written when spine_skew4 is the chosen driver} -setup {
+    set folder [makeDirectory plots_out]
+    set saved $results::config
+} -body {
+    cd $project
+    set results::config [file join $cases results_top_skew4.toml]
+    set run [layout::run plots_whole {ff skew4 up_rise 200} {} {} skew4]
+    plots::write $run $column $folder
+    list [data_rows [file join $folder stages_skewed_ff.dat]] [data_rows [file join $folder stages_skewed_tt.dat]]
+} -cleanup {
+    set results::config $saved
+    cd $here
+    removeDirectory plots_whole
+    removeDirectory plots_out
+} -result {{{4 200.000 skew4}} {{4 180.000 skew4}}}
+
+test script-missing-skew4 {the script fails on a run without one of spine_skew4's figures} -setup {
+    set folder [makeDirectory plots_out]
+} -body {
+    cd $project
+    set run [layout::run plots_short {} {rivals ss skew4_upstream_fall_row63_ps {}}]
+    plot_with_path $run $folder
+} -cleanup {
+    cd $here
+    removeDirectory plots_short
+    removeDirectory plots_out
+} -match glob -result {1 {plots: *has no figure skew4_upstream_fall_row63_ps}}
+
 test script-missing-figure {the script fails on a run without one figure} -setup {
     set folder [makeDirectory plots_out]
 } -body {
