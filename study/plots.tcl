@@ -216,11 +216,14 @@ proc plots::write {run extracted folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh study/plots.tcl RUN_FOLDER EXTRACTED_FOLDER PLOT_FOLDER"
+    if {[llength $argv] < 3 || [llength $argv] > 4} {
+        puts stderr "usage: tclsh study/plots.tcl RUN_FOLDER EXTRACTED_FOLDER PLOT_FOLDER \[CONFIG\]"
         exit 2
     }
-    if {[catch {plots::write {*}$argv} message]} {
+    if {[llength $argv] == 4} {
+        set results::config [lindex $argv 3]
+    }
+    if {[catch {plots::write {*}[lrange $argv 0 2]} message]} {
         puts stderr "plots: $message"
         exit 1
     }

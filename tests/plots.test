@@ -14,6 +14,10 @@ source $script
 source [file join $cases results_layout.tcl]
 set column [file join $cases results_column]
 
+# Hold the laid-out runs to a configuration that chooses spine_chain4
+set chain4_top [file join $cases top_chain4.toml]
+set results::config $chain4_top
+
 puts "plots: laying out spine and rivals runs in [temporaryDirectory]"
 
 # Compare numbers to a relative 1e-9
@@ -36,7 +40,7 @@ proc plot_with_path {run folder {path ""}} {
     if {$path ne ""} {
         set ::env(PATH) $path
     }
-    catch {run_script $::script $run $::column $folder} result
+    catch {run_script $::script $run $::column $folder $::chain4_top} result
     set ::env(PATH) $saved
     return $result
 }
@@ -219,8 +223,8 @@ test script-gnuplot-fails {the script fails when gnuplot exits with an error} -s
     removeDirectory plots_stand_in
 } -match glob -result {1 {plots: gnuplot failed on *plots.gp: stand-in gnuplot refused the script*}}
 
-test script-usage {the script wants three folders} -body {
-    run_script $script only_one
-} -result {2 {usage: tclsh study/plots.tcl RUN_FOLDER EXTRACTED_FOLDER PLOT_FOLDER}}
+test script-usage {the script wants three folders and a configuration at most} -body {
+    list [run_script $script only_one] [lindex [run_script $script one two three four five] 0]
+} -result {{2 {usage: tclsh study/plots.tcl RUN_FOLDER EXTRACTED_FOLDER PLOT_FOLDER [CONFIG]}} 2}
 
 cleanupTests

@@ -11,6 +11,9 @@ set cases [file join $here cases]
 set project [file dirname $here]
 source [file join $project study results.tcl]
 
+# Hold the laid-out runs to a configuration that chooses spine_chain4
+set results::config [file join $cases top_chain4.toml]
+
 puts "results: reading cases in $cases and the Liberty files in $project/lib"
 
 # Read the committed templates
@@ -516,7 +519,7 @@ test column-top {the chosen driver is read from the sign-off configuration} -bod
         [results::bench_of spine_tile_chain4 spine_chain4]
 } -cleanup {
     cd $here
-} -result {spine_chain4 rivals spine}
+} -result {spine_skew4 rivals spine}
 
 # spine_skew4 at tt, from the rivals bench's figures laid out above:
 #   C_in is the larger of 7.9 and 7.8 fF, and the area 27.00 um x 3 slices x 2.72 um
