@@ -18,7 +18,7 @@ set skew_current [dict merge $current {
 }]
 puts "sizing tests: the path method against a hand calculation at cin [dict get $current cin_fF] fF,\
 load [dict get $current load_fF] fF and c_unit [dict get $current c_unit_fF] fF"
-puts "sizing tests: skewed stages by hand, on a grid of [llength $sizing::factors] factors a stage\
+puts "sizing tests: skewed stages against hand calculations and a brute-force search, on a grid of [llength $sizing::factors] factors a stage\
 and on smaller grids"
 
 # Keep the full grid of skew factors
@@ -184,7 +184,7 @@ proc chosen {args} {
     dict get [sizing::skew_choose $args] name
 }
 
-# Search the current grid by hand
+# Search the current grid by brute force
 # Every combination is tried in grid order, stage 1 slowest, and the rule is
 # applied in the open: within the duty limit, least ratio, the earlier on a tie.
 proc hand_search {inputs} {
@@ -537,7 +537,7 @@ foreach {name broken key} {
 }
 
 # Search the grid
-test skew-search-small {the search of three factors a stage picks what the rule picks by hand} -setup {
+test skew-search-small {the search of three factors a stage picks what a brute force picks} -setup {
     small_grid
 } -body {
     set best [sizing::skew_search $skew_current 4]
@@ -547,7 +547,7 @@ test skew-search-small {the search of three factors a stage picks what the rule 
     full_grid
 } -result {1 {1.0 1.0 1.4 0.6} 81}
 
-test skew-search-hand-inputs {the search of the hand inputs picks what the rule picks by hand} -setup {
+test skew-search-hand-inputs {the search of the hand inputs picks what a brute force picks} -setup {
     small_grid
 } -body {
     set best [sizing::skew_search $hand_inputs 4]
