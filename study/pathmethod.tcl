@@ -68,8 +68,7 @@ proc pathmethod::skew_predict {run driver corner sizes column_netlist} {
     set sized [dict get $skewed $driver]
     set inputs [dict create \
         c_unit_fF [figure::read $run fanout.c_unit_fF $corner] \
-        load_fF [figure::read $run column.load_fF $corner] \
-        kit_rise_ps 1.0 kit_fall_ps 1.0]
+        load_fF [figure::read $run column.load_fF $corner]]
     # Refuse a slope that does not rise
     # Each edge's slope weights only some of the stages, so a flat or negative
     # one can still leave a positive prediction to be judged.
@@ -81,7 +80,7 @@ proc pathmethod::skew_predict {run driver corner sizes column_netlist} {
         dict set inputs tau_${edge}_ps $tau
         dict set inputs intercept_${edge}_ps [figure::read $run fanout.slice_intercept_${edge}_ps $corner]
     }
-    set stages [sizing::skew_predict $inputs [dict get $sized nfet] [dict get $sized pfet]]
+    set stages [sizing::skew_arrivals $inputs [dict get $sized nfet] [dict get $sized pfet]]
 
     set wiring [handcalc::wiring_fF [handcalc::read_netlist $column_netlist] row63_out]
     set receiver [expr {$wiring / ($receiver_pairs * [dict get $inputs c_unit_fF])}]

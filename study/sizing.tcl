@@ -171,6 +171,17 @@ proc sizing::stage_edge {stage spine} {
 # Every stage costs tau_e (g_e h) plus the intercept of its own output
 # edge, with h its load over its own input capacitance.
 proc sizing::skew_predict {inputs nfet pfet} {
+    set result [sizing::skew_arrivals $inputs $nfet $pfet]
+    dict with result {}
+    dict with inputs {}
+    dict set result ratio [expr {max($rise_ps / $kit_rise_ps, $fall_ps / $kit_fall_ps)}]
+    dict set result duty_pct [sizing::duty $rise_ps $fall_ps]
+    dict set result limit_pct [sizing::duty $kit_rise_ps $kit_fall_ps]
+    return $result
+}
+
+# Give a skewed chain's own delay on each spine edge, in ps
+proc sizing::skew_arrivals {inputs nfet pfet} {
     dict with inputs {}
     if {[llength $nfet] != [llength $pfet] || ![llength $nfet]} {
         error "[llength $nfet] nfet counts against [llength $pfet] pfet counts"
@@ -194,10 +205,6 @@ proc sizing::skew_predict {inputs nfet pfet} {
         }
         dict set result ${spine}_ps $delay
     }
-    dict with result {}
-    dict set result ratio [expr {max($rise_ps / $kit_rise_ps, $fall_ps / $kit_fall_ps)}]
-    dict set result duty_pct [sizing::duty $rise_ps $fall_ps]
-    dict set result limit_pct [sizing::duty $kit_rise_ps $kit_fall_ps]
     return $result
 }
 
