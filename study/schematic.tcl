@@ -145,8 +145,12 @@ proc schematic::write {sizes folder} {
         set sized [expr {[dict exists $drivers $name] ? [dict get $drivers $name] : [dict get $skewed $name]}]
         dict set texts [schematic::tile_name $name] [schematic::tile $name $sized $sizes]
     }
-    dict for {name sized} [sizing::read_gated $sizes] {
-        dict set texts $name [schematic::gated $name $sized $sizes]
+    set gated [sizing::read_gated $sizes]
+    foreach name [dict keys $sizing::gated] {
+        if {![dict exists $gated $name]} {
+            error "$sizes has no clock-gated driver $name"
+        }
+        dict set texts $name [schematic::gated $name [dict get $gated $name] $sizes]
     }
     dict for {name text} $texts {
         set path [file join $folder $name.spice]

@@ -516,15 +516,15 @@ proc sizing::write {run path {source ""} {search 0}} {
         set committed [sizing::read_skewed $path]
     }
     set skewed [sizing::skewed $skew_inputs $committed $search]
-    set gated [sizing::gated [sizing::gated_inputs $run]]
-    dict for {name sized} $gated {
-        puts [format "sizing: %s H %.2f F %.2f f %.3f, stages 2 on %s pairs" \
-            $name [dict get $sized H] [dict get $sized F] [dict get $sized f] [dict get $sized pairs]]
-    }
     dict for {name sized} $skewed {
         puts [format "sizing: %s factors %s, nfet %s, pfet %s, predicted %.1f / %.1f ps (rise / fall), ratio %.4f, duty %.1f %%" \
             $name [dict get $sized factors] [dict get $sized nfet] [dict get $sized pfet] \
             [dict get $sized rise_ps] [dict get $sized fall_ps] [dict get $sized ratio] [dict get $sized duty_pct]]
+    }
+    set gated [sizing::gated [sizing::gated_inputs $run]]
+    dict for {name sized} $gated {
+        puts [format "sizing: %s H %.2f F %.2f f %.3f, stages 2 on %s pairs" \
+            $name [dict get $sized H] [dict get $sized F] [dict get $sized f] [dict get $sized pairs]]
     }
     set channel [open $path w]
     puts -nonewline $channel [sizing::text $skew_inputs [sizing::drivers $inputs] [expr {$source eq "" ? "the sign-off run in $run" : $source}] $skewed $gated]
@@ -579,7 +579,7 @@ proc sizing::read_skewed {path} {
     return $skewed
 }
 
-# Read a sizes.tcl file's clock-gated drivers
+# Read a sizes.tcl file's clock-gated drivers, an empty dict when it has none
 proc sizing::read_gated {path} {
     if {![file exists $path]} {
         error "no sizes file at $path"
@@ -593,8 +593,8 @@ proc sizing::read_gated {path} {
     if {$status} {
         error "$path does not read as a sizes file: $gated"
     }
-    if {[catch {dict size $gated}] || ![dict size $gated]} {
-        error "$path sizes no clock-gated driver"
+    if {[catch {dict size $gated}]} {
+        error "$path: the clock-gated drivers are not a dict"
     }
     dict for {name sized} $gated {
         foreach key {N g_nand2 a_cin_fF H F f real pairs error} {

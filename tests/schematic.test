@@ -176,8 +176,8 @@ test write-all {schematic::write gives every driver's schematic as committed} -s
     cd $before
     removeDirectory schematic_out
     removeDirectory schematic_root
-} -match glob -output "schematic: wrote *spine_inv1.spice\n*schematic: wrote *spine_skew4.spice\n*schematic: wrote *spine_tile_skew4.spice\n" \
-    -result {{spine_chain2.spice spine_chain3.spice spine_chain4.spice spine_inv1.spice spine_inv_large.spice spine_skew4.spice spine_tile_chain2.spice spine_tile_chain3.spice spine_tile_chain4.spice spine_tile_inv1.spice spine_tile_skew4.spice} {}}
+} -match glob -output "schematic: wrote *spine_inv1.spice\n*schematic: wrote *spine_skew4.spice\n*schematic: wrote *spine_tile_skew4.spice\n*schematic: wrote *spine_gated_chain4.spice\n" \
+    -result {{spine_chain2.spice spine_chain3.spice spine_chain4.spice spine_gated_chain4.spice spine_inv1.spice spine_inv_large.spice spine_skew4.spice spine_tile_chain2.spice spine_tile_chain3.spice spine_tile_chain4.spice spine_tile_inv1.spice spine_tile_skew4.spice} {}}
 
 # Tiles
 test tile-instances {a tile joins its driver's output to the column's A at the net spine} -body {
@@ -307,11 +307,49 @@ test script-write {the command line writes every schematic and exits 0} -setup {
 } -cleanup {
     removeDirectory schematic_out
     removeDirectory schematic_root
-} -result {0 11 11}
+} -result {0 12 12}
 
 test script-refuse {the command line exits 1 on a missing sizes file} -body {
     run_script [file join $project study schematic.tcl] [case sizing_no_such.tcl] [temporaryDirectory]
 } -match glob -result {1 {schematic: no sizes file at *sizing_no_such.tcl}}
+
+# Clock-gated driver
+
+# Give each device line of a schematic as its name, drain, gate, source and count
+proc device_rows {text} {
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)} $line -> name drain gate source model]} {
+            set count [expr {[regexp {m=(\d+)} $line -> m] ? $m : 1}]
+            lappend rows [list $name $drain $gate $source [string range $model end-8 end] $count]
+        }
+    }
+    return $rows
+}
+
+set gated_sizes {N 4 g_nand2 1.3665 a_cin_fF 3.8749 H 134.67 F 184.03 f 3.683 real {4.12 15.19 55.93} pairs {4 15 56} error {0 0 0}}
+
+test gated-ports {the gated driver's ports are CLK, GATE, GCLK and the rails} -body {
+    regexp -inline -line {^\.subckt.*$} [schematic::gated spine_gated_chain4 $gated_sizes test]
+} -result {{.subckt spine_gated_chain4 CLK GATE GCLK VDD VSS}}
+
+test gated-devices {the latch's pass gates take CLKB and CLKD only, and CLK reaches the NAND2's A pins and one inverter} -body {
+    device_rows [schematic::gated spine_gated_chain4 $gated_sizes test]
+} -result {{MNCB clkb CLK VSS nfet_01v8 1} {MPCB clkb CLK VDD pfet_01v8 1} {MNCD clkd clkb VSS nfet_01v8 1} {MPCD clkd clkb VDD pfet_01v8 1} {MNPASS latch clkb GATE nfet_01v8 1} {MPPASS latch clkd GATE pfet_01v8 1} {MNLB latchb latch VSS nfet_01v8 1} {MPLB latchb latch VDD pfet_01v8 1} {MNE e latchb VSS nfet_01v8 1} {MPE e latchb VDD pfet_01v8 1} {MNKEEP latch clkd e nfet_01v8 1} {MPKEEP latch clkb e pfet_01v8 1} {MNA inner CLK VSS nfet_01v8 2} {MNB stage1 e inner nfet_01v8 2} {MPA stage1 CLK VDD pfet_01v8 1} {MPB stage1 e VDD pfet_01v8 1} {MN2 stage2 stage1 VSS nfet_01v8 4} {MP2 stage2 stage1 VDD pfet_01v8 4} {MN3 stage3 stage2 VSS nfet_01v8 15} {MP3 stage3 stage2 VDD pfet_01v8 15} {MN4 GCLK stage3 VSS nfet_01v8 56} {MP4 GCLK stage3 VDD pfet_01v8 56}}
+
+test gated-odd {a gated chain of an odd stage count would invert its clock and is refused} -body {
+    schematic::gated spine_gated_chain3 [dict merge $gated_sizes {N 3 pairs {15 56}}] test
+} -returnCodes error -result {spine_gated_chain3 has 3 stages, so it would invert its clock}
+
+test gated-missing {a sizes file without the gated driver writes no schematics} -setup {
+    set folder [makeDirectory schematic_out]
+    set path [makeFile [string map [list "variable gated" "variable ungated"] [bench::slurp [case sizing_skewed.tcl]]] schematic_sizes.tcl]
+} -body {
+    schematic::write $path $folder
+} -cleanup {
+    removeFile schematic_sizes.tcl
+    removeDirectory schematic_out
+} -returnCodes error -match glob -result {*has no clock-gated driver spine_gated_chain4}
 
 test script-usage {the command line wants exactly two arguments} -body {
     run_script [file join $project study schematic.tcl] only_one

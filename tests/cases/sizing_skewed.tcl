@@ -64,4 +64,16 @@ namespace eval sizes {
             error_pfet {-0.1092 +0.3033 +0.0661 -0.2160}
         }
     }
+
+    # stage count, NAND2 effort and A-pin capacitance in fF, path's H, F and
+    # stage effort, and stages 2 on: real size, drawn size and rounding error in pairs
+    variable gated {
+        spine_gated_chain4 {
+            N 4 g_nand2 1.3665 a_cin_fF 3.8749
+            H 134.6742 F 184.0323 f 3.6832
+            real {4.1231 15.1861 55.9331}
+            pairs {4 15 56}
+            error {-0.1231 -0.1861 +0.0669}
+        }
+    }
 }
