@@ -22,6 +22,7 @@ proc sizes_check::run {run path} {
             }
         }
     }
+    incr failed [sizes_check::gated $run $path]
     incr failed [sizes_check::skewed $run $path]
     if {$failed} {
         error "$failed committed stages or skew factors differ from the sizes of the run; run make sizes"
@@ -85,6 +86,27 @@ proc sizes_check::skewed {run path} {
                 $name [dict get $sized factors] [dict get $sized nfet] [dict get $sized pfet] \
                 $sizing::fingers_max [expr {$sizing::fingers_max * $sizing::slices}]]
             incr failed
+        }
+    }
+    return $failed
+}
+
+# Recompute the clock-gated drivers' stages 2 on and judge the committed pairs
+# Gives the number of failures.
+proc sizes_check::gated {run path} {
+    set rows [sizing::compare [sizing::read_gated $path] [sizing::gated [sizing::gated_inputs $run]]]
+    set failed 0
+    foreach row $rows {
+        dict with row {
+            set text [format "%s stage %d: real %.4f pairs, committed %d, recomputed %d" $driver $stage $real $committed $recomputed]
+            switch -- $verdict {
+                same {puts "sizes: $text"}
+                edge {puts "sizes: $text, accepted within [set sizing::edge_band] pairs of a rounding edge"}
+                differs {
+                    puts "sizes: $text, DIFFERS"
+                    incr failed
+                }
+            }
         }
     }
     return $failed

@@ -19,6 +19,7 @@ on small grids in process and on the full grid from the command line"
 # Keep the grid of skew factors and the skewed drivers
 set grid $sizing::factors
 set skewed_drivers $sizing::skewed
+set gated_drivers $sizing::gated
 
 # Search three factors a stage, 81 combinations of four
 proc small_grid {} {
@@ -30,11 +31,13 @@ proc small_grid {} {
 # its slices, so the runs of such a stage leave the skewed drivers out.
 proc rivals_only {} {
     set sizing::skewed {}
+    set sizing::gated {}
 }
 
 proc restore {} {
     set sizing::factors $::grid
     set sizing::skewed $::skewed_drivers
+    set sizing::gated $::gated_drivers
 }
 
 # Judge one stage of a real size against a committed size
@@ -63,6 +66,7 @@ proc fake_run {cin load c_unit {report {{"version": "1.6c", "name": "spine", "ve
         fanout.slice_tau_rise_ps 25.0870 fanout.slice_intercept_rise_ps 11.2583
         fanout.slice_tau_fall_ps 22.0695 fanout.slice_intercept_fall_ps 13.2805
         spine.clkbuf_16_rc_upstream_rise_row63_ps 479.091 spine.clkbuf_16_rc_upstream_fall_row63_ps 375.326
+        fanout.nand2_A_cin_fF 3.8749 fanout.g_nand2 1.3665
     } $changes]
     dict for {figure value} $figures {
         lassign [split $figure .] bench name
@@ -88,8 +92,9 @@ proc current_run {{changes {}}} {
 # Write the sizes of a run with some stages changed
 # Each change is a driver, a stage counted from 1 and the pairs to commit.
 # The skewed drivers take the factors given, else the grid's best, and each
-# finger change is a kind, a stage and the fingers to commit.
-proc committed_sizes {top {changes {}} {factors {}} {fingers {}}} {
+# finger change is a kind, a stage and the fingers to commit. A gated change
+# is a stage counted from 1 and the pairs to commit.
+proc committed_sizes {top {changes {}} {factors {}} {fingers {}} {gated_changes {}}} {
     set inputs [sizing::skew_inputs $top]
     set drivers [sizing::drivers $inputs]
     foreach {name stage pairs} $changes {
@@ -107,7 +112,13 @@ proc committed_sizes {top {changes {}} {factors {}} {fingers {}}} {
             dict set skewed $name $kind [lreplace [dict get $sized $kind] $stage-1 $stage-1 $count]
         }
     }
-    write_text [file join $top sizes.tcl] [sizing::text $inputs $drivers "a test run" $skewed]
+    set gated [sizing::gated [sizing::gated_inputs $top]]
+    foreach {stage pairs} $gated_changes {
+        dict for {name sized} $gated {
+            dict set gated $name pairs [lreplace [dict get $sized pairs] $stage-2 $stage-2 $pairs]
+        }
+    }
+    write_text [file join $top sizes.tcl] [sizing::text $inputs $drivers "a test run" $skewed $gated]
 }
 
 # Give the lines of a check's output that match a pattern
@@ -544,9 +555,12 @@ test skew-and-rival {a differing rival stage and factors outside the band are bo
     -result {2 committed stages or skew factors differ from the sizes of the run; run make sizes}
 
 # Refuse a sizes file or run without the skew
-test skew-no-block {a sizes file without a skewed block fails} -body {
+test skew-no-block {a sizes file without a skewed block fails} -setup {
+    set sizing::gated {}
+} -body {
     sizes_check::run [current_run] [file join $cases sizing_no_skewed.tcl]
 } -cleanup {
+    restore
     removeDirectory sizes_run
 } -returnCodes error -match glob -output * -result {*sizing_no_skewed.tcl has no skewed driver spine_skew4}
 
@@ -635,7 +649,7 @@ test run-committed {layout/sizes.tcl passes against a run of its own figures on 
 
 # Run the command line
 # Every run of the command line searches the full grid, about 9 s.
-test script-pass {the command line prints all 11 stages, 8 skewed stages and the margin, and exits 0} -body {
+test script-pass {the command line prints all 14 stages of pairs, 8 skewed stages and the margin, and exits 0} -body {
     set top [current_run]
     lassign [run_sizes $top [committed_sizes $top {} {0.9 0.7 1.2 0.6}]] code output
     list $code [llength [lines {^sizes: spine_\w+ stage \d: real [0-9.]+ pairs, committed \d+, recomputed \d+$} $output]] \
@@ -643,7 +657,7 @@ test script-pass {the command line prints all 11 stages, 8 skewed stages and the
         [lines {^.*margin.*$} $output]
 } -cleanup {
     removeDirectory sizes_run
-} -result {0 11 8 {{sizes: spine_skew4 factors 0.9 0.7 1.2 0.6 predict a ratio of 0.7564 (0.7564 when committed), duty 23.8 % (limit 24.3 %); the grid's best is 0.7564 at 0.9 0.7 1.2 0.6, margin +0.00 % (band 0.5 %)}}}
+} -result {0 14 8 {{sizes: spine_skew4 factors 0.9 0.7 1.2 0.6 predict a ratio of 0.7564 (0.7564 when committed), duty 23.8 % (limit 24.3 %); the grid's best is 0.7564 at 0.9 0.7 1.2 0.6, margin +0.00 % (band 0.5 %)}}}
 
 # Factors 1.0, 0.7, 1.2 and 0.6 are the full grid's best for this run.
 test script-edge {the command line exits 0 and names the stage accepted at an edge} -body {
@@ -702,5 +716,63 @@ test script-usage-one {the command line exits 2 on one argument} -body {
 test script-usage-three {the command line exits 2 on three arguments} -body {
     run_sizes one two three
 } -result {2 {usage: tclsh checks/sizes.tcl RUN_FOLDER SIZES_FILE}}
+
+# Clock-gated driver
+test gated-same {the gated driver's committed pairs from the same run pass, stage by stage from 2} -setup {
+    set sizing::skewed {}
+    set top [current_run]
+} -body {
+    judged [sizes_check::run $top [committed_sizes $top]]
+} -cleanup {
+    restore
+    removeDirectory sizes_run
+} -match glob -output [join {
+    "*sizes: spine_gated_chain4 stage 2: real 4.1231 pairs, committed 4, recomputed 4"
+    "sizes: spine_gated_chain4 stage 3: real 15.1861 pairs, committed 15, recomputed 15"
+    "sizes: spine_gated_chain4 stage 4: real 55.9331 pairs, committed 56, recomputed 56\n"} \n] -result {}
+
+test gated-differs {a gated stage committed a pair over fails} -setup {
+    set sizing::skewed {}
+    set top [current_run]
+} -body {
+    sizes_check::run $top [committed_sizes $top {} {} {} {3 16}]
+} -cleanup {
+    restore
+    removeDirectory sizes_run
+} -returnCodes error -output "*sizes: spine_gated_chain4 stage 3: real 15.1861 pairs, committed 16, recomputed 15, DIFFERS\n*" \
+    -match glob -result {1 committed stages or skew factors differ from the sizes of the run; run make sizes}
+
+test gated-under {a gated stage committed a pair under fails} -setup {
+    set sizing::skewed {}
+    set top [current_run]
+} -body {
+    sizes_check::run $top [committed_sizes $top {} {} {} {4 55}]
+} -cleanup {
+    restore
+    removeDirectory sizes_run
+} -returnCodes error -output "*sizes: spine_gated_chain4 stage 4: real 55.9331 pairs, committed 55, recomputed 56, DIFFERS\n*" \
+    -match glob -result {1 committed stages or skew factors differ from the sizes of the run; run make sizes}
+
+test gated-missing {a sizes file without the gated driver fails} -setup {
+    set sizing::skewed {}
+    set top [current_run]
+} -body {
+    set path [committed_sizes $top]
+    write_text $path [string map {"variable gated" "variable ungated"} [bench::slurp $path]]
+    sizes_check::run $top $path
+} -cleanup {
+    restore
+    removeDirectory sizes_run
+} -returnCodes error -match glob -output * -result {the committed sizes have no driver spine_gated_chain4}
+
+test gated-no-nand2 {a run without the NAND2's figures fails} -setup {
+    set sizing::skewed {}
+    set top [current_run {fanout.g_nand2 {}}]
+} -body {
+    sizes_check::run $top [file join $project layout sizes.tcl]
+} -cleanup {
+    restore
+    removeDirectory sizes_run
+} -returnCodes error -match glob -output * -result {*has no figure g_nand2}
 
 cleanupTests
