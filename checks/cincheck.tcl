@@ -3,6 +3,9 @@
 namespace eval cincheck {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pin A
+
+    # the clock-gated drivers take the clock on CLK
+    variable clock CLK
     variable corner tt
     variable attributes {capacitance rise_capacitance fall_capacitance}
 
@@ -40,6 +43,13 @@ proc cincheck::verdict {driver_fF kit_fF} {
     expr {$driver_fF > $kit_fF * (1 + $rounding) ? "fail" : "pass"}
 }
 
+# Name the input pin that carries a driver's clock
+proc cincheck::input {driver} {
+    variable pin
+    variable clock
+    expr {[dict exists $sizing::gated $driver] ? $clock : $pin}
+}
+
 # Read every driver's figures and judge the rivals
 proc cincheck::rows {liberty run} {
     variable unjudged
@@ -54,15 +64,16 @@ proc cincheck::rows {liberty run} {
 
     # Compare each edge and the mean
     set rows {}
-    foreach driver [concat [dict keys $sizing::rivals] [dict keys $sizing::skewed] [dict keys $unjudged]] {
+    foreach driver [concat [dict keys $sizing::rivals] [dict keys $sizing::skewed] [dict keys $sizing::gated] [dict keys $unjudged]] {
+        set input [cincheck::input $driver]
         foreach name $attributes {
-            set driver_fF [charcheck::pin_fF $tree $driver $pin $name]
+            set driver_fF [charcheck::pin_fF $tree $driver $input $name]
             if {[dict exists $unjudged $driver]} {
                 set verdict unjudged
             } else {
                 set verdict [verdict $driver_fF $kit_fF]
             }
-            lappend rows [dict create driver $driver attribute $name \
+            lappend rows [dict create driver $driver pin $input attribute $name \
                 driver_fF $driver_fF kit_fF $kit_fF verdict $verdict]
         }
     }
@@ -72,7 +83,6 @@ proc cincheck::rows {liberty run} {
 # Print one line per driver and edge, and give the failed ones
 proc cincheck::run {liberty run} {
     variable unjudged
-    variable pin
     say "reading $liberty and cin_kit_fF of the run in $run"
     set failed {}
     foreach row [rows $liberty $run] {

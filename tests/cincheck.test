@@ -83,13 +83,13 @@ test cincheck-pass {every rival of the case library passes} -body {
     lmap row [cincheck::rows $spine [fake_run]] {dict get $row verdict}
 } -cleanup {
     removeDirectory cincheck_run
-} -result {pass pass pass pass pass pass pass pass pass pass pass pass pass pass pass unjudged unjudged unjudged}
+} -result {pass pass pass pass pass pass pass pass pass pass pass pass pass pass pass pass pass pass unjudged unjudged unjudged}
 
 test cincheck-order {rows come per driver, then per attribute} -body {
     lmap row [cincheck::rows $spine [fake_run]] {list [dict get $row driver] [dict get $row attribute]}
 } -cleanup {
     removeDirectory cincheck_run
-} -result {{spine_inv1 capacitance} {spine_inv1 rise_capacitance} {spine_inv1 fall_capacitance} {spine_chain2 capacitance} {spine_chain2 rise_capacitance} {spine_chain2 fall_capacitance} {spine_chain3 capacitance} {spine_chain3 rise_capacitance} {spine_chain3 fall_capacitance} {spine_chain4 capacitance} {spine_chain4 rise_capacitance} {spine_chain4 fall_capacitance} {spine_skew4 capacitance} {spine_skew4 rise_capacitance} {spine_skew4 fall_capacitance} {spine_inv_large capacitance} {spine_inv_large rise_capacitance} {spine_inv_large fall_capacitance}}
+} -result {{spine_inv1 capacitance} {spine_inv1 rise_capacitance} {spine_inv1 fall_capacitance} {spine_chain2 capacitance} {spine_chain2 rise_capacitance} {spine_chain2 fall_capacitance} {spine_chain3 capacitance} {spine_chain3 rise_capacitance} {spine_chain3 fall_capacitance} {spine_chain4 capacitance} {spine_chain4 rise_capacitance} {spine_chain4 fall_capacitance} {spine_skew4 capacitance} {spine_skew4 rise_capacitance} {spine_skew4 fall_capacitance} {spine_gated_chain4 capacitance} {spine_gated_chain4 rise_capacitance} {spine_gated_chain4 fall_capacitance} {spine_inv_large capacitance} {spine_inv_large rise_capacitance} {spine_inv_large fall_capacitance}}
 
 test cincheck-large-unjudged {spine_inv_large at about 70 fF is read but not judged} -body {
     set rows [lrange [cincheck::rows $spine [fake_run]] end-2 end]
@@ -150,6 +150,50 @@ test cincheck-skew4-under {spine_skew4 0.0001 fF under the kit on every attribut
     removeFile cincheck_edited.lib
     removeDirectory cincheck_run
 } -result {}
+
+# Judge the gated driver's clock, not its enable
+foreach name $cincheck::attributes {
+    test cincheck-gated-over-$name "spine_gated_chain4 with CLK's $name 0.0001 fF over the kit fails on $name alone" -body {
+        failures [edited [list spine_gated_chain4 $name 0.0081678]] [fake_run]
+    } -cleanup {
+        removeFile cincheck_edited.lib
+        removeDirectory cincheck_run
+    } -result [list [list spine_gated_chain4 $name]]
+}
+
+test cincheck-gated-under {spine_gated_chain4 0.0001 fF under the kit on every attribute of CLK passes} -body {
+    set edits {}
+    foreach name $cincheck::attributes {
+        lappend edits spine_gated_chain4 $name 0.0081676
+    }
+    failures [edited $edits] [fake_run]
+} -cleanup {
+    removeFile cincheck_edited.lib
+    removeDirectory cincheck_run
+} -result {}
+
+test cincheck-gated-clock {the gated driver's row reads CLK's 7.125 fF, not GATE's} -body {
+    set row [lsearch -inline -index 1 [lmap row [cincheck::rows $spine [fake_run]] {list [dict get $row pin] [dict get $row driver] [dict get $row driver_fF]}] spine_gated_chain4]
+} -cleanup {
+    removeDirectory cincheck_run
+} -match glob -result {CLK spine_gated_chain4 7.125*}
+
+test cincheck-gated-no-clock {spine_gated_chain4 without a pin CLK fails} -body {
+    cincheck::rows [makeFile [string map {"pin (CLK)" "pin (CK)"} [bench::slurp $spine]] cincheck_edited.lib] [fake_run]
+} -cleanup {
+    removeFile cincheck_edited.lib
+    removeDirectory cincheck_run
+} -returnCodes error -match glob -result {*CLK*}
+
+test cincheck-no-gated {a library without spine_gated_chain4 fails} -body {
+    set text [bench::slurp $spine]
+    set start [string first "  cell (spine_gated_chain4)" $text]
+    set end [string first "  cell (spine_inv_large)" $text]
+    cincheck::rows [makeFile [string replace $text $start [expr {$end - 1}]] cincheck_edited.lib] [fake_run]
+} -cleanup {
+    removeFile cincheck_edited.lib
+    removeDirectory cincheck_run
+} -returnCodes error -match glob -result {no cell spine_gated_chain4 in the library of *}
 
 test cincheck-under {spine_chain2 0.0001 fF under the kit on every attribute passes} -body {
     set edits {}
@@ -333,15 +377,16 @@ test cincheck-no-liberty {a Liberty file that does not exist fails} -body {
 } -returnCodes error -match glob -result {no Liberty file at *cincheck_no_such.lib}
 
 # Run the command line that make check uses
-test cincheck-script-pass {the command line prints eighteen rows and exits 0} -body {
+test cincheck-script-pass {the command line prints twenty-one rows and exits 0} -body {
     lassign [run_script $script $spine [fake_run]] code output
     list $code \
         [regexp -all -line {^cincheck: spine_\w+ A \w+ [0-9.]+ fF, clkbuf_16 cin_kit_fF 8\.1677 fF, .* passes$} $output] \
+        [regexp -all -line {^cincheck: spine_gated_chain4 CLK \w+ [0-9.]+ fF, clkbuf_16 cin_kit_fF 8\.1677 fF, .* passes$} $output] \
         [regexp -all -line {^cincheck: spine_inv_large A \w+ [0-9.]+ fF, clkbuf_16 cin_kit_fF 8\.1677 fF, not judged$} $output] \
         [regexp -line {^cincheck: spine_inv_large is not judged: one stage sized for the load} $output]
 } -cleanup {
     removeDirectory cincheck_run
-} -result {0 15 3 1}
+} -result {0 15 3 3 1}
 
 test cincheck-script-fail {the command line exits 1 on one broken edge and names it} -body {
     set liberty [edited {spine_chain2 fall_capacitance 0.0081678}]

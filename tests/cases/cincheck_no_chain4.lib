@@ -81,6 +81,25 @@ library (spine_tt) {
       function : "A";
     }
   }
+  cell (spine_gated_chain4) {
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.007125;
+      rise_capacitance : 0.00715;
+      fall_capacitance : 0.0071;
+    }
+    pin (GATE) {
+      direction : input;
+      capacitance : 0.0021;
+      rise_capacitance : 0.0022;
+      fall_capacitance : 0.002;
+    }
+    pin (GCLK) {
+      direction : output;
+      state_function : "CLK & M0";
+    }
+  }
   cell (spine_inv_large) {
     pin (A) {
       direction : input;
