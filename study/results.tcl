@@ -150,7 +150,8 @@ proc results::templates {libraries run} {
     foreach corner $corners {
         dict set trees $corner [reader::read [file join $libraries spine_$corner.lib]]
     }
-    set drivers [concat [dict keys [sizing::read layout/sizes.tcl]] [dict keys [sizing::read_skewed layout/sizes.tcl]]]
+    set drivers [concat [dict keys [sizing::read layout/sizes.tcl]] [dict keys [sizing::read_skewed layout/sizes.tcl]] \
+        [dict keys [sizing::read_gated layout/sizes.tcl]]]
     foreach cell [reader::cells [dict get $trees tt]] {
         if {$cell in $drivers} {
             continue
