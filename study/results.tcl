@@ -9,6 +9,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] c
 source [file join [file dirname [file dirname [file normalize [info script]]]] char corners.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches spine.tcl]
 source [file join [file dirname [file normalize [info script]]] pathmethod.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] checks kitcheck.tcl]
 
 namespace eval results {
     variable corners {tt ss ff}
@@ -20,6 +21,12 @@ namespace eval results {
     # tau in ps and p_inv of the schematic-level probe in "Spine driver study:
     # architecture", section "Fitting p_inv, g and tau"
     variable probe {tt {16.1 0.67} ss {23.2 0.72} ff {12.2 0.62}}
+
+    # the kit's clock gate, which drives clkbuf_16 where a team gates a column
+    variable kit_gate sky130_fd_sc_hd__dlclkp_4
+
+    # input transition of the gated driver's and the kit pair's delays, in ns
+    variable gated_slew 0.06
 
     # kit cells on the column, and their stage counts
     variable kit_stages {sky130_fd_sc_hd__clkbuf_16 2 sky130_fd_sc_hd__buf_16 2}
@@ -172,6 +179,112 @@ proc results::templates {libraries run} {
                     "     - [format %.1f [expr {[reader::cell_attribute $tree $cell cell_leakage_power] * 1e3}]]"
             }
         }
+    }
+    return $lines
+}
+
+# Give the kit pair's CLK to X delay on each edge from the kit's Liberty file
+# dlclkp_4 drives clkbuf_16's pin A, and its output transition is clkbuf_16's
+# input transition. Both cells are positive unate, so each edge stays itself.
+proc results::kit_pair {path slew load} {
+    variable kit_cell
+    variable kit_gate
+    set gate [kitcheck::liberty $path $kit_gate]
+    set buffer [kitcheck::liberty $path $kit_cell]
+    set pin_pF [reader::attribute $buffer $kit_cell A capacitance]
+    set result [dict create pin_pF $pin_pF]
+    foreach edge {rise fall} {
+        set first [reader::lookup [reader::table $gate $kit_gate GCLK CLK cell_$edge] $slew $pin_pF]
+        set between [reader::lookup [reader::table $gate $kit_gate GCLK CLK ${edge}_transition] $slew $pin_pF]
+        set second [reader::lookup [reader::table $buffer $kit_cell X A cell_$edge] $between $load]
+        dict set result $edge [dict create gate $first slew $between buffer $second total [expr {$first + $second}]]
+    }
+    return $result
+}
+
+# Write the clock-gated driver's area, input capacitance and delay beside the kit pair's
+proc results::gated {run libraries lefs} {
+    variable corners
+    variable kit_cell
+    variable kit_gate
+    variable gated_slew
+    set gated [sizing::read_gated layout/sizes.tcl]
+    set report [sizing::report [file join $run report.json]]
+
+    set lines [list "" "Clock-gated driver" "------------------" ""]
+    lappend lines "spine_gated_chain4 folds the clock gate into the spine driver. A latch that is transparent\
+        while CLK is low holds GATE, its output drives input B of a NAND2 template whose input A is CLK,\
+        and three inverters follow, so GCLK is CLK while the latched GATE is high. A team that gates a\
+        column today places $kit_gate ahead of $kit_cell, and that pair is its reference here.\
+        Stages 2 to 4 are sized by the path method with G = g_nand2 and H the column's load over the\
+        NAND2's A pin, from the figures of layout/sizes.tcl."
+
+    # Sizes and area
+    lappend lines "" ".. list-table:: Sizes and area" "   :header-rows: 1" ""
+    lappend lines "   * - cell" "     - stage effort" "     - drawn size (pairs)" \
+        "     - area_um2 (um2)" "     - kit's terms (um2)"
+    dict for {cell sized} $gated {
+        set name $cell.area_um2
+        if {![dict exists $report figures $name]} {
+            error "[file join $run report.json] gives no $name"
+        }
+        set drawn [area::cell [file join $lefs $cell.lef] $cell]
+        lappend lines "   * - $cell" "     - [format %.3f [dict get $sized f]]" \
+            "     - NAND2, [join [dict get $sized pairs] {, }]" \
+            "     - [format %.3f [area::same [dict get $report figures $name] [dict get $drawn signoff_um2] $cell]]" \
+            "     - [format %.3f [dict get $drawn kit_um2]]"
+    }
+    set kit_um2 0.0
+    set kit_signoff_um2 0.0
+    foreach cell [list $kit_gate $kit_cell] {
+        set kit [area::kit_cell {*}[results::kit_views] $cell]
+        lappend lines "   * - $cell" "     -" "     -" "     - [format %.3f [dict get $kit signoff_um2]]" \
+            "     - [format %.3f [dict get $kit kit_um2]]"
+        set kit_um2 [expr {$kit_um2 + [dict get $kit kit_um2]}]
+        set kit_signoff_um2 [expr {$kit_signoff_um2 + [dict get $kit signoff_um2]}]
+    }
+    lappend lines "   * - the kit pair" "     -" "     -" "     - [format %.3f $kit_signoff_um2]" \
+        "     - [format %.3f $kit_um2]"
+
+    # Input capacitance and delay at each corner
+    lappend lines "" "The input capacitance is that of each pin in the Liberty file of each corner, charge over\
+        swing. The delay is read from the Liberty files at an input transition of\
+        [format %.0f [expr {$gated_slew * 1e3}]] ps into the column's load of the run named above\
+        (column.load_fF of that corner). The kit pair's delay is the sum of two lookups in the kit's\
+        Liberty file of the same corner: $kit_gate from CLK into the capacitance of $kit_cell's pin A,\
+        then $kit_cell at $kit_gate's output transition into the column's load. Neither side has the\
+        spine's resistance here. The gating bench, which joins both to the column, is a later issue."
+    lappend lines "" ".. list-table:: CLK to GCLK into the column's load" "   :header-rows: 1" ""
+    lappend lines "   * - cell" "     - corner" "     - C_in CLK (fF)" "     - C_in GATE (fF)" \
+        "     - load (fF)" "     - delay, rise (ps)" "     - delay, fall (ps)" "     - ratio to the kit pair, rise" \
+        "     - ratio to the kit pair, fall"
+    foreach corner $corners {
+        set tree [reader::read [file join $libraries spine_$corner.lib]]
+        set load_fF [figure::read $run column.load_fF $corner]
+        set load [expr {$load_fF / 1e3}]
+        set path [kitcheck::library_path $corner]
+        set pair [results::kit_pair $path $gated_slew $load]
+        set kit_tree [kitcheck::liberty $path $kit_gate]
+        dict for {cell sized} $gated {
+            set delays {}
+            set ratios {}
+            foreach edge {rise fall} {
+                set delay [reader::lookup [reader::table $tree $cell GCLK CLK cell_$edge] $gated_slew $load]
+                lappend delays [format %.1f [expr {$delay * 1e3}]]
+                lappend ratios [format %.3f [expr {$delay / [dict get $pair $edge total]}]]
+            }
+            lappend lines "   * - $cell" "     - $corner" \
+                "     - [format %.3f [expr {1e3 * [reader::attribute $tree $cell CLK capacitance]}]]" \
+                "     - [format %.3f [expr {1e3 * [reader::attribute $tree $cell GATE capacitance]}]]" \
+                "     - [format %.1f $load_fF]" "     - [lindex $delays 0]" "     - [lindex $delays 1]" \
+                "     - [lindex $ratios 0]" "     - [lindex $ratios 1]"
+        }
+        lappend lines "   * - $kit_gate and $kit_cell" "     - $corner" \
+            "     - [format %.3f [expr {1e3 * [reader::attribute $kit_tree $kit_gate CLK capacitance]}]]" \
+            "     - [format %.3f [expr {1e3 * [reader::attribute $kit_tree $kit_gate GATE capacitance]}]]" \
+            "     - [format %.1f $load_fF]" \
+            "     - [format %.1f [expr {[dict get $pair rise total] * 1e3}]]" \
+            "     - [format %.1f [expr {[dict get $pair fall total] * 1e3}]]" "     -" "     -"
     }
     return $lines
 }

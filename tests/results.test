@@ -962,4 +962,32 @@ test rst-reference {the clkbuf_16 three ways section parses without warnings} -b
     removeDirectory results_reference_run
 } -match glob -result {0 {rstcheck: *results_reference.rst parses without warnings}}
 
+# Add the kit pair's two lookups
+# At a 60 ps input and 7.5 fF, halfway along both axes, dlclkp_4 gives
+# 130 ps and a 60 ps transition on the rising edge, and 230 ps and 30 ps on
+# the falling edge. At 300 fF clkbuf_16 then gives 300 + 0.05/0.06 * 120 =
+# 400 ps rising and 200 + 0.02/0.06 * 60 = 220 ps falling, so the pair takes
+# 530 ps rising and 450 ps falling.
+test kit-pair-hand {the kit pair's delay is dlclkp_4's into clkbuf_16's pin plus clkbuf_16's at that transition} -body {
+    set pair [results::kit_pair [file join $cases results_kit_pair.lib] 0.06 0.3]
+    lmap value [list [dict get $pair pin_pF] [dict get $pair rise gate] [dict get $pair rise slew] [dict get $pair rise total] \
+        [dict get $pair fall gate] [dict get $pair fall slew] [dict get $pair fall total]] {format %.4f $value}
+} -result {0.0075 0.1300 0.0600 0.5300 0.2300 0.0300 0.4500}
+
+test kit-pair-edges {each edge takes its own transition into clkbuf_16, so the buffer's share differs by edge} -body {
+    set pair [results::kit_pair [file join $cases results_kit_pair.lib] 0.06 0.3]
+    lmap edge {rise fall} {format %.4f [dict get $pair $edge buffer]}
+} -result {0.4000 0.2200}
+
+test kit-pair-outside {a load past clkbuf_16's table fails} -body {
+    results::kit_pair [file join $cases results_kit_pair.lib] 0.06 0.6
+} -returnCodes error -match glob -result {the load 0.6 lies outside the table's range*}
+
+test kit-pair-no-gate {a library without dlclkp_4 fails} -body {
+    set text [bench::slurp [file join $cases results_kit_pair.lib]]
+    results::kit_pair [makeFile [string map {dlclkp_4 dlclkp_2} $text] results_no_gate.lib] 0.06 0.3
+} -cleanup {
+    removeFile results_no_gate.lib
+} -returnCodes error -match glob -result {*holds 0 cell groups of sky130_fd_sc_hd__dlclkp_4, not one}
+
 cleanupTests
