@@ -5,8 +5,9 @@ LIMITS := signoff/spine.limits.toml
 TEMPLATES := spine_inv_unit spine_inv_slice spine_nand2_unit spine_nor2_unit
 DRIVERS := spine_inv1 spine_chain2 spine_chain3 spine_chain4 spine_inv_large spine_skew4
 LOGIC := $(TEMPLATES) $(DRIVERS)
+GATED := spine_gated_chain4
 TILES := spine_tile_inv1 spine_tile_chain2 spine_tile_chain3 spine_tile_chain4 spine_tile_skew4
-CELLS := $(LOGIC) spine_column64 $(TILES)
+CELLS := $(LOGIC) $(GATED) spine_column64 $(TILES)
 KIT := sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__buf_16 sky130_fd_sc_hd__dlclkp_4
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SLICES := layout/slice.tcl layout/cell.tcl
@@ -31,7 +32,7 @@ build/gds/%.gds: layout/%.tcl $(SLICES)
 		|| { tail -n 20 build/logs/layout.$*.txt; echo "layout: $* was not written"; exit 1; }
 
 # The drivers are drawn from the committed sizes
-$(DRIVERS:%=build/gds/%.gds): layout/sizes.tcl
+$(DRIVERS:%=build/gds/%.gds) $(GATED:%=build/gds/%.gds): layout/sizes.tcl
 
 # A tile places the drawn driver and column
 $(TILES:%=build/gds/%.gds): build/gds/spine_tile_%.gds: build/gds/spine_%.gds build/gds/spine_column64.gds

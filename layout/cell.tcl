@@ -120,38 +120,15 @@ proc cell::driver {pairs output {spread 0}} {
     set x 0
     set index 0
     foreach count $pairs {
-        lassign [slice::counts $count] nfets pfets
         set stack [expr {$index == 0 && !$spread ? 1 : $slices}]
-        if {$nfets == $pfets} {
-            set nfet_rows [slice::split $nfets $stack]
-            set pfet_rows $nfet_rows
-        } else {
-            set nfet_rows [slice::split $nfets $stack "nfet fingers"]
-            set pfet_rows [slice::split $pfets $stack "pfet fingers"]
-        }
-        set rows [lmap nfet $nfet_rows pfet $pfet_rows {
-            expr {$nfet == $pfet ? $nfet : [list $nfet $pfet]}
-        }]
-        set width [tcl::mathfunc::max {*}[lmap row $rows {slice::width $row}]]
-        for {set row 0} {$row < $slices} {incr row} {
-            slice::at $x [expr {$row * $pitch}] [expr {$row % 2}]
-            if {$row < [llength $rows]} {
-                slice::inverter [lindex $rows $row] $width
-            } else {
-                slice::filler $width
-            }
-        }
+        set stage [cell::stage $x $count $stack]
         if {$index == 0} {
-            set height [expr {[llength $rows] == 1 ? $input_top : $slices * $pitch - 0.30}]
+            set height [expr {[llength [dict get $stage nfet_rows]] == 1 ? $input_top : $slices * $pitch - 0.30}]
             slice::stripe $x [expr {$x + $stripe}] 0.30 $height
             slice::label A metal2 $x 0.30 [expr {$x + $stripe}] $height signal
         }
-        set right [expr {$x + $width}]
+        set right [expr {$x + [dict get $stage width]}]
         slice::stripe [expr {$right - $stripe}] $right 0.30 [expr {$top - 0.30}]
-        set stage [dict create x $x width $width nfet_rows $nfet_rows pfet_rows $pfet_rows]
-        if {$nfets == $pfets} {
-            dict set stage rows $nfet_rows
-        }
         lappend stages $stage
         set x [expr {$right - $stripe}]
         incr index
@@ -160,6 +137,127 @@ proc cell::driver {pairs output {spread 0}} {
 
     # rails, strapped in the middle of every stage
     cell::rails $slices $right [lmap stage $stages {expr {[dict get $stage x] + [dict get $stage width] / 2.0}}]
+}
+
+# One inverter stage at x, its fingers spread over the lowest slices of
+# the stack and fillers above them, as wide as its widest slice
+# It gives the stage's x, width, nfet_rows and pfet_rows, and rows as well
+# when the stage is balanced.
+proc cell::stage {x count stack} {
+    variable slices
+    set pitch $slice::pitch
+    lassign [slice::counts $count] nfets pfets
+    if {$nfets == $pfets} {
+        set nfet_rows [slice::split $nfets $stack]
+        set pfet_rows $nfet_rows
+    } else {
+        set nfet_rows [slice::split $nfets $stack "nfet fingers"]
+        set pfet_rows [slice::split $pfets $stack "pfet fingers"]
+    }
+    set rows [lmap nfet $nfet_rows pfet $pfet_rows {
+        expr {$nfet == $pfet ? $nfet : [list $nfet $pfet]}
+    }]
+    set width [tcl::mathfunc::max {*}[lmap row $rows {slice::width $row}]]
+    for {set row 0} {$row < $slices} {incr row} {
+        slice::at $x [expr {$row * $pitch}] [expr {$row % 2}]
+        if {$row < [llength $rows]} {
+            slice::inverter [lindex $rows $row] $width
+        } else {
+            slice::filler $width
+        }
+    }
+    set stage [dict create x $x width $width nfet_rows $nfet_rows pfet_rows $pfet_rows]
+    if {$nfets == $pfets} {
+        dict set stage rows $nfet_rows
+    }
+    return $stage
+}
+
+# A clock-gated driver: a latch, a NAND2 stage 1 and inverter stages
+# The first column holds the NAND2 in the bottom slice, the two clock
+# inverters in the slice above it and the latch in the top slice. CLK
+# reaches the first clock inverter through the poly of the NAND2's A gate,
+# and clkb reaches the latch through the poly of the second clock
+# inverter's gate, each crossing the rail between its slices, so the CLK
+# stripe stays in the bottom slice. Every later stage spreads over all
+# three slices as in cell::driver. cell::stages keeps each stage's left
+# edge and width, and the rows of the later stages.
+proc cell::gated {pairs output} {
+    variable slices
+    variable input_top
+    variable stages {}
+    set pitch $slice::pitch
+    set stripe $slice::stripe_width
+    set top [expr {$slices * $pitch}]
+    set plan [slice::latch_plan]
+    set width [dict get $plan width]
+    set length $slice::gate_length
+    lassign $slice::gate gate_bottom gate_top
+    lassign $slice::strap strap_bottom strap_top
+    lassign $slice::out_strap out_bottom out_top
+
+    # draw the NAND2, clock inverters and latch
+    slice::at 0 0
+    slice::frame $width
+    slice::gate2 nand $width
+    slice::at 0 $pitch 1
+    slice::frame $width
+    slice::clock_pair
+    slice::at 0 [expr {2 * $pitch}]
+    slice::frame $width
+    slice::latch
+
+    # join the gates across the rails
+    set x [expr {[slice::center 1] + 0.145}]
+    slice::rect poly $x $gate_top [expr {$x + $length}] [expr {2 * $pitch - $gate_top}]
+    set x [expr {[slice::center 0] + 0.145}]
+    slice::rect poly $x [expr {2 * $pitch - $gate_bottom}] [expr {$x + $length}] [expr {2 * $pitch + $gate_bottom}]
+
+    # label CLK and jog it over the A contact
+    set x [slice::center 1]
+    slice::stripe 0 $stripe 0.30 $input_top
+    slice::rect metal2 $stripe [expr {$strap_bottom - 0.03}] [expr {$x + 0.16}] [expr {$strap_top + 0.03}]
+    slice::label CLK metal2 0 0.30 $stripe $input_top signal
+
+    # label GATE at the latch's edge
+    set y [expr {2 * $pitch}]
+    slice::stripe 0 $stripe [expr {$y + 0.30}] [expr {$top - 0.30}]
+    slice::label GATE metal2 0 [expr {$y + 0.30}] $stripe [expr {$top - 0.30}] signal
+
+    # raise clkd to the latch
+    set x [dict get $plan clkd]
+    set from [expr {2 * $pitch - [lindex $slice::inner_strap 1] - 0.03}]
+    set to [expr {2 * $pitch + $strap_top + 0.03}]
+    slice::stripe [expr {$x - 0.16}] [expr {$x + 0.16}] $from $to
+
+    # bring e down to the B contact
+    set x [dict get $plan e]
+    set to [expr {2 * $pitch + $out_top + 0.03}]
+    slice::stripe [expr {$x - 0.16}] [expr {$x + 0.16}] [expr {$strap_bottom - 0.03}] $to
+    slice::rect metal2 [expr {[slice::center 0] - 0.16}] [expr {2 * $pitch + $out_bottom - 0.03}] [expr {$x + 0.16}] $to
+
+    # share stage 1's output stripe
+    slice::stripe [expr {$width - $stripe}] $width 0.30 [expr {$top - 0.30}]
+    lappend stages [dict create x 0 width $width]
+
+    # spread the later stages
+    set x [expr {$width - $stripe}]
+    foreach count $pairs {
+        set stage [cell::stage $x $count $slices]
+        set right [expr {$x + [dict get $stage width]}]
+        slice::stripe [expr {$right - $stripe}] $right 0.30 [expr {$top - 0.30}]
+        lappend stages $stage
+        set x [expr {$right - $stripe}]
+    }
+    slice::label $output metal2 [expr {$right - $stripe}] 0.30 $right [expr {$top - 0.30}] signal
+
+    # Strap the first column's rails at stripe 1, where the straps' met2
+    # pads keep clear of the CLK, clkd and e stripes that cross the rails.
+    set middles [list [slice::center 1]]
+    foreach stage [lrange $stages 1 end] {
+        lappend middles [expr {[dict get $stage x] + [dict get $stage width] / 2.0}]
+    }
+    cell::rails $slices $right $middles
 }
 
 # A driver and the column placed as drawn, the spine on the output stripe

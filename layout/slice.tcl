@@ -27,6 +27,8 @@ namespace eval slice {
     variable out_strap {1.60 1.86}
     variable inner_track {0.425 0.595}
     variable inner_strap {0.38 0.64}
+    variable top_track {2.10 2.27}
+    variable top_strap {2.03 2.34}
 
     # horizontal plan, input stripe at the left edge
     variable stripe_width 0.60
@@ -37,6 +39,9 @@ namespace eval slice {
     variable diff_x 1.035
     variable finger_pitch 0.44
     variable gate_length 0.15
+
+    # port names that Magic marks as inputs
+    variable inputs {A B CLK GATE}
 
     # current slice
     variable x0 0
@@ -132,12 +137,13 @@ proc slice::rect {layer x1 y1 x2 y2} {
 
 # Label a rectangle in cell coordinates, as a port when use is given
 proc slice::label {text layer x1 y1 x2 y2 {use ""}} {
+    variable inputs
     slice::box $x1 $y1 $x2 $y2
     ::magic::label $text c $layer
     if {$use ne ""} {
         ::magic::port make
         ::magic::port use $use
-        ::magic::port class [expr {$use in {power ground} ? "bidirectional" : ($text in {A B} ? "input" : "output")}]
+        ::magic::port class [expr {$use in {power ground} ? "bidirectional" : ($text in $inputs ? "input" : "output")}]
     }
 }
 
@@ -291,7 +297,8 @@ proc slice::fingers {pairs {width ""}} {
 # inner stripes join on a met1 track over that row, and the output crosses
 # between the rows on an li jog from stripe 2 to stripe 3. Each input is fed
 # by one poly contact on the middle track, A at stripe 1 and B at stripe 4.
-proc slice::gate2 {kind} {
+# A slice drawn wider carries the output strap on to its right edge.
+proc slice::gate2 {kind {width ""}} {
     variable pitch
     variable ndiff
     variable pdiff
@@ -321,7 +328,11 @@ proc slice::gate2 {kind} {
             error "gate kind must be nand or nor, not '$kind'"
         }
     }
-    set width [slice::width 4]
+    if {$width eq ""} {
+        set width [slice::width 4]
+    } elseif {$width < [slice::width 4]} {
+        error "a two-input gate needs [slice::width 4] um, not $width um"
+    }
     set rows [dict create n $ndiff p $pdiff]
 
     # diffusion, four fingers in the series row and two in the other
@@ -458,4 +469,219 @@ proc slice::strap {x edges} {
         slice::rect metal2 [expr {$x - 0.20}] [expr {$y - 0.20}] [expr {$x + 0.20}] [expr {$y + 0.20}]
         slice::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     }
+}
+
+# Centre of source and drain stripe j, stripe 0 being the first after the taps
+proc slice::center {j} {
+    variable diff_x
+    variable finger_pitch
+    return [expr {$diff_x + 0.145 + $finger_pitch * $j}]
+}
+
+# Both diffusions from the stripe centred on x1 to the one on x2
+proc slice::diffusions {x1 x2} {
+    variable ndiff
+    variable pdiff
+    slice::paint ndiff [expr {$x1 - 0.145}] [lindex $ndiff 0] [expr {$x2 + 0.145}] [lindex $ndiff 1]
+    slice::paint pdiff [expr {$x1 - 0.145}] [lindex $pdiff 0] [expr {$x2 + 0.145}] [lindex $pdiff 1]
+}
+
+# Contacts of one stripe centred on x
+# A rail stripe takes each half to its own rail, a drain joins its halves
+# across the middle of the slice, and a split stripe keeps them apart so
+# that each half can carry its own net and the middle stays free. An inner
+# rail stripe keeps its rail contacts on this slice's side of each rail, so
+# that its li keeps 0.17 um from a stripe of another net across the rail.
+proc slice::terminal {x kind} {
+    variable pitch
+    variable ndiff
+    variable pdiff
+    set left [expr {$x - 0.085}]
+    set right [expr {$x + 0.085}]
+    slice::paint ndiffc $left [expr {[lindex $ndiff 0] + 0.06}] $right [expr {[lindex $ndiff 1] - 0.06}]
+    slice::paint pdiffc $left [expr {[lindex $pdiff 0] + 0.06}] $right [expr {[lindex $pdiff 1] - 0.06}]
+    switch -- $kind {
+        rail {
+            slice::paint locali $left -0.085 $right [expr {[lindex $ndiff 1] + 0.02}]
+            slice::paint viali $left -0.085 $right 0.085
+            slice::paint locali $left [expr {[lindex $pdiff 0] - 0.02}] $right [expr {$pitch + 0.085}]
+            slice::paint viali $left [expr {$pitch - 0.085}] $right [expr {$pitch + 0.085}]
+        }
+        inner_rail {
+            slice::paint locali $left 0 $right [expr {[lindex $ndiff 1] + 0.02}]
+            slice::paint viali $left 0 $right 0.17
+            slice::paint locali $left [expr {[lindex $pdiff 0] - 0.02}] $right $pitch
+            slice::paint viali $left [expr {$pitch - 0.17}] $right $pitch
+        }
+        drain {
+            slice::paint locali $left [expr {[lindex $ndiff 0] - 0.02}] $right [expr {[lindex $pdiff 1] + 0.02}]
+        }
+        split {
+            slice::paint locali $left [expr {[lindex $ndiff 0] - 0.02}] $right [expr {[lindex $ndiff 1] + 0.02}]
+            slice::paint locali $left [expr {[lindex $pdiff 0] - 0.02}] $right [expr {[lindex $pdiff 1] + 0.02}]
+        }
+        default {
+            error "a stripe is rail, inner_rail, drain or split, not '$kind'"
+        }
+    }
+}
+
+# One gate finger across both diffusions, its left edge at x
+proc slice::gate {x} {
+    variable gate
+    variable gate_length
+    slice::paint poly $x [lindex $gate 0] [expr {$x + $gate_length}] [lindex $gate 1]
+}
+
+# Poly contact centred on x on the middle track, up to met1
+# The li pad is as wide as a feed contact's, so it keeps 0.17 um from the
+# stripes on either side. A poly bar from x1 to x2 joins it to its gates.
+proc slice::input {x x1 x2} {
+    variable track
+    variable bar
+    slice::paint poly $x1 [lindex $bar 0] $x2 [lindex $bar 1]
+    slice::paint poly [expr {$x - 0.135}] [lindex $bar 0] [expr {$x + 0.135}] [lindex $bar 1]
+    slice::paint polycont [expr {$x - 0.085}] [lindex $track 0] [expr {$x + 0.085}] [lindex $track 1]
+    slice::paint locali [expr {$x - 0.17}] [lindex $track 0] [expr {$x + 0.17}] [lindex $track 1]
+    slice::paint viali [expr {$x - 0.085}] [lindex $track 0] [expr {$x + 0.085}] [lindex $track 1]
+}
+
+# Li to met1 contact centred on x, within the band of a track
+proc slice::mcon {x band} {
+    slice::paint viali [expr {$x - 0.085}] [lindex $band 0] [expr {$x + 0.085}] [lindex $band 1]
+}
+
+# Met1 to met2 via centred on x, within the band of a strap
+proc slice::via {x band} {
+    set middle [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
+    slice::paint via1 [expr {$x - 0.13}] [expr {$middle - 0.13}] [expr {$x + 0.13}] [expr {$middle + 0.13}]
+}
+
+# Met1 run from x1 to x2 over a strap band
+proc slice::run {x1 x2 band} {
+    slice::paint metal1 $x1 [lindex $band 0] $x2 [lindex $band 1]
+}
+
+# Two unit inverters of one slice that share their source stripe
+# The first inverter's gate, between stripes 1 and 2, has no contact here:
+# it is fed through its own poly from the slice that shares this slice's
+# VDD rail. Its drain on stripe 2 feeds the second gate through a contact
+# left of stripe 0 and the middle track. The second drain, on stripe 0,
+# leaves on the inner track for a via at stripe 2.
+proc slice::clock_pair {} {
+    variable gate_length
+    variable strap
+    variable track
+    variable inner_track
+    variable inner_strap
+    lassign [lmap j {-1 0 1 2} {slice::center $j}] contact first middle last
+
+    # draw the fingers
+    slice::diffusions $first $last
+    slice::terminal $first drain
+    slice::terminal $middle inner_rail
+    slice::terminal $last drain
+    slice::gate [expr {$first + 0.145}]
+    slice::gate [expr {$middle + 0.145}]
+
+    # feed the second gate
+    slice::input $contact [expr {$contact - 0.135}] [expr {$first + 0.145 + $gate_length}]
+    slice::mcon $last $track
+    slice::run [expr {$contact - 0.145}] [expr {$last + 0.145}] $strap
+
+    # take clkd to its via
+    slice::mcon $first $inner_track
+    slice::run [expr {$first - 0.145}] [expr {$last + 0.16}] $inner_strap
+    slice::via $last $inner_strap
+}
+
+# Where the latch's parts lie along its slice
+# The pass gates take stripes 0 to 2. Each input contact after the clkd
+# contact on stripe 2 lies 0.51 um (an li pad and its spacing) or more
+# right of the one before, and the slice ends where the next stage's poly
+# bar keeps 0.21 um from the last contact.
+proc slice::latch_plan {} {
+    variable tap_x
+    variable stripe_width
+    set clkd [slice::center 2]
+    set latch [expr {$clkd + 0.51}]
+    set inverter [expr {$latch + 0.44}]
+    set latchb [expr {$inverter + 1.32}]
+    set width [expr {$latchb + 0.135 + 0.21 + $stripe_width - ($tap_x - 0.165)}]
+    return [dict create clkd $clkd latch $latch inverter $inverter latchb $latchb \
+        e [slice::center 4] width [format %.3f $width]]
+}
+
+# Latch of one slice: two pass gates and two inverters
+# The pass gates share one diffusion and both gates, with the p-diffusion's
+# nets in the opposite order to the n-diffusion's: stripe 0 is GATE below
+# and e above, stripe 1 latch, stripe 2 e below and GATE above. The clkb
+# gate has no contact here and is fed from the slice below through its own
+# poly. GATE arrives at the tap column on the inner and top tracks, clkd on
+# a via at stripe 2, and e leaves on vias at stripe 0 and at the NAND2's B
+# column.
+proc slice::latch {} {
+    variable gate_length
+    variable tap_x
+    variable track
+    variable strap
+    variable inner_track
+    variable inner_strap
+    variable out_track
+    variable out_strap
+    variable top_track
+    variable top_strap
+    set plan [slice::latch_plan]
+    lassign [lmap j {0 1 2} {slice::center $j}] first middle last
+    set inverter [dict get $plan inverter]
+    lassign [lmap j {0 1 2} {expr {$inverter + 0.44 * $j}}] drain rail output
+    set latch [dict get $plan latch]
+    set latchb [dict get $plan latchb]
+
+    # draw the pass gates
+    slice::diffusions $first $last
+    slice::terminal $first split
+    slice::terminal $middle drain
+    slice::terminal $last split
+    slice::gate [expr {$first + 0.145}]
+    slice::gate [expr {$middle + 0.145}]
+    slice::input $last [expr {$middle + 0.145}] [expr {$last + 0.135}]
+    slice::paint metal1 [expr {$last - 0.13}] [expr {[lindex $strap 0] - 0.03}] [expr {$last + 0.13}] [expr {[lindex $strap 1] + 0.03}]
+    slice::via $last $strap
+
+    # draw the inverters
+    slice::diffusions $drain $output
+    slice::terminal $drain drain
+    slice::terminal $rail rail
+    slice::terminal $output drain
+    slice::gate [expr {$drain + 0.145}]
+    slice::gate [expr {$rail + 0.145}]
+    slice::input $latch [expr {$latch - 0.135}] [expr {$drain + 0.145 + $gate_length}]
+    slice::input $latchb [expr {$rail + 0.145}] [expr {$latchb + 0.135}]
+    slice::mcon $drain $track
+    slice::run [expr {$drain - 0.145}] [expr {$latchb + 0.145}] $strap
+
+    # route latch
+    slice::mcon $middle $out_track
+    slice::run [expr {$middle - 0.145}] [expr {$latch + 0.145}] $out_strap
+    slice::paint metal1 [expr {$latch - 0.145}] [lindex $strap 0] [expr {$latch + 0.145}] [lindex $out_strap 1]
+
+    # route GATE
+    slice::mcon $first $inner_track
+    slice::run [expr {$tap_x - 0.16}] [expr {$first + 0.145}] $inner_strap
+    slice::via $tap_x $inner_strap
+    slice::mcon $last $top_track
+    slice::run [expr {$tap_x - 0.16}] [expr {$last + 0.145}] $top_strap
+    slice::via $tap_x $top_strap
+
+    # route e below
+    slice::mcon $last $inner_track
+    slice::mcon $output $inner_track
+    slice::run [expr {$last - 0.145}] [expr {$output + 0.145}] $inner_strap
+    slice::via [dict get $plan e] $inner_strap
+
+    # route e above
+    slice::mcon $first $out_track
+    slice::paint metal1 [expr {$first - 0.13}] [expr {[lindex $out_strap 0] - 0.03}] [expr {$first + 0.13}] [expr {[lindex $out_strap 1] + 0.03}]
+    slice::via $first $out_strap
 }
