@@ -30,7 +30,7 @@ test faults-named {every patch is a fault entry of the configuration, and every 
     set entries [lsort [fault_patches [file join $project signoff spine.toml]]]
     set files [lmap path $patches {string range $path [string length $project/] end}]
     list [expr {$entries eq $files}] [llength $entries]
-} -result {1 10}
+} -result {1 12}
 
 foreach path $patches {
     set name [file rootname [file tail $path]]
