@@ -3,7 +3,7 @@ namespace eval char {
     variable here [file dirname [file normalize [info script]]]
 }
 source [file join [file dirname $char::here] benches bench.tcl]
-foreach file {corners header cells deck pool measure liberty lef} {
+foreach file {corners header cells deck pool measure constraint liberty lef} {
     source [file join $char::here $file.tcl]
 }
 source [file join [file dirname $char::here] layout sizes.tcl]
@@ -171,6 +171,38 @@ proc char::leakage {log states vdd} {
     return $result
 }
 
+# Give the leakage figures that the energy windows take out
+# A window with the clock high has no figure of its own, because the latch
+# can hold either level, so it takes the figure of the same state with the
+# clock low. At ss the whole leakage over a window is about 0.1 % of the
+# window's energy, so the error is smaller still.
+proc char::held {leakage clock} {
+    set result $leakage
+    foreach item $leakage {
+        lassign $item state watts
+        if {[dict exists $state $clock] && [dict get $state $clock] == 0} {
+            lappend result [list [dict replace $state $clock 1] $watts]
+        }
+    }
+    return $result
+}
+
+# Read both GATE searches of a clock-gated cell at one corner
+proc char::gated {plan gate vdd} {
+    set slews [dict get $gate slews]
+    set count [llength $slews]
+    set result [dict create slews $slews]
+    set capacitance {}
+    foreach edge {rise fall} {
+        set found [constraint::read [dict get $plan $edge] $edge $vdd $count $count $count]
+        dict set result $edge [dict filter $found key setup hold]
+        lappend capacitance [dict get $found capacitance]
+        puts "char: [file tail [file dirname [dict get $plan $edge]]], [dict get $found trials] trials"
+    }
+    dict set result capacitance $capacitance
+    return $result
+}
+
 # Characterise cells at every corner and write one library a corner
 proc char::run {limits extracted lefs out cells} {
     set root [header::pdk_root]
@@ -194,7 +226,8 @@ proc char::run {limits extracted lefs out cells} {
             set folder [file join $base $name $cell.leakage]
             file delete -force $folder
             file mkdir $folder
-            set states [deck::leakage $folder $cell $name [dict get $corner vdd] $ports [dict get $entry inputs] $header $netlist]
+            set chosen [expr {[dict exists $entry states] ? [dict get $entry states] : {}}]
+            set states [deck::leakage $folder $cell $name [dict get $corner vdd] $ports [dict get $entry inputs] $header $netlist $chosen]
             lappend jobs [dict create label char/$name/$cell.leakage deck [file join $folder deck.spice]]
             dict set plan $name $cell leakage [list [file join $folder deck.out] $states]
             dict for {related side} [dict get $entry arcs] {
@@ -210,6 +243,20 @@ proc char::run {limits extracted lefs out cells} {
                 close $channel
                 lappend jobs [dict create label char/$name/$cell.$related deck [file join $folder deck.spice]]
                 dict set plan $name $cell arcs $related $folder
+            }
+            if {[dict exists $entry gate]} {
+                set gate [dict get $entry gate]
+                set slews [dict get $gate slews]
+                set pins [dict create clock [dict get $gate clock] enable [dict get $gate enable] output [dict get $entry output]]
+                foreach edge {rise fall} {
+                    set folder [file join $base $name $cell.[dict get $gate enable]_$edge]
+                    file delete -force $folder
+                    file mkdir $folder
+                    constraint::deck $folder $cell $name $ports $pins $edge [dict get $corner vdd] $slews $slews \
+                        [lindex [dict get $entry loads] 0] [dict get $entry step] $header $netlist
+                    lappend jobs [dict create label char/$name/$cell.[dict get $gate enable]_$edge deck [file join $folder deck.spice]]
+                    dict set plan $name $cell search $edge [file join $folder deck.out]
+                }
             }
         }
     }
@@ -233,11 +280,20 @@ proc char::run {limits extracted lefs out cells} {
                 function [dict get $entry function] output [dict get $entry output] \
                 sense [dict get $entry sense] inputs [dict get $entry inputs] \
                 slews $cells::slews loads [dict get $entry loads] leakage $leakage]
+            set taken $leakage
+            if {[dict exists $entry gate]} {
+                set gate [dict get $entry gate]
+                set taken [char::held $leakage [dict get $gate clock]]
+                set search [char::gated [dict get $plan $name $cell search] $gate $vdd]
+                dict set result gate [dict filter $gate key clock enable node]
+                dict set result constraints [dict remove $search capacitance]
+                dict set result capacitance [dict get $gate enable] [dict get $search capacitance]
+            }
             set largest 0.0
             dict for {related side} [dict get $entry arcs] {
                 set measured [char::measured [dict get $plan $name $cell arcs $related]]
                 set capacitance [dict get $measured capacitance]
-                dict set result arcs $related [char::energy [dict get $measured tables] $leakage]
+                dict set result arcs $related [char::energy [dict get $measured tables] $taken]
                 dict set result capacitance $related $capacitance
                 set largest [tcl::mathfunc::max $largest {*}$capacitance]
             }

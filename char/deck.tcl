@@ -107,9 +107,10 @@ proc deck::arc {folder cell corner ports related side output slews loads settle 
 }
 
 # Write the deck of the static states, and give the states in order
-# Each state is a dict of input levels, and the deck prints leak_N, the
-# current that the supply delivers in state N.
-proc deck::leakage {folder cell corner vdd ports inputs header netlist} {
+# Each state is a dict of input levels, every combination unless chosen is
+# given, and the deck prints leak_N, the current that the supply delivers
+# in state N.
+proc deck::leakage {folder cell corner vdd ports inputs header netlist {chosen {}}} {
     set lines [list "* $cell leakage at $corner" \
         ".include \"$header\"" \
         ".include \"$netlist\""]
@@ -122,19 +123,33 @@ proc deck::leakage {folder cell corner vdd ports inputs header netlist} {
     }
     lappend lines "Xdut [join [lmap port $ports {deck::node $port}]] $cell" ".control" "set num_threads=1"
 
-    set states {}
-    set count [llength $inputs]
-    for {set n 0} {$n < (1 << $count)} {incr n} {
-        set state {}
-        set k 0
+    set states $chosen
+    if {![llength $states]} {
+        set count [llength $inputs]
+        for {set n 0} {$n < (1 << $count)} {incr n} {
+            set state {}
+            set k 0
+            foreach pin $inputs {
+                dict set state $pin [expr {($n >> ($count - 1 - $k)) & 1}]
+                incr k
+            }
+            lappend states $state
+        }
+    }
+    set n 0
+    foreach state $states {
+        if {[lsort [dict keys $state]] ne [lsort $inputs]} {
+            error "the static state {$state} does not set exactly the inputs $inputs"
+        }
         foreach pin $inputs {
-            set level [expr {($n >> ($count - 1 - $k)) & 1}]
-            dict set state $pin $level
+            set level [dict get $state $pin]
+            if {$level ni {0 1}} {
+                error "the static state {$state} sets $pin to '$level', not 0 or 1"
+            }
             lappend lines "alterparam level_[string tolower $pin] = [expr {$level ? $vdd : 0}]"
-            incr k
         }
         lappend lines "reset" "op" "let leak_$n = -i(vdd)" "print leak_$n"
-        lappend states $state
+        incr n
     }
     deck::write $folder $lines
     return $states

@@ -30,7 +30,9 @@ proc liberty::when {state} {
 # Give the text of one corner's library
 # Each cell in cells is a dict with area, function, output, sense, inputs,
 # slews, loads, capacitance (pin -> {rise fall}), arcs (pin -> tables) and
-# leakage (a list of {state watts}).
+# leakage (a list of {state watts}). A clock-gated cell adds gate (its
+# clock, enable and node names) and constraints (slews, then rise and fall,
+# each with setup and hold rows in ns).
 proc liberty::text {library corner cells} {
     dict with corner {}
     set lines [list "/* $library: written by char/char.tcl from ngspice runs on the netlists that signoff extract wrote */" \
@@ -79,6 +81,15 @@ proc liberty::text {library corner cells} {
                 "    index_2 ([liberty::row $loads]);" \
                 "  \}"
         }
+        if {[dict exists $entry constraints]} {
+            set grid [dict get $entry constraints slews]
+            lappend lines "  lu_table_template (${cell}_constraint) \{" \
+                "    variable_1 : related_pin_transition;" \
+                "    variable_2 : constrained_pin_transition;" \
+                "    index_1 ([liberty::row $grid]);" \
+                "    index_2 ([liberty::row $grid]);" \
+                "  \}"
+        }
     }
 
     dict for {cell entry} $cells {
@@ -97,7 +108,11 @@ proc liberty::cell {cell entry vdd} {
     }
     set lines [list "  cell ($cell) \{" \
         "    area : [format %.4f $area];" \
-        "    cell_leakage_power : [format %.6g [expr {$total / [llength $leakage] * 1e9}]];" \
+        "    cell_leakage_power : [format %.6g [expr {$total / [llength $leakage] * 1e9}]];"]
+    if {[info exists gate]} {
+        lappend lines "    clock_gating_integrated_cell : \"latch_posedge\";"
+    }
+    lappend lines \
         "    pg_pin (VDD) \{" \
         "      pg_type : primary_power;" \
         "      voltage_name : VDD;" \
@@ -105,7 +120,7 @@ proc liberty::cell {cell entry vdd} {
         "    pg_pin (VSS) \{" \
         "      pg_type : primary_ground;" \
         "      voltage_name : VSS;" \
-        "    \}"]
+        "    \}"
     foreach item $leakage {
         lassign $item state watts
         lappend lines "    leakage_power () \{" \
@@ -117,21 +132,36 @@ proc liberty::cell {cell entry vdd} {
     foreach pin $inputs {
         lassign [dict get $capacitance $pin] rise fall
         lappend lines "    pin ($pin) \{" \
-            "      direction : input;" \
+            "      direction : input;"
+        if {[info exists gate] && $pin eq [dict get $gate clock]} {
+            lappend lines "      clock : true;" "      clock_gate_clock_pin : true;"
+        }
+        if {[info exists gate] && $pin eq [dict get $gate enable]} {
+            lappend lines "      clock_gate_enable_pin : true;"
+        }
+        lappend lines \
             "      related_power_pin : VDD;" \
             "      related_ground_pin : VSS;" \
             "      capacitance : [format %.6g [expr {($rise + $fall) / 2.0}]];" \
             "      rise_capacitance : [format %.6g $rise];" \
-            "      fall_capacitance : [format %.6g $fall];" \
-            "    \}"
+            "      fall_capacitance : [format %.6g $fall];"
+        if {[info exists gate] && $pin eq [dict get $gate enable]} {
+            lappend lines {*}[liberty::constraints $cell [dict get $gate clock] $constraints]
+        }
+        lappend lines "    \}"
     }
     lappend lines "    pin ($output) \{" \
-        "      direction : output;" \
-        "      function : \"$function\";" \
+        "      direction : output;"
+    if {[info exists gate]} {
+        lappend lines "      clock_gate_out_pin : true;" "      state_function : \"$function\";"
+    } else {
+        lappend lines "      function : \"$function\";"
+    }
+    lappend lines \
         "      related_power_pin : VDD;" \
         "      related_ground_pin : VSS;" \
         "      max_capacitance : [format %.6g [lindex $loads end]];"
-    foreach pin $inputs {
+    foreach pin [dict keys $arcs] {
         set tables [dict get $arcs $pin]
         lappend lines "      timing () \{" \
             "        related_pin : \"$pin\";" \
@@ -148,6 +178,41 @@ proc liberty::cell {cell entry vdd} {
         }
         lappend lines "      \}"
     }
-    lappend lines "    \}" "  \}"
+    lappend lines "    \}"
+    if {[info exists gate]} {
+        lappend lines {*}[liberty::latch $gate]
+    }
+    lappend lines "  \}"
     return $lines
+}
+
+# Give the setup and hold groups of a clock-gated cell's enable pin
+# A rising GATE gives the rise_constraint tables and a falling one the
+# fall_constraint tables.
+proc liberty::constraints {cell clock constraints} {
+    set slews [dict get $constraints slews]
+    set lines {}
+    foreach {type kind} {setup_rising setup hold_rising hold} {
+        lappend lines "      timing () \{" \
+            "        related_pin : \"$clock\";" \
+            "        timing_type : $type;"
+        foreach edge {rise fall} {
+            lappend lines {*}[liberty::table ${edge}_constraint ${cell}_constraint $slews $slews \
+                [dict get $constraints $edge $kind] 8]
+        }
+        lappend lines "      \}"
+    }
+    return $lines
+}
+
+# Give the internal pin and statetable of a latch that is open while the clock is low
+proc liberty::latch {gate} {
+    dict with gate {}
+    return [list "    pin ($node) \{" \
+        "      direction : internal;" \
+        "      internal_node : \"$node\";" \
+        "    \}" \
+        "    statetable (\"$clock $enable\", \"$node\") \{" \
+        "      table : \"L L : - : L, L H : - : H, H - : - : N\";" \
+        "    \}"]
 }

@@ -302,10 +302,46 @@ proc reader::table {tree cell pin related kind} {
         error "$count $parent group related to $related on pin $pin of cell $cell in [dict get $tree file]"
     }
     set node [one_group $tree [dict get [lindex $matches 0] body] $kind "" "the $parent group of $cell $related -> $pin"]
+    grid $tree $node $where {input_net_transition input_transition_time} total_output_net_capacitance \
+        "the input transition and the load"
+}
+
+# Read one constraint table of a pin against its clock
+# type names the timing group (setup_rising, hold_rising) and kind the
+# table (rise_constraint for the pin rising, fall_constraint for it falling).
+proc reader::constraint {tree cell pin related type kind} {
+    if {$kind ni {rise_constraint fall_constraint}} {
+        error "unknown constraint table kind $kind"
+    }
+    set where "the $kind table of the $type of $pin against $related in $cell"
+    set matches {}
+    foreach node [groups [dict get [pin_group $tree $cell $pin] body] timing] {
+        set pins [regexp -all -inline {\S+} [simple $tree $node related_pin "a timing group of pin $pin of cell $cell"]]
+        set types {}
+        foreach child [dict get $node body] {
+            if {[dict get $child kind] eq "simple" && [dict get $child name] eq "timing_type"} {
+                lappend types [dict get $child value]
+            }
+        }
+        if {$related in $pins && $types eq [list $type]} {
+            lappend matches $node
+        }
+    }
+    if {[llength $matches] != 1} {
+        set count [expr {[llength $matches] ? "more than one" : "no"}]
+        error "$count $type group related to $related on pin $pin of cell $cell in [dict get $tree file]"
+    }
+    set node [one_group $tree [dict get [lindex $matches 0] body] $kind "" "the $type group of $pin in $cell"]
+    grid $tree $node $where related_pin_transition constrained_pin_transition \
+        "the related and the constrained pin's transitions"
+}
+
+# Read a table group's indices and values, checking its template's variables
+proc reader::grid {tree node where firsts second meaning} {
     set file [dict get $tree file]
     set line [dict get $node line]
 
-    # Check that the template puts the input transition on rows and the load on columns
+    # Check the template's variables
     if {[llength [dict get $node args]] != 1} {
         error "$file:$line: $where needs exactly one template"
     }
@@ -317,8 +353,8 @@ proc reader::table {tree cell pin related kind} {
     }
     set variable_1 [simple $tree [lindex $templates 0] variable_1 "template $template"]
     set variable_2 [simple $tree [lindex $templates 0] variable_2 "template $template"]
-    if {$variable_1 ni {input_net_transition input_transition_time} || $variable_2 ne "total_output_net_capacitance"} {
-        error "$file:$line: the template $template has variables $variable_1 and $variable_2, not the input transition and the load"
+    if {$variable_1 ni $firsts || $variable_2 ne $second} {
+        error "$file:$line: the template $template has variables $variable_1 and $variable_2, not $meaning"
     }
 
     # Read the indices, which must rise strictly
@@ -335,7 +371,7 @@ proc reader::table {tree cell pin related kind} {
         dict set table $index $items
     }
 
-    # Read a row for each input transition and a column for each load
+    # Read a row for each index_1 entry and a column for each index_2 entry
     set attribute [complex $tree $node values $where]
     set rows {}
     foreach row [dict get $attribute args] line [dict get $attribute lines] {

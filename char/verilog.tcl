@@ -110,6 +110,130 @@ proc verilog::module {tt ss ff cell {slew 0.06} {fanout 4} {design ""}} {
     return "[join $lines \n]\n"
 }
 
+# Write the text of a clock-gated cell's model
+# The latch is open while the clock is low. The delays, taken at the design
+# load in pF, and the setup and hold limits, taken at the slew on both pins,
+# are min:typ:max from the ff, tt and ss tables.
+proc verilog::gated {tt ss ff cell slew design} {
+    set corners [list tt $tt ss $ss ff $ff]
+    set style [reader::cell_attribute $tt $cell clock_gating_integrated_cell]
+    if {$style ne "latch_posedge"} {
+        error "$cell: clock_gating_integrated_cell is $style, and only latch_posedge has a model here"
+    }
+    if {![reader::finite $slew] || $slew <= 0 || ![reader::finite $design] || $design <= 0} {
+        error "$cell: the slew ($slew) and the design load ($design) must be positive numbers"
+    }
+
+    # Sort the pins
+    set ports {}
+    set inputs {}
+    set outputs {}
+    set nodes {}
+    foreach pin [reader::pins $tt $cell] {
+        set direction [reader::attribute $tt $cell $pin direction]
+        switch -- $direction {
+            input {
+                lappend inputs $pin
+                lappend ports $pin
+            }
+            output {
+                lappend outputs $pin
+                lappend ports $pin
+            }
+            internal {
+                lappend nodes $pin
+            }
+            default {
+                error "$cell: pin $pin has direction $direction, which has no Verilog model here"
+            }
+        }
+    }
+    set clock [verilog::role $tt $cell $inputs clock_gate_clock_pin]
+    set enable [verilog::role $tt $cell $inputs clock_gate_enable_pin]
+    set output [verilog::role $tt $cell $outputs clock_gate_out_pin]
+    if {[llength $inputs] != 2 || [llength $outputs] != 1 || [llength $nodes] != 1} {
+        error "$cell: a clock-gated cell needs two inputs, one output and one internal pin, not [join $inputs {, }], [join $outputs {, }] and [join $nodes {, }]"
+    }
+    set node [lindex $nodes 0]
+
+    # Check that the statetable is a latch open while the clock is low
+    set tables [reader::groups [dict get [reader::cell_group $tt $cell] body] statetable]
+    if {[llength $tables] != 1} {
+        error "$cell: a clock-gated cell needs exactly one statetable"
+    }
+    set table [lindex $tables 0]
+    set rows [string map {" " ""} [reader::simple $tt $table table "the statetable of $cell"]]
+    if {[dict get $table args] ne [list "$clock $enable" $node] || $rows ne "LL:-:L,LH:-:H,H-:-:N"} {
+        error "$cell: the statetable is not a latch of $enable into $node that is open while $clock is low"
+    }
+    set function [reader::attribute $tt $cell $output state_function]
+    if {[catch {expression $function [list $clock $enable $node]} converted]} {
+        error "$cell: the state function \"$function\" of pin $output: $converted"
+    }
+
+    # Look up the delays and limits
+    set delays [lmap kind {cell_rise cell_fall} edge {rise fall} {
+        verilog::triple $corners $cell $output $clock $kind $edge $slew $design
+    }]
+    set checks {}
+    foreach edge {rise fall} event {posedge negedge} {
+        set limits [lmap type {setup_rising hold_rising} {
+            verilog::limit $corners $cell $enable $clock $type ${edge}_constraint $slew
+        }]
+        lappend checks "    \$setuphold(posedge $clock, $event $enable, [join $limits {, }]);"
+    }
+
+    # Assemble the module
+    set sources [lmap {corner tree} $corners {shown [dict get $tree file]}]
+    set lines [list \
+        "// $cell: written by char/verilog.tcl from [lindex $sources 0], [lindex $sources 1] and [lindex $sources 2]" \
+        "`timescale 1ns / 1ps" \
+        "module $cell ([join $ports {, }]);"]
+    foreach pin $ports {
+        lappend lines "  [expr {$pin in $inputs ? "input" : "output"}] $pin;"
+    }
+    lappend lines \
+        "  reg $node;" \
+        "  always @($clock or $enable)" \
+        "    if (!$clock)" \
+        "      $node = $enable;" \
+        "  assign $output = $converted;" \
+        "  specify" \
+        "    ($clock => $output) = ([join $delays {, }]);" \
+        {*}$checks \
+        "  endspecify" \
+        "endmodule"
+    return "[join $lines \n]\n"
+}
+
+# Find the one pin of a list that has a true clock-gating attribute
+proc verilog::role {tree cell pins attribute} {
+    set found {}
+    foreach pin $pins {
+        if {![catch {reader::attribute $tree $cell $pin $attribute} value] && $value eq "true"} {
+            lappend found $pin
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$cell: [llength $found] pins have $attribute true, a clock-gated cell needs one"
+    }
+    return [lindex $found 0]
+}
+
+# Give one setup or hold limit's min:typ:max from the ff, tt and ss tables
+proc verilog::limit {corners cell pin related type kind slew} {
+    set values {}
+    foreach corner {ff tt ss} {
+        set table [reader::constraint [dict get $corners $corner] $cell $pin $related $type $kind]
+        if {[catch {reader::lookup $table $slew $slew} limit]} {
+            error "$cell: the $type $kind of $pin at $corner: $limit"
+        }
+        set entries [concat {*}[dict get $table values]]
+        lappend values [number $limit [list [tcl::mathfunc::min {*}$entries] [tcl::mathfunc::max {*}$entries]]]
+    }
+    return [join $values :]
+}
+
 # Give one edge's min:typ:max delay from the ff, tt and ss tables
 proc verilog::triple {corners cell pin related kind edge slew load} {
     set values {}
@@ -277,7 +401,9 @@ proc verilog::write_all {libdir outdir} {
     # Make every text before writing any, so a failure leaves no partial set
     set texts {}
     foreach cell [reader::cells $tt] {
-        if {[dict exists $::sizes::drivers $cell] || ([info exists ::sizes::skewed] && [dict exists $::sizes::skewed $cell])} {
+        if {![catch {reader::cell_attribute $tt $cell clock_gating_integrated_cell}]} {
+            dict set texts $cell [gated $tt $ss $ff $cell 0.06 [expr {$::sizes::load_fF / 1000.0}]]
+        } elseif {[dict exists $::sizes::drivers $cell] || ([info exists ::sizes::skewed] && [dict exists $::sizes::skewed $cell])} {
             dict set texts $cell [module $tt $ss $ff $cell 0.06 4 [expr {$::sizes::load_fF / 1000.0}]]
         } else {
             dict set texts $cell [module $tt $ss $ff $cell]

@@ -83,6 +83,7 @@ test follows-bad-sense {a non_unate sense fails} -body {
 
 # Pick a static state
 set nand2_leakage {{{A 0 B 0} 1e-9} {{A 0 B 1} 2e-9} {{A 1 B 0} 3e-9} {{A 1 B 1} 4e-9}}
+set inverter_leakage_plain {{{A 0} 1.5e-9} {{A 1} 3e-9}}
 
 test static-first {the first state of four, its pins in the other order} -body {
     char::static $nand2_leakage {B 0 A 0}
@@ -104,6 +105,32 @@ test static-missing {a state that has no figure fails} -body {
 test static-extra-pin {a state with a pin that the figures lack fails} -body {
     char::static $nand2_leakage {A 1 B 1 C 0}
 } -returnCodes error -result {no leakage figure for the state A 1 B 1 C 0}
+
+# Give the clock-gated cell's entry
+test cells-gated-inputs {the clock-gated cell lists both inputs and times GCLK from CLK alone} -body {
+    set entry [cells::get spine_gated_chain4]
+    list [dict get $entry inputs] [dict keys [dict get $entry arcs]] [dict get $entry states]
+} -result {{CLK GATE} CLK {{CLK 0 GATE 0} {CLK 0 GATE 1}}}
+
+test cells-nand2-inputs {a NAND2's inputs still follow its arcs} -body {
+    dict get [cells::get spine_nand2_unit] inputs
+} -result {A B}
+
+# Stand in for the clock-high states
+set gated_leakage {{{CLK 0 GATE 0} 1e-9} {{CLK 0 GATE 1} 2e-9}}
+
+test held-both-levels {each clock-high state takes the figure of its GATE level, its pins in either order} -body {
+    set held [char::held $gated_leakage CLK]
+    list [char::static $held {CLK 1 GATE 1}] [char::static $held {GATE 0 CLK 1}] [llength $held]
+} -result {2e-9 1e-9 4}
+
+test held-measured-first {a measured clock-high figure is found before the stand-in} -body {
+    char::static [char::held [concat {{{CLK 1 GATE 1} 5e-9}} $gated_leakage] CLK] {CLK 1 GATE 1}
+} -result 5e-9
+
+test held-no-clock {figures without the clock pin gain nothing} -body {
+    char::held $inverter_leakage_plain CLK
+} -result {{{A 0} 1.5e-9} {{A 1} 3e-9}}
 
 # Take leakage out of the energy
 # Rising output: 1e-14 J and 2e-14 J less 1.5 nW over 1 ns, 1.5e-18 J.
@@ -324,6 +351,16 @@ test script-four-cells {the Makefile's four cells are accepted} -setup {
     cd $start
     removeDirectory char_run
 } -result [list 1 [missing_netlist [file join [temporaryDirectory] char_run] spine_inv_unit]]
+
+test script-gated {the clock-gated cell is accepted and stops at its missing netlist} -setup {
+    set start [pwd]
+    set folder [char_scratch]
+} -body {
+    run_char $limits extracted lef lib spine_gated_chain4
+} -cleanup {
+    cd $start
+    removeDirectory char_run
+} -result [list 1 [missing_netlist [file join [temporaryDirectory] char_run] spine_gated_chain4]]
 
 test script-no-cell {a run with no cell gives the usage line} -setup {
     set start [pwd]

@@ -256,6 +256,34 @@ test leakage-prints {each state sets its levels and prints leak_N in order} -set
     {alterparam level_a = 1.8} {alterparam level_b = 0} reset op {let leak_2 = -i(vdd)} {print leak_2} \
     {alterparam level_a = 1.8} {alterparam level_b = 1.8} reset op {let leak_3 = -i(vdd)} {print leak_3}]
 
+test leakage-chosen {chosen states are written in their own order, each pin set in input order} -setup {
+    set folder [makeDirectory deck_leakage]
+} -body {
+    set states [deck::leakage $folder cell tt 1.8 {CLK GATE GCLK VDD VSS} {CLK GATE} header.spice netlist.spice \
+        {{GATE 1 CLK 0} {CLK 0 GATE 0}}]
+    list $states [lrange [control_lines [file join $folder deck.spice]] 1 end]
+} -cleanup {
+    removeDirectory deck_leakage
+} -result [list {{GATE 1 CLK 0} {CLK 0 GATE 0}} [list \
+    {alterparam level_clk = 0} {alterparam level_gate = 1.8} reset op {let leak_0 = -i(vdd)} {print leak_0} \
+    {alterparam level_clk = 0} {alterparam level_gate = 0} reset op {let leak_1 = -i(vdd)} {print leak_1}]]
+
+test leakage-chosen-missing-pin {a chosen state that leaves an input unset fails} -setup {
+    set folder [makeDirectory deck_leakage]
+} -body {
+    deck::leakage $folder cell tt 1.8 {CLK GATE GCLK VDD VSS} {CLK GATE} header.spice netlist.spice {{CLK 0}}
+} -cleanup {
+    removeDirectory deck_leakage
+} -returnCodes error -result {the static state {CLK 0} does not set exactly the inputs CLK GATE}
+
+test leakage-chosen-level {a chosen level of 2 fails} -setup {
+    set folder [makeDirectory deck_leakage]
+} -body {
+    deck::leakage $folder cell tt 1.8 {CLK GATE GCLK VDD VSS} {CLK GATE} header.spice netlist.spice {{CLK 0 GATE 2}}
+} -cleanup {
+    removeDirectory deck_leakage
+} -returnCodes error -result {the static state {CLK 0 GATE 2} sets GATE to '2', not 0 or 1}
+
 # Run the decks on a stand-in cell
 set standin [file join $cases char_standin.spice]
 set standin_header [file join $cases char_standin_header.spice]

@@ -9,6 +9,7 @@ set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 set script [file join [file dirname $here] char verilog.tcl]
 source $script
+source [file join [file dirname $here] layout sizes.tcl]
 
 
 proc read_case {name} {
@@ -189,5 +190,136 @@ test script-missing-corner {a missing ff file exits 1 with a message} -setup {
 } -cleanup {
     removeDirectory verilog_libs
 } -result {1 {} 1 0}
+
+# Write a clock-gated cell's model
+proc gated_module {{tt char_gated_tt.lib}} {
+    verilog::gated [read_case $tt] [read_case char_gated_ss.lib] [read_case char_gated_ff.lib] spine_gated_chain4 0.06 0.5
+}
+
+# Give a case lib's text with some words replaced, read as a tree
+proc changed_case {name map} {
+    set channel [open [file join $::cases $name]]
+    set text [read $channel]
+    close $channel
+    reader::parse $name [string map $map $text]
+}
+
+test gated-body {the latch, the AND gate and the ports in Liberty order} -body {
+    set lines [split [gated_module] \n]
+    lrange $lines [lsearch -glob $lines module*] [lsearch -glob $lines {  assign*}]
+} -result {{module spine_gated_chain4 (CLK, GATE, GCLK);} {  input CLK;} {  input GATE;} {  output GCLK;} {  reg M0;} {  always @(CLK or GATE)} {    if (!CLK)} {      M0 = GATE;} {  assign GCLK = CLK & M0;}}
+
+# Compare each min:typ:max with its own lookup in the ff, tt and ss tables
+proc triples_wrong {text load} {
+    set wrong {}
+    regexp -line {^    \(CLK => GCLK\) = \((\S+), (\S+)\);$} $text -> rise fall
+    foreach kind {cell_rise cell_fall} triple [list $rise $fall] {
+        foreach corner {ff tt ss} value [split $triple :] {
+            set want [reader::lookup [reader::table [read_case char_gated_$corner.lib] spine_gated_chain4 GCLK CLK $kind] 0.06 $load]
+            if {abs($value - $want) > 5e-4 * $want} {
+                lappend wrong $kind $corner $value $want
+            }
+        }
+    }
+    foreach {event type kind} {posedge setup_rising rise_constraint posedge hold_rising rise_constraint
+                                negedge setup_rising fall_constraint negedge hold_rising fall_constraint} {
+        regexp -line "^    \\\$setuphold\\(posedge CLK, $event GATE, (\\S+), (\\S+)\\);\$" $text -> setup hold
+        set triple [expr {$type eq "setup_rising" ? $setup : $hold}]
+        foreach corner {ff tt ss} value [split $triple :] {
+            set want [reader::lookup [reader::constraint [read_case char_gated_$corner.lib] spine_gated_chain4 GATE CLK $type $kind] 0.06 0.06]
+            if {abs($value - $want) > 5e-4 * abs($want) + 1e-9} {
+                lappend wrong $kind $type $corner $value $want
+            }
+        }
+    }
+    return $wrong
+}
+
+test gated-triples {the delays at the design load and the limits at 60 ps on both pins, ff:tt:ss} -body {
+    triples_wrong [gated_module] 0.5
+} -result {}
+
+test gated-signed {a rising GATE's setup is negative at every corner and its hold positive} -body {
+    regexp -line {^    \$setuphold\(posedge CLK, posedge GATE, (\S+), (\S+)\);$} [gated_module] -> setup hold
+    list [lmap value [split $setup :] {expr {$value < 0}}] [lmap value [split $hold :] {expr {$value > 0}}]
+} -result {{1 1 1} {1 1 1}}
+
+test gated-specify-lines {one path and a setuphold for each GATE edge} -body {
+    set lines [split [gated_module] \n]
+    lmap line [lrange $lines [lsearch -exact $lines {  specify}]+1 [lsearch -exact $lines {  endspecify}]-1] {
+        regsub -all {[-0-9.]+(:[-0-9.]+)+} $line N
+    }
+} -result {{    (CLK => GCLK) = (N, N);} {    $setuphold(posedge CLK, posedge GATE, N, N);} {    $setuphold(posedge CLK, negedge GATE, N, N);}}
+
+test gated-design-outside {a design load past the tables' last load fails} -body {
+    verilog::gated [read_case char_gated_tt.lib] [read_case char_gated_ss.lib] [read_case char_gated_ff.lib] spine_gated_chain4 0.06 1.2
+} -returnCodes error -match glob -result {spine_gated_chain4: the rise delay of CLK -> GCLK at ff: the load 1.2 lies outside *}
+
+test gated-slew-outside {a slew past the constraint tables' last slew fails} -body {
+    set ff [changed_case char_gated_ff.lib {{"0.01, 0.12, 0.5"} {"0.01, 0.03, 0.05"}}]
+    verilog::gated [read_case char_gated_tt.lib] [read_case char_gated_ss.lib] $ff spine_gated_chain4 0.06 0.5
+} -returnCodes error -result {spine_gated_chain4: the setup_rising rise_constraint of GATE at ff: the input transition 0.06 lies outside the table's range 0.01 to 0.05}
+
+test gated-negedge-style {a latch that gates on the falling clock fails} -body {
+    set tt [changed_case char_gated_tt.lib {latch_posedge latch_negedge}]
+    verilog::gated $tt [read_case char_gated_ss.lib] [read_case char_gated_ff.lib] spine_gated_chain4 0.06 0.5
+} -returnCodes error -result {spine_gated_chain4: clock_gating_integrated_cell is latch_negedge, and only latch_posedge has a model here}
+
+test gated-open-high {a statetable open while CLK is high fails} -body {
+    set tt [changed_case char_gated_tt.lib {{"L L : - : L, L H : - : H, H - : - : N"} {"H L : - : L, H H : - : H, L - : - : N"}}]
+    verilog::gated $tt [read_case char_gated_ss.lib] [read_case char_gated_ff.lib] spine_gated_chain4 0.06 0.5
+} -returnCodes error -result {spine_gated_chain4: the statetable is not a latch of GATE into M0 that is open while CLK is low}
+
+test gated-no-enable {a cell without an enable pin fails} -body {
+    set tt [changed_case char_gated_tt.lib {{clock_gate_enable_pin : true;} {}}]
+    verilog::gated $tt [read_case char_gated_ss.lib] [read_case char_gated_ff.lib] spine_gated_chain4 0.06 0.5
+} -returnCodes error -result {spine_gated_chain4: 0 pins have clock_gate_enable_pin true, a clock-gated cell needs one}
+
+test gated-no-hold {a library without the hold group fails} -body {
+    set ss [changed_case char_gated_ss.lib {hold_rising setup_falling}]
+    verilog::gated [read_case char_gated_tt.lib] $ss [read_case char_gated_ff.lib] spine_gated_chain4 0.06 0.5
+} -returnCodes error -result {no hold_rising group related to CLK on pin GATE of cell spine_gated_chain4 in char_gated_ss.lib}
+
+test gated-simulates {iverilog runs the model: GCLK follows CLK only while the latch holds 1} -setup {
+    set folder [makeDirectory verilog_gated]
+} -body {
+    set path [file join $folder spine_gated_chain4.v]
+    set channel [open $path w]
+    puts -nonewline $channel [gated_module]
+    puts $channel [join {
+        "module bench;"
+        "  reg CLK = 1, GATE = 0;"
+        "  wire GCLK;"
+        "  spine_gated_chain4 dut (CLK, GATE, GCLK);"
+        "  initial begin"
+        "    #10 CLK = 0; #10 $write(\"%b\", GCLK);"
+        "    GATE = 1; #10 $write(\"%b\", GCLK);"
+        "    CLK = 1; #10 $write(\"%b\", GCLK);"
+        "    GATE = 0; #10 $write(\"%b\", GCLK);"
+        "    CLK = 0; #10 $write(\"%b\", GCLK);"
+        "    CLK = 1; #10 $display(\"%b\", GCLK);"
+        "  end"
+        "endmodule"} \n]
+    close $channel
+    exec iverilog -g2012 -o [file join $folder bench.vvp] $path 2>@1
+    string trim [exec vvp -n [file join $folder bench.vvp]]
+} -cleanup {
+    removeDirectory verilog_gated
+} -result 001100
+
+test script-gated {the command line writes the clock-gated model at the design load} -setup {
+    set libdir [lib_folder {tt char_gated_tt.lib ss char_gated_ss.lib ff char_gated_ff.lib}]
+    set outdir [file join [temporaryDirectory] verilog_out]
+} -body {
+    lassign [run_verilog $libdir $outdir] code output message
+    set channel [open [file join $outdir spine_gated_chain4.v]]
+    set text [read $channel]
+    close $channel
+    list $code [regexp -all -line {^verilog: spine_gated_chain4, 1 arc, written to } $output] $message \
+        [triples_wrong $text [expr {$::sizes::load_fF / 1000.0}]]
+} -cleanup {
+    removeDirectory verilog_libs
+    removeDirectory verilog_out
+} -result {0 1 {} {}}
 
 cleanupTests

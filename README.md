@@ -175,6 +175,27 @@ The input transitions run from 10 ps to 500 ps. The load axis of each template r
 
 Run `make lib views` to build the views into build/, and `make update` to copy them over the committed ones after a change to a cell.
 
+### Clock-gated driver
+
+spine_gated_chain4 is characterised as a clock-gating integrated cell (`latch_posedge`), with GCLK = CLK & M0, where M0 is the latch that is open while CLK is low. Its CLK to GCLK arc is taken as a driver's with GATE held high. Leakage is taken with CLK low only, at both levels of GATE, because with CLK high the latch can hold either level. GATE's capacitance is the charge over swing with CLK held low, so that the latch is open.
+
+Setup and hold come from a search that runs in one ngspice session for each corner and GATE edge. Each point of a 3 x 3 grid of slews (CLK's on rows, GATE's on columns, 10, 120 and 500 ps) is searched with straight ramps and a 20 fF load. A trial starts with CLK low and GATE at its old level, then moves GATE and raises CLK, which stays high to the end of a 2 ns window. The gap is the time of GATE's 50 % crossing less that of CLK. A trial is judged by the rule of signoff's arcs check:
+
+| outcome | GCLK at the end of the window | largest excursion |
+|---|---|---|
+| stores the new value | within 30 % of the swing from the new level's rail | below half the swing where the new level is 0 |
+| keeps the old value | within 30 % of the swing from the old level's rail | below half the swing where the old level is 0 |
+
+The setup is minus the latest gap that stores the new value, and the hold is the earliest gap that keeps the old one. A rising GATE gives the rise_constraint tables and a falling one the fall_constraint tables, signed and in ns. The first point starts from a bracket of -200 to 200 ps. Every later point starts from a 20 ps bracket about the boundary that its neighbours predict, which moves out by 20, 40, 80, 160 and 320 ps while it holds no boundary, and the search stops when both boundaries are bracketed to 0.3 ps. A point that has no boundary after the last widening, or none within 80 trials, fails the run. Every trial is printed to the session's deck.out (build/char/CORNER/spine_gated_chain4.GATE_EDGE) as its gap in ps, GCLK's final level and peak in V, and the verdict, and the characteriser checks each verdict and boundary against those lines.
+
+The Verilog model holds the latch and the AND gate. Its (CLK => GCLK) delays are min:typ:max at the design load, and it has a `$setuphold` against posedge CLK for each GATE edge, min:typ:max from the ff, tt and ss tables at 60 ps on both pins.
+
+Until the cell's layout exists, you can characterise its schematic by giving char/char.tcl a folder that holds a copy of schematic/spine_gated_chain4.spice as its extracted netlist, with a LEF of its size:
+
+    mkdir -p build/standin
+    cp schematic/spine_gated_chain4.spice build/standin/
+    tclsh char/char.tcl signoff/spine.limits.toml build/standin build/lef build/lib-gated spine_gated_chain4
+
 ## Requirements
 
 The project needs the installed command `signoff`, which extracts the cells, runs the benches and judges the result. It in turn needs:
