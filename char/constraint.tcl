@@ -47,13 +47,13 @@ proc constraint::levels {edge} {
 }
 
 # Judge one output level as signoff's arcs check does
-# GCLK must end within 30 % of the swing from its rail, and where it should
-# stand still at 0 it may never reach half the swing.
+# GCLK must end less than 30 % of the swing from its rail, and where it
+# should stand still at 0 it must stay below half the swing.
 proc constraint::holds {level final peak vdd} {
     if {$level} {
-        return [expr {$final >= 0.7 * $vdd}]
+        return [expr {$final > 0.7 * $vdd}]
     }
-    return [expr {$final <= 0.3 * $vdd && $peak < 0.5 * $vdd}]
+    return [expr {$final < 0.3 * $vdd && $peak < 0.5 * $vdd}]
 }
 
 # Name the outcome of one trial
@@ -93,6 +93,8 @@ proc constraint::ramp {slew} {
 }
 
 # Give the circuit lines of a search deck
+# The operating point at time 0 has CLK low, so the open latch starts
+# settled at GATE's old level.
 proc constraint::circuit {title header netlist cell ports pins edge load} {
     set levels [constraint::levels $edge]
     set old [expr {[dict get $levels new] ? 0 : "{vdd}"}]
@@ -158,9 +160,9 @@ proc constraint::trial {edge vdd step pins settings} {
     foreach name {new old} {
         lappend lines "let ${name}_held = 0"
         if {[dict get $levels $name]} {
-            lappend lines "if final ge $high" "  let ${name}_held = 1" "end"
+            lappend lines "if final gt $high" "  let ${name}_held = 1" "end"
         } else {
-            lappend lines "if final le $low" "  if peak lt $middle" "    let ${name}_held = 1" "  end" "end"
+            lappend lines "if final lt $low" "  if peak lt $middle" "    let ${name}_held = 1" "  end" "end"
         }
     }
     lappend lines \

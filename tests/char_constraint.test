@@ -43,20 +43,20 @@ set ports {CLK GATE GCLK VDD VSS}
 puts "char constraint: reading cases in $cases"
 
 # Judge one level by signoff's rule at 1.8 V
-test holds-high-at-limit {a high level ending at 70 % of the swing holds} -body {
-    constraint::holds 1 1.26 1.8 1.8
+test holds-high-inside {a high level ending just over 70 % of the swing holds} -body {
+    constraint::holds 1 1.2601 1.8 1.8
 } -result 1
 
-test holds-high-short {a high level ending just under 70 % does not} -body {
-    constraint::holds 1 1.2599 1.8 1.8
+test holds-high-at-limit {a high level ending at exactly 70 % does not} -body {
+    constraint::holds 1 1.26 1.8 1.8
 } -result 0
 
-test holds-low-at-limit {a low level ending at 30 % of the swing holds} -body {
-    constraint::holds 0 0.54 0.6 1.8
+test holds-low-inside {a low level ending just under 30 % of the swing holds} -body {
+    constraint::holds 0 0.5399 0.6 1.8
 } -result 1
 
-test holds-low-past {a low level ending just over 30 % does not} -body {
-    constraint::holds 0 0.5401 0.6 1.8
+test holds-low-at-limit {a low level ending at exactly 30 % does not} -body {
+    constraint::holds 0 0.54 0.6 1.8
 } -result 0
 
 test holds-peak-short {a low level whose peak stays just under half the swing holds} -body {
