@@ -62,14 +62,15 @@ namespace eval cells {
 }
 
 # Add the clock-gated driver
-# Its settling time is about 1.3 times the 0.75 ns that GCLK took at ss to
-# come within 2 % of its rail at 1.1 pF. Leakage is taken with CLK low only,
-# because with CLK high the latch can hold either level.
+# Its settling time is about 1.3 times the 1.04 ns that GCLK took on the
+# extracted netlist at ss to come within 2 % of its rail at 1.1 pF. Leakage
+# is taken with CLK low only, because with CLK high the latch can hold
+# either level.
 namespace eval cells {
     dict set table spine_gated_chain4 [dict create \
         function "CLK&M0" output GCLK sense positive_unate \
         arcs {CLK {GATE 1}} inputs {CLK GATE} \
-        loads {0.02 0.1 0.25 0.5 0.8 1.1} design 2 settle 1.0 step 0.005 \
+        loads {0.02 0.1 0.25 0.5 0.8 1.1} design 2 settle 1.4 step 0.005 \
         states {{CLK 0 GATE 0} {CLK 0 GATE 1}} \
         gate {clock CLK enable GATE node M0 slews {0.01 0.12 0.5}}]
 }

@@ -11,7 +11,7 @@ namespace eval constraint {
     variable most 80
 
     # trial timing in ps, the window running from CLK's crossing
-    variable window 2000
+    variable window 1000
     variable lead 50
 
     # share of the swing between the slew thresholds

@@ -96,7 +96,7 @@ test order-one {one point has no seed} -body {
 # Take search settings
 test settings-override {an override replaces one setting and keeps the rest} -body {
     constraint::settings {widenings 2}
-} -result {resolution 0.3 half 10 wide 200 widenings 2 most 80 window 2000 lead 50}
+} -result {resolution 0.3 half 10 wide 200 widenings 2 most 80 window 1000 lead 50}
 
 test settings-unknown {an unknown setting fails} -body {
     constraint::settings {nokit 1}
