@@ -286,6 +286,37 @@ proc results::gated {run libraries lefs} {
             "     - [format %.1f [expr {[dict get $pair rise total] * 1e3}]]" \
             "     - [format %.1f [expr {[dict get $pair fall total] * 1e3}]]" "     -" "     -"
     }
+
+    # Setup and hold beside dlclkp_4's
+    lappend lines "" "The setup and hold of GATE against the rising edge of CLK are read from the same Liberty\
+        files at two points that both grids hold, with CLK and GATE both at 10 ps and both at 500 ps.\
+        A negative setup lets GATE arrive after CLK rises, and a negative hold lets it change before.\
+        The characteriser found each by a pass and fail search of GATE's edge against CLK's on the\
+        extracted netlist at a light load, and signoff's arcs check simulated one point of each table\
+        again in the run named above."
+    lappend lines "" ".. list-table:: Setup and hold of GATE (ps)" "   :header-rows: 1" ""
+    lappend lines "   * - corner" "     - constraint" "     - GATE edge" \
+        "     - spine_gated_chain4, 10 ps" "     - $kit_gate, 10 ps" \
+        "     - spine_gated_chain4, 500 ps" "     - $kit_gate, 500 ps"
+    foreach corner $corners {
+        set tree [reader::read [file join $libraries spine_$corner.lib]]
+        set kit_tree [kitcheck::liberty [kitcheck::library_path $corner] $kit_gate]
+        foreach type {setup_rising hold_rising} {
+            foreach edge {rise fall} {
+                set values {}
+                foreach slew {0.01 0.5} {
+                    dict for {cell sized} $gated {
+                        lappend values [reader::lookup [reader::constraint $tree $cell GATE CLK $type ${edge}_constraint] $slew $slew]
+                    }
+                    lappend values [reader::lookup [reader::constraint $kit_tree $kit_gate GATE CLK $type ${edge}_constraint] $slew $slew]
+                }
+                lappend lines "   * - $corner" "     - [lindex [split $type _] 0]" "     - $edge"
+                foreach value $values {
+                    lappend lines "     - [format %.1f [expr {$value * 1e3}]]"
+                }
+            }
+        }
+    }
     return $lines
 }
 
@@ -1404,6 +1435,7 @@ proc results::write {run gatefeed_run base target} {
     set gathered [results::gather $run build/extracted]
     lappend lines {*}[results::column $run build/extracted $gathered]
     lappend lines {*}[results::skew_cost $run build/extracted $gathered]
+    lappend lines {*}[results::gated $run lib lef]
     lappend lines {*}[results::reference $run $results::kitcheck_table]
     lappend lines {*}[results::gatefeed $gatefeed_run $base]
 

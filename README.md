@@ -19,6 +19,7 @@ Every cell is built from full-custom slices of 2.72 um pitch, one sky130_fd_sc_h
 | spine_chain4 | rival driver, four tapered inverters (output X) | 3, 9, 26, 73 | 25.24 um wide, three slices |
 | spine_inv_large | reference driver, one inverter of chain2's last stage (output Y) | 26 | 6.32 um wide, three slices |
 | spine_skew4 | skewed driver, four inverters with their own nfet and pfet finger counts (output X), the chosen driver | nfet/pfet 3/3, 10/7, 21/25, 84/50 | 27.00 um wide, three slices |
+| spine_gated_chain4 | clock-gated driver (CLK, GATE, output GCLK): a latch, a NAND2 template and three inverters | NAND2, then 4, 15, 56 | 21.86 um wide, three slices |
 | spine_tile_inv1 .. spine_tile_chain4, spine_tile_skew4 | a driver and the column placed side by side as drawn, with ports A, VDD and VSS | | the driver's width plus 3.08 um, by 174.56 um |
 
 In the two-input templates the series devices take four fingers in one diffusion and the parallel devices one finger each in the other. A is fed by a poly contact at stripe 1 and B at stripe 4 of the slice, each under its own met2 stripe, and Y is the met2 stripe at the right edge.
@@ -95,6 +96,25 @@ The 8-pair slice's capacitance a pair (c_unit_fF) is split by gate area, a third
 The optimum is flat. On the run that wrote layout/sizes.tcl, clkbuf_16's falling arrival 1 ps earlier moves the grid's winner to 1.1, 0.7, 1.2 and 0.6 (85/51 fingers in stage 4), whose predicted ratio is then 0.7569 against 0.7564. The chosen factors are therefore committed in layout/sizes.tcl with the ratio that they were predicted to reach (0.7564 in the run that wrote the file, 360.6 and 283.9 ps on the rising and falling spine, a duty of 23.8 % against clkbuf_16's 24.3 %). `make sizes` keeps the committed factors and writes the finger counts from them, and `make sizes SEARCH=--search` searches the grid again. checks/sizes.tcl recomputes the counts from the committed factors like any rival's, searches the grid in make check's own run, and accepts the factors while their predicted ratio lies within 0.5 % of the grid's best and their duty within the limit. It prints the margin.
 
 checks/pathcheck.tcl predicts spine_skew4's arrival at row 63 on each spine edge the same way, with row 63's receiver as one more balanced stage, and requires each edge's ramp-driven arrival at tt to lie within 0.85 to 1.15 of its prediction. Both planted faults apply to spine_skew4, the removed contact in stage 4's nfet diffusion and the cut via from stage 1's output strap, and its tile is spine_tile_skew4.
+
+## Clock-gated driver
+
+A team that gates a column's clock today places sky130_fd_sc_hd__dlclkp_4 ahead of clkbuf_16. spine_gated_chain4 folds that clock gate into the spine driver.
+
+| port | direction | function |
+|---|---|---|
+| CLK | input | the clock from the tree |
+| GATE | input | the enable, captured while CLK is low |
+| GCLK | output | CLK while the captured enable is high, else low; drives the spine |
+| VDD, VSS | supply | |
+
+A latch that is transparent while CLK is low holds GATE, so GATE may change in either phase of the clock without cutting or adding a pulse. Its output E drives input B of a NAND2 stage whose input A is CLK, and three inverters follow, so GCLK = CLK & E. CLK drives one unit inverter (CLKB), which drives a second (CLKD), and the latch's pass gate and keeper are clocked by CLKB and CLKD alone. CLK therefore carries the NAND2's A pins and one unit inverter, and checks/cincheck.tcl holds its capacitance at tt, each edge and their mean, within clkbuf_16's cin_kit_fF like every rival's input.
+
+Stage 1 is one NAND2 template. study/sizing.tcl sizes stages 2 to 4 by the path method with G = g_nand2 and H the column's load over the NAND2's A-pin capacitance, both from the fanout bench at tt, and writes them into layout/sizes.tcl as `sizes::gated`, from which study/schematic.tcl writes the schematic. On the run that wrote the file, F is 184.0 and the stage effort 3.683, which give 4, 15 and 56 pairs. checks/sizes.tcl recomputes them in make check like the rivals'.
+
+The driver is three slices tall. The NAND2 sits in the bottom slice with CLK's met2 stripe at its left edge, the two clock inverters sit above it in the middle slice and the latch in the top slice, with GATE's stripe at its left edge. CLK reaches the first clock inverter, and CLKB both pass gates, through their poly gates across the rails, so CLK's met2 is one short stripe. Stages 2 to 4 span all three slices, and GCLK is the output stripe at the right edge. Both planted faults apply, the removed contact in stage 4 and the cut via from the NAND2's output strap.
+
+The Liberty model carries the CLK to GCLK arc with GATE high, the capacitance of both inputs, the clock-gating attributes (clock_gating_integrated_cell latch_posedge) with a statetable for the latch, and the setup and hold of GATE against the rising edge of CLK. char/constraint.tcl finds each constraint by a pass and fail search of GATE's edge against CLK's on the extracted netlist at the light load of 20 fF. A trial passes when GCLK ends within 30 % of the swing from the right rail and, where it should stand still, never reaches half the swing, which is the rule of signoff's arcs check. One search for each GATE edge and point gives both the setup (the latest GATE edge that is still stored) and the hold (the earliest that is ignored). The tables are 3 CLK slews by 3 GATE slews (10, 120 and 500 ps), each search starting from the boundary of the neighbouring points and stopping at 0.3 ps, and the values are signed. The Verilog model is the latch and the AND gate, with the delays and a $setuphold from the Liberty files.
 
 ## Tiles
 
