@@ -8,20 +8,7 @@ namespace eval sizes_check {}
 # rule is listed, so that its size is seen to be one of two.
 proc sizes_check::run {run path} {
     set rows [sizing::compare [sizing::read $path] [sizing::drivers [sizing::inputs $run]]]
-    set failed 0
-    foreach row $rows {
-        dict with row {
-            set text [format "%s stage %d: real %.4f pairs, committed %d, recomputed %d" $driver $stage $real $committed $recomputed]
-            switch -- $verdict {
-                same {puts "sizes: $text"}
-                edge {puts "sizes: $text, accepted within [set sizing::edge_band] pairs of a rounding edge"}
-                differs {
-                    puts "sizes: $text, DIFFERS"
-                    incr failed
-                }
-            }
-        }
-    }
+    set failed [sizes_check::print $rows]
     incr failed [sizes_check::gated $run $path]
     incr failed [sizes_check::skewed $run $path]
     if {$failed} {
@@ -94,7 +81,11 @@ proc sizes_check::skewed {run path} {
 # Recompute the clock-gated drivers' stages 2 on and judge the committed pairs
 # Gives the number of failures.
 proc sizes_check::gated {run path} {
-    set rows [sizing::compare [sizing::read_gated $path] [sizing::gated [sizing::gated_inputs $run]]]
+    sizes_check::print [sizing::compare [sizing::read_gated $path] [sizing::gated [sizing::gated_inputs $run]]]
+}
+
+# Print one line a stage of pairs and give the number that differ
+proc sizes_check::print {rows} {
     set failed 0
     foreach row $rows {
         dict with row {

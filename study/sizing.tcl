@@ -532,23 +532,29 @@ proc sizing::write {run path {source ""} {search 0}} {
     puts "sizing: wrote $path"
 }
 
-# Read a sizes.tcl file's skewed drivers, an empty dict when it has none
-proc sizing::read_skewed {path} {
+# Read one optional block of a sizes.tcl file as a dict, empty when it is absent
+proc sizing::block {path name what} {
     if {![file exists $path]} {
         error "no sizes file at $path"
     }
     set interpreter [interp create -safe]
     set status [catch {
         $interpreter eval [bench::slurp $path]
-        $interpreter eval {expr {[info exists sizes::skewed] ? $sizes::skewed : ""}}
-    } skewed]
+        $interpreter eval [list expr "\[info exists sizes::$name\] ? \$sizes::$name : {}"]
+    } found]
     interp delete $interpreter
     if {$status} {
-        error "$path does not read as a sizes file: $skewed"
+        error "$path does not read as a sizes file: $found"
     }
-    if {[catch {dict size $skewed}]} {
-        error "$path: the skewed drivers are not a dict"
+    if {[catch {dict size $found}]} {
+        error "$path: the $what are not a dict"
     }
+    return $found
+}
+
+# Read a sizes.tcl file's skewed drivers, an empty dict when it has none
+proc sizing::read_skewed {path} {
+    set skewed [sizing::block $path skewed "skewed drivers"]
     dict for {name sized} $skewed {
         foreach key {N factors nfet pfet ratio} {
             if {[catch {dict get $sized $key}]} {
@@ -581,21 +587,7 @@ proc sizing::read_skewed {path} {
 
 # Read a sizes.tcl file's clock-gated drivers, an empty dict when it has none
 proc sizing::read_gated {path} {
-    if {![file exists $path]} {
-        error "no sizes file at $path"
-    }
-    set interpreter [interp create -safe]
-    set status [catch {
-        $interpreter eval [bench::slurp $path]
-        $interpreter eval {expr {[info exists sizes::gated] ? $sizes::gated : ""}}
-    } gated]
-    interp delete $interpreter
-    if {$status} {
-        error "$path does not read as a sizes file: $gated"
-    }
-    if {[catch {dict size $gated}]} {
-        error "$path: the clock-gated drivers are not a dict"
-    }
+    set gated [sizing::block $path gated "clock-gated drivers"]
     dict for {name sized} $gated {
         foreach key {N g_nand2 a_cin_fF H F f real pairs error} {
             if {[catch {dict get $sized $key}]} {
