@@ -164,7 +164,7 @@ chain4 missed the bar against clkbuf_16, and a second extraction showed that sig
      - The CPU budget left out the gating bench's second kit-pair netlist (nine sessions, about 10.5 CPU-minutes) and the gated driver's own characterisation, so the additions summed to 57.7 to 60.7 of 60 CPU-minutes.
      - medium
      - The kit pair runs on signoff's netlists at tt only in the gating bench, and the budget counts every addition.
-     - The gating bench is not built yet and its rows stand in signoff/pending. make check prints its sessions and CPU time, and each closing note gives them against the budget. With spine_gated_chain4 characterised, the driver's CLK to GCLK arc and its constraint searches cost more than the plan's figures, and the budget row stands in signoff/pending with the figures of the run that measured them.
+     - The gating bench is not built yet and its rows stand in signoff/pending. make check prints its sessions and CPU time, and each closing note gives them against the budget. With spine_gated_chain4 characterised and the gating bench still to come, .ci/run on a fresh clone of commit 1ea11b5, with the machine to itself, counted 308 sessions and at most 51.0 CPU-minutes. The driver's CLK to GCLK arc took 231 CPU-seconds over three corners and its constraint searches 691.
    * - K6
      - The skewed chain was sized with every stage's falling-output effort, but on the spine's falling edge stages 1 and 3 make a rising output. The result was not wrong, only the method's statement.
      - low
@@ -189,9 +189,9 @@ spine_gated_chain4 folds the kit's clock gate into the spine driver: a latch tra
      - The plan took GATE's hold as the two inverter delays by which the latch closes late (54 to 59 ps at tt). At tt a rising GATE 15 ps after CLK already moves nothing, and a falling GATE's hold is about -12 ps. signoff's arcs check disturbs each constraint 30 % short of its stated value, finds the cell untouched, and fails it, at ss and ff too.
      - high
      - Each constraint is found by a pass and fail search on the extracted netlist with signoff's pass rule (GCLK ends within 30 % of the swing from the right rail, and where it should stand still it never reaches half the swing). One search for each GATE edge and point gives its setup and its hold, written as signed rise_constraint and fall_constraint tables.
-     - char/constraint.tcl, with tests/char_constraint.test: the search against a 1 ps sweep on a small latch netlist for both GATE edges (search-rise-sweep, search-fall-sweep), a bracket that must widen, a window with no boundary that fails with a message and never returns an end, the pass rule just inside and at each limit, and truncated, garbled and inconsistent logs. signoff's arcs check passes spine_gated_chain4's setup and hold of both GATE edges at tt, ss and ff, working at each stated value and disturbed 30 % short of it. At tt with both slews at 10 ps, a rising GATE is still stored 17.2 ps after CLK rises and a falling GATE's hold is -9.8 ps.
+     - char/constraint.tcl, with tests/char_constraint.test: the search against a 1 ps sweep on a small latch netlist for both GATE edges (search-rise-sweep, search-fall-sweep), a bracket that must widen, a window with no boundary that fails with a message and never returns an end, the pass rule just inside and at each limit, and truncated, garbled and inconsistent logs. signoff's arcs check passes spine_gated_chain4's setup and hold of both GATE edges at tt, ss and ff: at one point of each table the cell works just past the stated value and is disturbed 30 % short of it (.ci/run on a fresh clone of commit 1ea11b5). At tt with both slews at 10 ps, a rising GATE is still stored 17.2 ps after CLK rises and a falling GATE's hold is -9.8 ps.
    * - G2
      - Constraint tables of 6 x 6 slews for each GATE edge, each searched from scratch, cost 43 to 86 CPU-minutes over three corners, past the 60 CPU-minute budget and past 60 minutes of CI on 2 cores.
      - high
      - 3 x 3 constraint tables of CLK and GATE slews (10, 120 and 500 ps), as in the kit's dlclkp_4. Each search starts from the boundary of its neighbouring points with a 20 ps bracket that widens a fixed number of times, and stops at 0.3 ps. One ngspice session holds a corner's whole table for one GATE edge.
-     - make check's session count and CPU time in the closing note. On the extracted netlist a trial costs about 1.9 CPU-seconds against the plan's 1.1, and the first row and column of each table take 12 to 14 trials because a single neighbour lies 20 to 80 ps off, so the searches cost about 18 CPU-minutes over three corners against the plan's 6. The trial window was cut from 2 ns to 1 ns after CLK's edge, because GCLK rises 0.59 ns after CLK at ss with a 500 ps CLK slew into 20 fF (lib/spine_ss.lib), which leaves room for a late edge near the boundary. The overrun stands in signoff/pending.
+     - make check's session count and CPU time. In .ci/run on a fresh clone of commit 1ea11b5, with the machine to itself, the six search sessions ran 575 trials and 18 charge transients in 691 CPU-seconds, about 3.8 CPU-minutes a corner against the plan's 2, because a trial on the extracted netlist costs about 1.2 CPU-seconds and the first row and column of each table take 12 to 14 trials (a single neighbour lies 20 to 80 ps off). The whole make check stayed within budget at 308 sessions and at most 51.0 CPU-minutes. The trial window was cut from 2 ns to 1 ns after CLK's edge, because GCLK rises 0.59 ns after CLK at ss with a 500 ps CLK slew into 20 fF (lib/spine_ss.lib), which leaves room for a late edge near the boundary.
