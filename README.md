@@ -116,7 +116,7 @@ The driver is three slices tall. The NAND2 sits in the bottom slice with CLK's m
 
 The Liberty model carries the CLK to GCLK arc with GATE high, the capacitance of both inputs, the clock-gating attributes (clock_gating_integrated_cell latch_posedge) with a statetable for the latch, and the setup and hold of GATE against the rising edge of CLK. char/constraint.tcl finds each constraint by a pass and fail search of GATE's edge against CLK's on the extracted netlist at the light load of 20 fF. A trial passes when GCLK ends within 30 % of the swing from the right rail and, where it should stand still, never reaches half the swing, which is the rule of signoff's arcs check. One search for each GATE edge and point gives both the setup (the latest GATE edge that is still stored) and the hold (the earliest that is ignored). The tables are 3 CLK slews by 3 GATE slews (10, 120 and 500 ps), each search starting from the boundary of the neighbouring points and stopping at 0.3 ps, and the values are signed. The Verilog model is the latch and the AND gate, with the delays and a $setuphold from the Liberty files.
 
-Note that each limit is where the latch stops storing the new value, not where GCLK's delay starts to grow. A GATE edge close to its limit delays GCLK: at tt with 10 ps slews into 20 fF, GCLK rises 299 ps after CLK when GATE rose 200 ps ahead, 433 ps when GATE rose with CLK, and 588 ps when it rose 17 ps after CLK, just inside the stated setup of -17.2 ps. The kit's dlclkp_4 states its limits at 10 % of delay degradation instead. Keep GATE's arrival well ahead of the stated setup when GCLK's timing matters.
+Note that each limit is where the latch stops storing the new value, not where GCLK's delay starts to grow. A GATE edge close to its limit delays GCLK. In a scratch ngspice run on the extracted netlist of commit 1ea11b5, which is not part of the flow, at tt with 10 ps slews into 20 fF, GCLK rose 299 ps after CLK when GATE rose 200 ps ahead, 433 ps when GATE rose with CLK, and 588 ps when it rose 17 ps after CLK, just inside the stated setup of -17.2 ps. The kit's dlclkp_4 states its limits at 10 % of delay degradation instead. Keep GATE's arrival well ahead of the stated setup when GCLK's timing matters.
 
 ## Tiles
 
