@@ -423,14 +423,6 @@ proc constraint::deck {folder cell corner ports pins edge vdd related constraine
     deck::write $folder $lines
 }
 
-# Read a number that the search printed
-proc constraint::number {value what} {
-    if {![bench::number $value]} {
-        error "$what is '$value', which is not a finite number"
-    }
-    return [expr {double($value)}]
-}
-
 # Read the lines of a search log that belong to one edge
 proc constraint::lines {log edge} {
     if {![file isfile $log]} {
@@ -471,9 +463,9 @@ proc constraint::trials {log edge vdd} {
             }
         }
         set where "$log:$number"
-        set gap [constraint::number $gap "the gap on $where"]
-        set judged [constraint::verdict $edge [constraint::number $final "the final level on $where"] \
-            [constraint::number $peak "the peak on $where"] $vdd]
+        set gap [measure::number $gap "the gap on $where"]
+        set judged [constraint::verdict $edge [measure::number $final "the final level on $where"] \
+            [measure::number $peak "the peak on $where"] $vdd]
         if {$verdict ne $judged} {
             error "$where: the search says $verdict where an output ending at $final V with a peak of $peak V is $judged"
         }
@@ -552,15 +544,15 @@ proc constraint::read {log edge vdd rows columns charges {resolution ""}} {
         set where "$log:$number"
         switch -- [lindex $words 0] {
             charge {
-                lappend capacitances [constraint::number [lindex $words 3] "the charge over swing on $where"]
+                lappend capacitances [measure::number [lindex $words 3] "the charge over swing on $where"]
             }
             result {
                 lassign $words - - i j new old
                 if {[dict exists $results "$i $j"]} {
                     error "$where: point $i $j has a second result"
                 }
-                dict set results "$i $j" [list [constraint::number $new "the new boundary on $where"] \
-                    [constraint::number $old "the old boundary on $where"] $number]
+                dict set results "$i $j" [list [measure::number $new "the new boundary on $where"] \
+                    [measure::number $old "the old boundary on $where"] $number]
             }
             done {
                 set total [lindex $words 2]
