@@ -293,7 +293,10 @@ proc results::gated {run libraries lefs} {
         A negative setup lets GATE arrive after CLK rises, and a negative hold lets it change before.\
         The characteriser found each by a pass and fail search of GATE's edge against CLK's on the\
         extracted netlist at a light load, and signoff's arcs check simulated one point of each table\
-        again in the run named above."
+        again in the run named above. Note that the two cells' limits are defined differently, so the\
+        columns do not compare like for like. $kit_gate's limits are the kit's, at 10 % of delay\
+        degradation, while spine_gated_chain4's are where the latch stops storing the new value, and\
+        close to them GCLK is far later than its Liberty delay, as the README describes."
     lappend lines "" ".. list-table:: Setup and hold of GATE (ps)" "   :header-rows: 1" ""
     lappend lines "   * - corner" "     - constraint" "     - GATE edge" \
         "     - spine_gated_chain4, 10 ps" "     - $kit_gate, 10 ps" \

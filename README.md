@@ -80,7 +80,7 @@ Two faults are planted in the drivers by `signoff run` as [[fault]] entries. Eac
 
 ## Skewed driver
 
-clkbuf_16's pfets are pfet_01v8_hvt, so its spine rises 17 to 28 % later than it falls, while every balanced rival's two edges lie within 1 % of each other. spine_skew4 is a chain of four inverters (output X) whose stages each have their own nfet and pfet finger counts, skewed toward the spine's falling edge, the edge on which a balanced chain loses to clkbuf_16. On that edge stages 1 and 3 pull up and stages 2 and 4 pull down.
+clkbuf_16's pfets are pfet_01v8_hvt, so its spine rises 17 to 28 % later than it falls, while the balanced rivals' two edges lie 0.6 to 38.1 % apart over the three corners in the duty columns of the results page (spine_chain4 within 3.1 %, spine_inv1 furthest apart). spine_skew4 is a chain of four inverters (output X) whose stages each have their own nfet and pfet finger counts, skewed toward the spine's falling edge, the edge on which a balanced chain loses to clkbuf_16. On that edge stages 1 and 3 pull up and stages 2 and 4 pull down.
 
 A stage of n nfet fingers and p pfet fingers is one slice stage whose two diffusions hold different numbers of fingers, and the gate fingers beyond the shorter diffusion cross the longer one only. Its fingers spread over the three slices like any later stage, and stage 1 is one slice.
 
